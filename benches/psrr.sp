@@ -1,0 +1,53 @@
+Bostrel supply rejection at 5 mA load
+.lib cornerMOShv.lib mos_tt
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.include ../cells/ldo.sp
+.param vdd=1.8
+.param iload=5m
+.option method=gear reltol=1e-4
+
+* SUPPLY AND REFERENCE
+vsup vsrc 0 dc {vdd} ac 1
+rsup vsrc vin 0.1
+vref vrsrc 0 0.6
+rref vrsrc vref 10k
+
+* ENABLE
+ven ensrc 0 1.0
+ren ensrc en 1k
+
+* REGULATOR
+xdut vin 0 en vref vout ldo
+xcl vout 0 cap_cmim w=182.6u l=182.6u
+
+* LOAD SINK
+* The bench current is mirrored 1:20, so the sink carries nothing at VOUT = 0.
+iref 0 nref {iload/20}
+xsinkref nref nref 0 0 sg13_hv_nmos w=40u l=2u ng=1 as=13.6p ad=13.6p ps=80.68u pd=80.68u
+xsink sink nref 0 0 sg13_hv_nmos w=800u l=2u ng=20 as=164p ad=152p ps=888.2u pd=807.6u
+vload vout sink 0
+
+.save v(vin) v(vout)
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* OPERATING POINT
+* The self-biased reference also has a zero-current solution, so the post script
+* accepts the AC result only where VOUT shows that the loop is regulating.
+op
+let vout_op = v(vout)
+wrdata psrr_op.txt vout_op
+destroy all
+
+ac dec 20 1k 100meg
+if real(frequency[length(frequency)-1]) ge 99.9meg
+  wrdata psrr_ac.txt v(vin) v(vout)
+else
+  echo "Error: the AC sweep stopped early"
+end
+.endc
+.end

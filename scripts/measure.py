@@ -1,0 +1,473 @@
+#!/usr/bin/env python3
+
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+MINIMUM_ROWS = 10
+REGULATING = (1.1, 1.3)     # VOUT window that shows the loop is closed and the regulator enabled
+SETTLED_SPREAD = 5e-3       # peak-to-peak VOUT in a window called settled
+
+
+class MeasureError(Exception):
+    pass
+
+
+# READER
+
+def read_wrdata(path, minimum_rows=MINIMUM_ROWS):
+    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames.
+
+    Returns {column name in lower case: array}. A complex vector is written as
+    two neighbouring columns of the same name (real, then imaginary) and comes
+    back as one complex array.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path.name}: no such file, so the simulation did not finish")
+    lines = [line.split() for line in path.read_text(errors="replace").splitlines() if line.strip()]
+    if not lines:
+        raise MeasureError(f"{path.name}: empty file")
+    header = [name.lower() for name in lines[0]]
+    if _is_number(header[0]):
+        raise MeasureError(f"{path.name}: no column names (set wr_vecnames before wrdata)")
+
+    rows = []
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(header):
+            raise MeasureError(f"{path.name}:{number}: {len(fields)} values for {len(header)} columns")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise MeasureError(f"{path.name}:{number}: a value is not a number") from None
+    if len(rows) < minimum_rows:
+        raise MeasureError(f"{path.name}: {len(rows)} points, fewer than {minimum_rows}")
+    table = np.array(rows)
+    if not np.all(np.isfinite(table)):
+        raise MeasureError(f"{path.name}: holds NaN or infinite values")
+
+    columns = {}
+    index = 0
+    while index < len(header):
+        name = header[index]
+        if name in columns:
+            raise MeasureError(f"{path.name}: column {name} is repeated")
+        if index + 1 < len(header) and header[index + 1] == name:
+            columns[name] = table[:, index] + 1j * table[:, index + 1]
+            index += 2
+        else:
+            columns[name] = table[:, index]
+            index += 1
+    return columns
+
+
+def column(data, name, where=""):
+    try:
+        return data[name.lower()]
+    except KeyError:
+        raise MeasureError(f"{where or 'data'}: no column {name} (has {', '.join(data)})") from None
+
+
+def load(folder, file_name, names, minimum_rows=MINIMUM_ROWS):
+    """The named columns of one wrdata file in the run folder, in order."""
+    data = read_wrdata(Path(folder) / file_name, minimum_rows)
+    return [column(data, name, file_name) for name in names]
+
+
+def _is_number(text):
+    try:
+        float(text)
+    except ValueError:
+        return False
+    return True
+
+
+# WAVEFORMS
+
+def _check_time(time):
+    if len(time) < 2:
+        raise MeasureError("too few points")
+    if np.any(np.diff(time) < 0):
+        raise MeasureError("time runs backwards")
+
+
+def _window(time, value, start, stop):
+    """The samples from start to stop, with the two ends interpolated."""
+    _check_time(time)
+    if stop <= start:
+        raise MeasureError(f"empty window {start:g} to {stop:g} s")
+    if start < time[0] or stop > time[-1] * (1 + 1e-9):
+        raise MeasureError(f"window {start:g} to {stop:g} s lies outside the run, {time[0]:g} to {time[-1]:g} s")
+    stop = min(stop, time[-1])
+    inside = (time > start) & (time < stop)
+    times = np.concatenate(([start], time[inside], [stop]))
+    values = np.concatenate(([np.interp(start, time, value)], value[inside], [np.interp(stop, time, value)]))
+    return times, values
+
+
+def sample_at(time, value, at):
+    _check_time(time)
+    if not time[0] <= at <= time[-1]:
+        raise MeasureError(f"{at:g} s lies outside the run, {time[0]:g} to {time[-1]:g} s")
+    return float(np.interp(at, time, value))
+
+
+def windowed_average(time, value, start, stop):
+    times, values = _window(time, value, start, stop)
+    return float(np.trapezoid(values, times) / (times[-1] - times[0]))
+
+
+def peak(time, value, start, stop=None):
+    return float(np.max(_window(time, value, start, time[-1] if stop is None else stop)[1]))
+
+
+def trough(time, value, start, stop=None):
+    return float(np.min(_window(time, value, start, time[-1] if stop is None else stop)[1]))
+
+
+def spread(time, value, start, stop):
+    """Peak-to-peak value in a window."""
+    values = _window(time, value, start, stop)[1]
+    return float(np.max(values) - np.min(values))
+
+
+def undershoot(time, value, step, stop, reference=0.5e-6):
+    """Average over the reference time before the step, less the lowest value from the step to stop."""
+    return windowed_average(time, value, step - reference, step) - trough(time, value, step, stop)
+
+
+def overshoot(time, value, step, stop, reference=0.5e-6):
+    """Highest value from the step to stop, less the average over the reference time before the step."""
+    return peak(time, value, step, stop) - windowed_average(time, value, step - reference, step)
+
+
+def first_crossing(time, value, level, start=None, direction="rise"):
+    """Time of the first crossing of level after start, interpolated, in the given direction (rise or fall)."""
+    if direction not in ("rise", "fall"):
+        raise ValueError(f"direction {direction}")
+    times, values = _window(time, value, time[0] if start is None else start, time[-1])
+    above = values >= level if direction == "rise" else values <= level
+    found = np.nonzero(~above[:-1] & above[1:])[0]
+    if not len(found):
+        raise MeasureError(f"never {'rises' if direction == 'rise' else 'falls'} through {level:g}")
+    index = found[0]
+    return float(np.interp(level, *_ordered(values[index:index + 2], times[index:index + 2])))
+
+
+def time_to_reach(time, value, level, start):
+    """Time from start until value first reaches level from below, 0 if it is there already."""
+    times, values = _window(time, value, start, time[-1])
+    if values[0] >= level:
+        return 0.0
+    return first_crossing(times, values, level, start, "rise") - start
+
+
+def settling_time(time, value, start, band, final_start):
+    """Time from start after which value stays within band (a fraction) of its final value.
+
+    The final value is the average from final_start to the end of the run. A value
+    that leaves the band after final_start has not settled within the run.
+    """
+    final = windowed_average(time, value, final_start, time[-1])
+    tolerance = band * abs(final)
+    times, values = _window(time, value, start, time[-1])
+    outside = np.nonzero(np.abs(values - final) > tolerance)[0]
+    if not len(outside):
+        return 0.0
+    last = outside[-1]
+    if last == len(values) - 1 or times[last + 1] >= final_start:
+        raise MeasureError(f"never settles within {band:.0%} of {final:.4g} before {final_start:g} s")
+    edge = final + math.copysign(tolerance, values[last] - final)
+    return float(np.interp(edge, *_ordered(values[last:last + 2], times[last:last + 2]))) - start
+
+
+def _ordered(values, times):
+    return (values, times) if values[0] <= values[-1] else (values[::-1], times[::-1])
+
+
+# FREQUENCY RESPONSE
+
+def _log_interpolate(freq, quantity, at):
+    freq = np.asarray(freq, dtype=float)
+    if len(freq) < 2 or np.any(freq <= 0) or np.any(np.diff(freq) <= 0):
+        raise MeasureError("frequencies must be positive and rising")
+    if not freq[0] <= at <= freq[-1]:
+        raise MeasureError(f"{at:g} Hz lies outside the sweep, {freq[0]:g} to {freq[-1]:g} Hz")
+    return float(np.interp(math.log10(at), np.log10(freq), quantity))
+
+
+def rejection_db(freq, v_in, v_out, at):
+    """Supply rejection 20 log10 |v_in / v_out| at one frequency, interpolated in log frequency."""
+    with np.errstate(divide="ignore", invalid="ignore"):
+        ratio = 20 * np.log10(np.abs(v_in) / np.abs(v_out))
+    if not np.all(np.isfinite(ratio)):
+        raise MeasureError("zero or invalid response")
+    return _log_interpolate(freq, ratio, at)
+
+
+def tian_loop_gain(v_inj, v_ret, i_probe):
+    """Loop gain T from the two runs of Tian's method at one break.
+
+    The break is a 0 V source vt from the loop input side INJ to the returned side
+    RET, with a current source beside it that injects into RET (for example
+    `iinj 0 RET ac 1`). v_inj and v_ret come from the voltage run (vt ac 1, current
+    source ac 0), i_probe is i(vt) from the current run (vt ac 0, current source ac 1),
+    which ngspice counts from INJ through vt to RET. T is near +A0 at low frequency
+    for a negative feedback loop.
+    """
+    v_inj, v_ret, i_probe = (np.asarray(x, dtype=complex) for x in (v_inj, v_ret, i_probe))
+    with np.errstate(divide="ignore", invalid="ignore"):
+        voltage_ratio = -v_ret / v_inj
+        injected = -i_probe
+        current_ratio = (1 - injected) / injected
+        loop_gain = (voltage_ratio * current_ratio - 1) / (voltage_ratio + current_ratio + 2)
+    if not np.all(np.isfinite(loop_gain)):
+        raise MeasureError("loop gain is not finite (a zero probe voltage or current)")
+    return loop_gain
+
+
+def phase_margin(freq, loop_gain):
+    """Crossover frequency and phase margin in degrees, 180 + phase of T where |T| = 1.
+
+    The phase is unwrapped from the lowest frequency, where it must lie between
+    -135 and +90 degrees. A negative feedback loop with one pole below the sweep
+    starts between 0 and -90 degrees, and the same loop with its sign swapped
+    starts beyond +90. Where |T| crosses 1 more than once, the crossing with the
+    smallest margin is returned. A loop whose gain never crosses 1 has no margin
+    and fails.
+    """
+    freq = np.asarray(freq, dtype=float)
+    loop_gain = np.asarray(loop_gain, dtype=complex)
+    if len(freq) < 2 or len(freq) != len(loop_gain):
+        raise MeasureError("too few points")
+    if np.any(freq <= 0) or np.any(np.diff(freq) <= 0):
+        raise MeasureError("frequencies must be positive and rising")
+    if not np.all(np.isfinite(loop_gain)) or np.any(loop_gain == 0):
+        raise MeasureError("loop gain is zero or not finite")
+    phase = np.degrees(np.unwrap(np.angle(loop_gain)))
+    if not -135 < phase[0] < 90:
+        raise MeasureError(f"phase {phase[0]:.0f} deg at {freq[0]:g} Hz: not a negative feedback loop")
+    gain_db = 20 * np.log10(np.abs(loop_gain))
+    log_freq = np.log10(freq)
+    above = gain_db >= 0
+    crossings = np.nonzero(above[:-1] != above[1:])[0]
+    if not len(crossings):
+        raise MeasureError("|T| never crosses 1")
+    worst = None
+    for index in crossings:
+        pair = slice(index, index + 2)
+        fraction = gain_db[index] / (gain_db[index] - gain_db[index + 1])
+        crossing = log_freq[index] + fraction * np.diff(log_freq[pair])[0]
+        margin = 180 + phase[index] + fraction * np.diff(phase[pair])[0]
+        if worst is None or margin < worst[1]:
+            worst = (float(10 ** crossing), float(margin))
+    return worst
+
+
+# BENCHES
+# The times below follow the sources in benches/BENCH.sp.
+
+def check_regulating(vout, what):
+    low, high = REGULATING
+    if not low <= vout <= high:
+        raise MeasureError(f"VOUT is {vout:.4g} V {what}, so the regulator is not regulating")
+
+
+def check_settled(time, vout, start, stop):
+    moved = spread(time, vout, start, stop)
+    if moved > SETTLED_SPREAD:
+        raise MeasureError(f"VOUT moves by {moved * 1e3:.1f} mV from {start * 1e6:g} to {stop * 1e6:g} us, so it has not settled")
+
+
+def edge_time(time, source, direction="rise"):
+    """The 50 % point of the first edge of a two-level source."""
+    middle = (np.min(source) + np.max(source)) / 2
+    return first_crossing(time, source, middle, direction=direction)
+
+
+FUNCTION_CHECKPOINTS = (5.5e-6, 10.5e-6, 15.5e-6, 28.5e-6)  # 50 uA, 5 mA, 50 uA, after the second wake
+FUNCTION_SLEEP = (23.5e-6, 24e-6)
+
+
+def bench_function(folder):
+    time, vout = load(folder, "function.txt", ["time", "v(vout)"])
+    sleeping = windowed_average(time, vout, *FUNCTION_SLEEP)
+    if sleeping > 0.3:
+        raise MeasureError(f"VOUT is still {sleeping:.3g} V at the end of sleep, so EN low did not turn the regulator off")
+    figures = []
+    for checkpoint in FUNCTION_CHECKPOINTS:
+        check_settled(time, vout, checkpoint - 0.5e-6, checkpoint)
+        figures.append(("vout", sample_at(time, vout, checkpoint)))
+    return figures
+
+
+DC_HALVES = (4.0e-6, 4.5e-6, 5.0e-6)
+DC_DRIFT = 1e-3
+
+
+def bench_dc(folder):
+    time, vout = load(folder, "dc.txt", ["time", "v(vout)"])
+    first, middle, last = DC_HALVES
+    value = windowed_average(time, vout, middle, last)
+    drift = value - windowed_average(time, vout, first, middle)
+    if abs(drift) > DC_DRIFT:
+        raise MeasureError(f"VOUT drifts by {drift * 1e3:.2f} mV over the last 1 us, so it has not settled")
+    return [("vout", value)]
+
+
+WAKE_FINAL = 6e-6           # average from here to the end is the final value
+WAKE_BAND = 0.02
+
+
+def bench_wake(folder):
+    time, enable, vout = load(folder, "wake_enable.txt", ["time", "v(ensrc)", "v(vout)"])
+    edge = edge_time(time, enable)
+    check_regulating(windowed_average(time, vout, WAKE_FINAL, time[-1]), "at the end of the wake run")
+    figures = [("t_wake_us", settling_time(time, vout, edge, WAKE_BAND, WAKE_FINAL) * 1e6),
+               ("vout_peak", peak(time, vout, edge))]
+
+    time, vout = load(folder, "wake_supply.txt", ["time", "v(vout)"])
+    check_regulating(windowed_average(time, vout, time[-1] - 1e-6, time[-1]), "at the end of the supply ramp run")
+    figures.append(("vout_peak", peak(time, vout, time[0])))
+    return figures
+
+
+LOADSTEP_STEP = 4e-6
+LOADSTEP_RELEASE = 9e-6
+
+
+def bench_loadstep(folder):
+    time, vout = load(folder, "loadstep.txt", ["time", "v(vout)"])
+    for edge in (LOADSTEP_STEP, LOADSTEP_RELEASE):
+        check_settled(time, vout, edge - 0.5e-6, edge)
+        check_regulating(sample_at(time, vout, edge), f"at {edge * 1e6:g} us")
+    return [("undershoot_mv", undershoot(time, vout, LOADSTEP_STEP, LOADSTEP_RELEASE) * 1e3),
+            ("overshoot_mv", overshoot(time, vout, LOADSTEP_RELEASE, time[-1]) * 1e3)]
+
+
+IQ_WINDOW = (6e-6, 8e-6)
+
+
+def bench_iq(folder):
+    time, supply, load_current, vout = load(folder, "iq.txt", ["time", "i(vsup)", "i(vload)", "v(vout)"])
+    check_regulating(windowed_average(time, vout, *IQ_WINDOW), "in the averaging window")
+    drawn = -windowed_average(time, supply, *IQ_WINDOW)
+    return [("ignd_ua", (drawn - windowed_average(time, load_current, *IQ_WINDOW)) * 1e6)]
+
+
+SHUTDOWN_ON = (4.5e-6, 5e-6)
+SHUTDOWN_WINDOW = (50e-6, 60e-6)
+
+
+def bench_shutdown(folder):
+    time, supply, vout = load(folder, "shutdown.txt", ["time", "i(vsup)", "v(vout)"])
+    check_regulating(windowed_average(time, vout, *SHUTDOWN_ON), "before EN falls")
+    left = windowed_average(time, vout, *SHUTDOWN_WINDOW)
+    if left > 0.1:
+        raise MeasureError(f"VOUT is still {left:.3g} V in the averaging window, so the regulator did not turn off")
+    return [("isd_na", -windowed_average(time, supply, *SHUTDOWN_WINDOW) * 1e9)]
+
+
+def bench_psrr(folder):
+    (vout,) = load(folder, "psrr_op.txt", ["vout_op"], minimum_rows=1)
+    check_regulating(float(vout[0]), "at the operating point")
+    freq, v_in, v_out = load(folder, "psrr_ac.txt", ["frequency", "v(vin)", "v(vout)"])
+    return [("psrr_10k_db", rejection_db(freq, v_in, v_out, 10e3)),
+            ("psrr_1m_db", rejection_db(freq, v_in, v_out, 1e6))]
+
+
+def bench_startup(folder):
+    figures = []
+    time, enable, current, nominal = load(folder, "startup_enable.txt", ["time", "v(ensrc)", "i(vamp)", "v(nominal)"])
+    target = 0.9 * nominal_current(nominal)
+    figures.append(("t_bias_us", time_to_reach(time, current, target, edge_time(time, enable)) * 1e6))
+
+    time, supply, current, nominal = load(folder, "startup_supply.txt", ["time", "v(vin)", "i(vamp)", "v(nominal)"])
+    target = 0.9 * nominal_current(nominal)
+    supplied = first_crossing(time, supply, 0.9 * supply[-1], direction="rise")
+    figures.append(("t_bias_us", time_to_reach(time, current, target, supplied) * 1e6))
+    return figures
+
+
+def nominal_current(nominal):
+    """The nominal IBAMP current, which the startup deck writes as a node voltage in uA."""
+    if np.ptp(nominal) > 1e-9 or not 0 < nominal[0] < 100:
+        raise MeasureError("v(nominal) is not a constant current in uA")
+    return float(nominal[0]) * 1e-6
+
+
+LOOP_FILE = re.compile(r"loop_(?P<point>[a-z0-9]+)_(?P<load>[0-9.]+[munp]?)\.txt")
+SUFFIX = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12}
+
+
+def bench_loop(folder):
+    """pm_deg and crossover_mhz for every load and break in the folder, by load, then break name.
+
+    The loop deck writes, for each break and load, loop_<break>_<load>.txt (for
+    example loop_vout_50u.txt) with the complex columns vinj and vret (v(INJ) and
+    v(RET) from the voltage run) and iprobe (i(vt) from the current run), and for
+    each load loop_op_<load>.txt with vout_op, VOUT at the operating point.
+    """
+    folder = Path(folder)
+    runs = []
+    for path in folder.glob("loop_*.txt"):
+        match = LOOP_FILE.fullmatch(path.name)
+        if match and match["point"] != "op":
+            number, suffix = re.fullmatch(r"([0-9.]+)([munp]?)", match["load"]).groups()
+            runs.append((float(number) * SUFFIX[suffix], match["point"], match["load"], path.name))
+    if not runs:
+        raise MeasureError(f"no loop_<break>_<load>.txt file in {folder}")
+    figures = []
+    for _, point, load_name, file_name in sorted(runs):
+        (vout,) = load(folder, f"loop_op_{load_name}.txt", ["vout_op"], minimum_rows=1)
+        check_regulating(float(vout[0]), f"at the operating point for {load_name}A")
+        freq, v_inj, v_ret, i_probe = load(folder, file_name, ["frequency", "vinj", "vret", "iprobe"])
+        try:
+            crossover, margin = phase_margin(freq, tian_loop_gain(v_inj, v_ret, i_probe))
+        except MeasureError as error:
+            raise MeasureError(f"{file_name}: {error}") from None
+        figures += [("pm_deg", margin), ("crossover_mhz", crossover / 1e6)]
+    return figures
+
+
+BENCHES = {
+    "function": bench_function,
+    "dc": bench_dc,
+    "wake": bench_wake,
+    "loadstep": bench_loadstep,
+    "iq": bench_iq,
+    "shutdown": bench_shutdown,
+    "psrr": bench_psrr,
+    "startup": bench_startup,
+    "loop": bench_loop,
+}
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if not 1 <= len(argv) <= 2 or argv[0] not in BENCHES:
+        print(f"usage: measure.py {{{','.join(BENCHES)}}} [run folder, default $SIGNOFF_DIR]", file=sys.stderr)
+        return 2
+    folder = argv[1] if len(argv) == 2 else os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("error: no run folder given and SIGNOFF_DIR is not set", file=sys.stderr)
+        return 2
+    try:
+        figures = BENCHES[argv[0]](Path(folder))
+        for name, value in figures:
+            if not math.isfinite(value):
+                raise MeasureError(f"{name} is {value}")
+    except MeasureError as error:
+        print(f"error: {argv[0]}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

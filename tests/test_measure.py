@@ -1,0 +1,534 @@
+import importlib.util
+import math
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+SCRIPT = ROOT / "scripts" / "measure.py"
+CASES = Path(__file__).resolve().parent / "cases" / "measure"
+
+spec = importlib.util.spec_from_file_location("measure", SCRIPT)
+measure = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(measure)
+
+MeasureError = measure.MeasureError
+
+
+def write_wrdata(path, columns):
+    """Write columns as ngspice's wrdata does with wr_singlescale and wr_vecnames."""
+    names, series = [], []
+    assert len({len(values) for values in columns.values()}) == 1
+    for name, values in columns.items():
+        values = np.asarray(values)
+        if np.iscomplexobj(values):
+            names += [name, name]
+            series += [values.real, values.imag]
+        else:
+            names.append(name)
+            series.append(values)
+    lines = [" " + " ".join(f"{name:<15}" for name in names)]
+    lines += [" " + " ".join(f"{value: .8e}" for value in row) for row in zip(*series)]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def run_cli(*arguments, folder=None):
+    environment = dict(os.environ)
+    environment.pop("SIGNOFF_DIR", None)
+    if folder is not None:
+        environment["SIGNOFF_DIR"] = str(folder)
+    return subprocess.run([sys.executable, str(SCRIPT), *arguments], env=environment,
+                          capture_output=True, text=True)
+
+
+def figures(stdout):
+    found = []
+    for line in stdout.splitlines():
+        name, _, value = line.partition(" = ")
+        found.append((name, float(value)))
+    return found
+
+
+# READER
+
+def test_reader_real_and_complex_columns(tmp_path):
+    freq = np.logspace(3, 6, 12)
+    response = 1 / (1 + 1j * freq / 1e4)
+    path = write_wrdata(tmp_path / "ac.txt", {"frequency": freq, "v(vout)": response, "v(vin)": np.ones(12) + 0j})
+    data = measure.read_wrdata(path)
+    assert list(data) == ["frequency", "v(vout)", "v(vin)"]
+    assert np.allclose(data["frequency"], freq)
+    assert np.allclose(data["v(vout)"], response)
+    assert np.iscomplexobj(data["v(vout)"]) and not np.iscomplexobj(data["frequency"])
+
+
+def test_reader_takes_a_real_ngspice_file():
+    data = measure.read_wrdata(CASES / "tian_loop.txt")
+    assert list(data) == ["frequency", "vinj", "vret", "iprobe"]
+    assert len(data["frequency"]) == 71
+    assert data["vret"][0] == pytest.approx(-0.999001996 + 1.00130545e-05j)
+
+
+@pytest.mark.parametrize("text, complaint", [
+    ("", "empty"),
+    (" 1.0 2.0\n 2.0 3.0\n", "no column names"),
+    (" time v(vout)\n" + " 1e-6 1.2\n" * 5, "fewer than"),
+    (" time v(vout)\n" + " 1e-6 1.2\n" * 11 + " 2e-6\n", "values for 2 columns"),
+    (" time v(vout)\n" + " 1e-6 1.2\n" * 11 + " 2e-6 oops\n", "not a number"),
+    (" time v(vout)\n" + " 1e-6 1.2\n" * 11 + " 2e-6 nan\n", "NaN"),
+    (" time v(vout)\n" + " 1e-6 1.2\n" * 11 + " 2e-6 -inf\n", "NaN or infinite"),
+    (" time v(a) v(a) v(a)\n" + " 1 2 3 4\n" * 11, "is repeated"),
+])
+def test_reader_fails_on_garbled_files(tmp_path, text, complaint):
+    path = tmp_path / "bad.txt"
+    path.write_text(text)
+    with pytest.raises(MeasureError, match=complaint):
+        measure.read_wrdata(path)
+
+
+def test_reader_fails_on_missing_file_and_column(tmp_path):
+    with pytest.raises(MeasureError, match="no such file"):
+        measure.read_wrdata(tmp_path / "absent.txt")
+    write_wrdata(tmp_path / "tran.txt", {"time": np.arange(12.0), "v(vout)": np.ones(12)})
+    with pytest.raises(MeasureError, match="no column v\\(vin\\)"):
+        measure.load(tmp_path, "tran.txt", ["time", "v(vin)"])
+
+
+# WAVEFORMS
+
+TIME = np.sort(np.concatenate((np.linspace(0, 10e-6, 2001), [3.3333e-6, 7.77e-6])))
+
+
+def test_sample_and_average_of_a_ramp():
+    ramp = 2 * TIME / 1e-6          # 2 V/us
+    assert measure.sample_at(TIME, ramp, 2.5e-6) == pytest.approx(5.0)
+    assert measure.windowed_average(TIME, ramp, 1e-6, 4e-6) == pytest.approx(5.0)
+    assert measure.windowed_average(TIME, ramp, 1.0001e-6, 1.0003e-6) == pytest.approx(2.0004)
+    with pytest.raises(MeasureError, match="outside the run"):
+        measure.sample_at(TIME, ramp, 11e-6)
+    with pytest.raises(MeasureError, match="outside the run"):
+        measure.windowed_average(TIME, ramp, 8e-6, 12e-6)
+    with pytest.raises(MeasureError, match="empty window"):
+        measure.windowed_average(TIME, ramp, 4e-6, 1e-6)
+
+
+def test_average_weights_unequal_steps():
+    time = np.array([0, 1, 1.1, 1.2, 1.3, 1.4, 1.5, 1.6, 1.7, 1.8, 1.9, 10.0])
+    value = np.where(time < 1.05, 0.0, 1.0)
+    value[1] = 0.0
+    assert measure.windowed_average(time, value, 1.1, 10.0) == pytest.approx(1.0)
+    assert measure.windowed_average(time, value, 0.0, 1.0) == pytest.approx(0.0)
+
+
+def bumps(first, second, base=1.2):
+    """Two Gaussian excursions from base, at 3 us and 7 us."""
+    return (base + first * np.exp(-((TIME - 3e-6) / 0.2e-6) ** 2)
+            + second * np.exp(-((TIME - 7e-6) / 0.2e-6) ** 2))
+
+
+@pytest.mark.parametrize("first, second", [(0.3, 0.1), (0.1, 0.3)])
+def test_peak_and_trough_pick_the_worst(first, second):
+    assert measure.peak(TIME, bumps(first, second), 1e-6) == pytest.approx(1.5, abs=1e-4)
+    assert measure.trough(TIME, bumps(-first, -second), 1e-6) == pytest.approx(0.9, abs=1e-4)
+    assert measure.peak(TIME, bumps(first, second), 5e-6) == pytest.approx(1.2 + second, abs=1e-4)
+    assert measure.spread(TIME, bumps(first, second), 1e-6, 9e-6) == pytest.approx(0.3, abs=1e-4)
+
+
+@pytest.mark.parametrize("first, second", [(0.25, 0.1), (0.1, 0.25)])
+def test_undershoot_from_the_settled_level(first, second):
+    # VOUT settles lower after the step, which must not count as undershoot.
+    vout = bumps(-first, -second) - 0.05 * (TIME > 2e-6)
+    assert measure.undershoot(TIME, vout, 2e-6, 9e-6) == pytest.approx(0.05 + 0.25, abs=1e-4)
+    rise = bumps(first, second) + 0.05 * (TIME > 2e-6)
+    assert measure.overshoot(TIME, rise, 2e-6, 9e-6) == pytest.approx(0.05 + 0.25, abs=1e-4)
+    assert measure.undershoot(TIME, rise, 2e-6, 9e-6) < 0
+
+
+def test_crossings_by_direction():
+    pulse = np.interp(TIME, [0, 2e-6, 3e-6, 6e-6, 7e-6, 10e-6], [0, 0, 1, 1, 0, 0])
+    assert measure.first_crossing(TIME, pulse, 0.25) == pytest.approx(2.25e-6)
+    assert measure.first_crossing(TIME, pulse, 0.25, direction="fall") == pytest.approx(6.75e-6)
+    assert measure.first_crossing(TIME, pulse, 0.75, start=2.9e-6, direction="fall") == pytest.approx(6.25e-6)
+    with pytest.raises(MeasureError, match="never rises"):
+        measure.first_crossing(TIME, pulse, 0.25, start=4e-6)
+    with pytest.raises(MeasureError, match="never rises"):
+        measure.first_crossing(TIME, pulse, 1.5)
+
+
+def test_time_to_reach():
+    pulse = np.interp(TIME, [0, 2e-6, 3e-6, 6e-6, 7e-6, 10e-6], [0, 0, 1, 1, 0, 0])
+    assert measure.time_to_reach(TIME, pulse, 0.9, 1e-6) == pytest.approx(1.9e-6)
+    assert measure.time_to_reach(TIME, pulse, 0.9, 4e-6) == 0.0
+    with pytest.raises(MeasureError, match="never rises"):
+        measure.time_to_reach(TIME, pulse, 0.9, 6.5e-6)
+
+
+def test_settling_of_a_first_order_step():
+    tau = 0.5e-6
+    vout = np.where(TIME < 1e-6, 0.0, 1.2 * (1 - np.exp(-(TIME - 1e-6) / tau)))
+    assert measure.settling_time(TIME, vout, 1e-6, 0.02, 8e-6) == pytest.approx(tau * math.log(50), rel=2e-3)
+    assert measure.settling_time(TIME, vout, 1e-6, 0.04, 8e-6) == pytest.approx(tau * math.log(25), rel=2e-3)
+
+
+@pytest.mark.parametrize("first, second, last", [(0.1, 0.04, (7e-6, 0.04)), (0.04, 0.1, (7e-6, 0.1)), (0.1, 0.01, (3e-6, 0.1))])
+def test_settling_counts_the_last_excursion(first, second, last):
+    # A bump of height h leaves the 2 % band of 1.2 V (24 mV) until 0.2 us sqrt(ln(h / 24 mV))
+    # after its centre. A 10 mV bump never leaves it.
+    centre, height = last
+    settled = measure.settling_time(TIME, bumps(first, second), 1e-6, 0.02, 9e-6) + 1e-6
+    assert settled == pytest.approx(centre + 0.2e-6 * math.sqrt(math.log(height / 0.024)), abs=5e-9)
+
+
+def test_settling_fails_when_it_never_settles():
+    ringing = 1.2 + 0.1 * np.sin(2 * np.pi * TIME / 1e-6)
+    with pytest.raises(MeasureError, match="never settles"):
+        measure.settling_time(TIME, ringing, 1e-6, 0.02, 8e-6)
+
+
+# FREQUENCY RESPONSE
+
+def test_rejection_by_log_interpolation():
+    freq = np.array([1e3, 1e4, 1e5, 1e6, 1e7])
+    gain_db = np.array([-60, -60, -40, -20, -20])   # 20 dB/decade between 10 kHz and 1 MHz
+    v_in = np.full(5, 0.5 + 0.5j)
+    v_out = v_in * 10 ** (gain_db / 20) * np.exp(1j * np.linspace(0, 2, 5))
+    assert measure.rejection_db(freq, v_in, v_out, 1e4) == pytest.approx(60)
+    assert measure.rejection_db(freq, v_in, v_out, 10 ** 5.5) == pytest.approx(30)
+    assert measure.rejection_db(freq, v_in, v_out, 2e5) == pytest.approx(40 - 20 * math.log10(2))
+    with pytest.raises(MeasureError, match="outside the sweep"):
+        measure.rejection_db(freq, v_in, v_out, 2e7)
+    with pytest.raises(MeasureError, match="zero"):
+        measure.rejection_db(freq, v_in, v_out * np.array([1, 1, 0, 1, 1]), 1e4)
+
+
+def two_pole(freq, gain=1000, first=1e3, second=1e6):
+    s = 1j * freq
+    return gain / ((1 + s / first) * (1 + s / second))
+
+
+def test_phase_margin_of_a_two_pole_loop():
+    # |T| = 1 where (1 + f^2/1e6)(1 + f^2/1e12) = 1e6, which is f = 786.2 kHz,
+    # and there the margin is 180 - atan(786.2) - atan(0.7862) = 51.89 deg.
+    freq = np.logspace(1, 9, 161)
+    crossover, margin = measure.phase_margin(freq, two_pole(freq))
+    assert crossover == pytest.approx(786.2e3, rel=2e-3)
+    assert margin == pytest.approx(51.89, abs=0.05)
+
+
+def test_phase_margin_with_the_dominant_pole_below_the_sweep():
+    # The phase starts near -84 deg at 10 Hz. |T| = 1 where f^2 (1 + f^2 / 4e12) = 1e12,
+    # which is f = 1 MHz sqrt(2 (sqrt 2 - 1)) = 910.2 kHz, and the margin there is 65.5 deg.
+    freq = np.logspace(1, 9, 161)
+    crossover, margin = measure.phase_margin(freq, two_pole(freq, gain=1e6, first=1, second=2e6))
+    assert crossover == pytest.approx(1e6 * math.sqrt(2 * (math.sqrt(2) - 1)), rel=2e-3)
+    assert margin == pytest.approx(90 - math.degrees(math.atan(0.4551)), abs=0.1)
+
+
+def test_phase_margin_unwraps_past_minus_180():
+    # A third pole takes the phase below -180 before the crossover: a negative margin.
+    freq = np.logspace(1, 9, 401)
+    loop = two_pole(freq, gain=1e5, first=1e3, second=1e5) / (1 + 1j * freq / 2e5)
+    crossover, margin = measure.phase_margin(freq, loop)
+    phase = -sum(math.degrees(math.atan(crossover / pole)) for pole in (1e3, 1e5, 2e5))
+    assert margin == pytest.approx(180 + phase, abs=0.2)
+    assert margin < -30
+
+
+def shaped_loop(freq, crossings):
+    """A loop whose |T| is piecewise linear in log f through 0 dB at the given (frequency, phase) points."""
+    log_freq = np.log10(freq)
+    sign = 1
+    gain_db = np.full_like(freq, 20.0)
+    phase = np.zeros_like(freq)
+    corners = [math.log10(point) for point, _ in crossings]
+    for index, (point, angle) in enumerate(crossings):
+        near = np.abs(log_freq - corners[index]) <= 0.05
+        gain_db[near] = -sign * 200 * (log_freq[near] - corners[index])
+        phase[near] = angle
+        after = log_freq > corners[index] + 0.05
+        gain_db[after] = -sign * 10
+        sign = -sign
+    return 10 ** (gain_db / 20) * np.exp(1j * np.radians(phase))
+
+
+@pytest.mark.parametrize("crossings, expected", [
+    ([(1e5, -120.0), (1e6, -60.0), (1e7, -150.0)], (1e7, 30.0)),
+    ([(1e5, -150.0), (1e6, -60.0), (1e7, -120.0)], (1e5, 30.0)),
+])
+def test_phase_margin_takes_the_worst_crossing(crossings, expected):
+    freq = np.logspace(3, 9, 601)
+    crossover, margin = measure.phase_margin(freq, shaped_loop(freq, crossings))
+    assert crossover == pytest.approx(expected[0], rel=1e-3)
+    assert margin == pytest.approx(expected[1], abs=1e-6)
+
+
+def test_phase_margin_fails_without_crossover_or_with_positive_feedback():
+    freq = np.logspace(1, 9, 161)
+    with pytest.raises(MeasureError, match="never crosses"):
+        measure.phase_margin(freq, two_pole(freq, gain=0.5))
+    with pytest.raises(MeasureError, match="never crosses"):
+        measure.phase_margin(freq[:20], two_pole(freq[:20]))
+    with pytest.raises(MeasureError, match="not a negative feedback"):
+        measure.phase_margin(freq, -two_pole(freq))
+    with pytest.raises(MeasureError, match="not a negative feedback"):
+        measure.phase_margin(freq, -two_pole(freq, gain=1e6, first=1))
+    with pytest.raises(MeasureError, match="rising"):
+        measure.phase_margin(freq[::-1], two_pole(freq[::-1]))
+
+
+def transconductor_runs(freq, transconductance, inj_admittance, ret_admittance):
+    """Voltage-run and current-run results at a break between INJ (a transconductor's input, loaded by
+    inj_admittance) and RET (its inverting output, loaded by ret_admittance). Its loop gain is gm/(Yinj + Yret)."""
+    voltage_ratio = (transconductance + inj_admittance) / ret_admittance
+    current_ratio = (transconductance + ret_admittance) / inj_admittance
+    v_inj = (0.3 - 0.2j) * np.ones_like(freq)
+    v_ret = -voltage_ratio * v_inj
+    i_probe = -1 / (1 + current_ratio)
+    return v_inj, v_ret, i_probe
+
+
+def test_tian_loop_gain_of_an_ideal_transconductor():
+    freq = np.logspace(2, 9, 50)
+    s = 2j * np.pi * freq
+    gm, inj_admittance, ret_admittance = 1e-3 / (1 + s / 2e8), 1e-5 + s * 2e-12, 2e-6 + s * 5e-12
+    loop = measure.tian_loop_gain(*transconductor_runs(freq, gm, inj_admittance, ret_admittance))
+    assert np.allclose(loop, gm / (inj_admittance + ret_admittance), rtol=1e-9)
+    assert loop[0].real > 0
+
+
+def test_tian_loop_gain_reduces_to_the_voltage_ratio_for_an_ideal_input():
+    # Almost no current enters the INJ side, so T is the voltage run's -v(RET)/v(INJ).
+    loop = measure.tian_loop_gain(np.array([1.0 + 0j]), np.array([-200.0 + 10j]), np.array([-1e-12 + 0j]))
+    assert loop[0] == pytest.approx(200 - 10j, rel=1e-6)
+
+
+def test_tian_loop_gain_fails_on_a_zero_probe():
+    with pytest.raises(MeasureError, match="not finite"):
+        measure.tian_loop_gain(np.array([0j]), np.array([1 + 0j]), np.array([-0.5 + 0j]))
+
+
+def tian_case_loop(freq):
+    """The loop gain that tian_loop.sp is built to have."""
+    s = 2j * np.pi * freq
+    forward = 1 / (1 / 1e6 + s * 159e-12)
+    return 1e-3 * 10e-6 * forward / ((1 / 100e3 + s * 2e-12) + (1 / 100e3 + s * 10e-12))
+
+
+def check_tian_case(folder):
+    freq, v_inj, v_ret, i_probe = measure.load(folder, "tian_loop.txt", ["frequency", "vinj", "vret", "iprobe"])
+    loop = measure.tian_loop_gain(v_inj, v_ret, i_probe)
+    assert np.allclose(loop, tian_case_loop(freq), rtol=1e-4)
+    crossover, margin = measure.phase_margin(freq, loop)
+    assert crossover == pytest.approx(319.5e3, rel=1e-3)
+    assert margin == pytest.approx(39.89, abs=0.05)
+    # The voltage run alone reads 47.7 deg here, because the INJ side is loaded.
+    assert measure.phase_margin(freq, -v_ret / v_inj)[1] == pytest.approx(47.73, abs=0.05)
+
+
+def test_tian_against_a_stored_ngspice_run():
+    check_tian_case(CASES)
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+def test_tian_against_ngspice(tmp_path):
+    shutil.copy(CASES / "tian_loop.sp", tmp_path)
+    subprocess.run(["ngspice", "-b", "tian_loop.sp"], cwd=tmp_path, capture_output=True, check=True, timeout=120)
+    check_tian_case(tmp_path)
+
+
+# BENCHES
+
+def step_response(time, start, tau, final=1.2):
+    return np.where(time < start, 0.0, final * (1 - np.exp(-np.clip(time - start, 0, None) / tau)))
+
+
+def enable_source(time, edge, low=0.3, high=1.0, rise=10e-9):
+    return low + (high - low) * np.clip((time - edge + rise / 2) / rise, 0, 1)
+
+
+def test_wake_bench(tmp_path):
+    time = np.linspace(0, 7e-6, 3501)
+    vout = step_response(time, 1.2e-6, 0.1e-6) + 0.05 * np.exp(-((time - 3e-6) / 0.1e-6) ** 2)
+    write_wrdata(tmp_path / "wake_enable.txt", {"time": time, "v(ensrc)": enable_source(time, 1e-6), "v(vout)": vout})
+    time = np.linspace(0, 16e-6, 3201)
+    vout = step_response(time, 5e-6, 1e-6) + 0.08 * np.exp(-((time - 13e-6) / 0.3e-6) ** 2)
+    write_wrdata(tmp_path / "wake_supply.txt", {"time": time, "v(vsrc)": np.minimum(time / 10e-6, 1) * 1.8, "v(vout)": vout})
+    result = measure.bench_wake(tmp_path)
+    assert [name for name, _ in result] == ["t_wake_us", "vout_peak", "vout_peak"]
+    # The 50 mV bump at 3 us keeps VOUT outside 24 mV until 3 us + 0.1 us sqrt(ln(50/24)).
+    assert result[0][1] == pytest.approx(2.0 + 0.1 * math.sqrt(math.log(50 / 24)), abs=2e-3)
+    assert result[1][1] == pytest.approx(1.25, abs=1e-4)
+    assert result[2][1] == pytest.approx(1.28, abs=1e-3)
+
+
+def test_wake_bench_fails_on_a_dead_regulator(tmp_path):
+    time = np.linspace(0, 7e-6, 3501)
+    write_wrdata(tmp_path / "wake_enable.txt", {"time": time, "v(ensrc)": enable_source(time, 1e-6), "v(vout)": 0 * time})
+    with pytest.raises(MeasureError, match="not regulating"):
+        measure.bench_wake(tmp_path)
+
+
+def test_wake_bench_fails_without_the_supply_run(tmp_path):
+    time = np.linspace(0, 7e-6, 3501)
+    write_wrdata(tmp_path / "wake_enable.txt", {"time": time, "v(ensrc)": enable_source(time, 1e-6),
+                                                "v(vout)": step_response(time, 1.2e-6, 0.25e-6)})
+    with pytest.raises(MeasureError, match="wake_supply.txt: no such file"):
+        measure.bench_wake(tmp_path)
+
+
+def test_startup_bench(tmp_path):
+    time = np.linspace(0, 4e-6, 4001)
+    current = step_response(time, 1.1e-6, 0.1e-6, 1.0e-6)
+    nominal = np.full_like(time, 1.0)
+    write_wrdata(tmp_path / "startup_enable.txt", {"time": time, "v(ensrc)": enable_source(time, 1e-6),
+                                                   "i(vamp)": current, "v(nominal)": nominal})
+    time = np.linspace(0, 14e-6, 2801)
+    supply = 1.8 * np.clip((time - 0.5e-6) / 10e-6, 0, 1)
+    current = step_response(time, 9.6e-6, 0.2e-6, 1.2e-6)
+    write_wrdata(tmp_path / "startup_supply.txt", {"time": time, "v(vin)": supply, "i(vamp)": current,
+                                                   "v(nominal)": np.full_like(time, 1.0)})
+    (enable, ramp) = [value for _, value in measure.bench_startup(tmp_path)]
+    # 90 % of 1 uA: 0.1 + 0.1 ln(10) us after the EN edge, and 1.2 uA reaches 0.9 uA
+    # at 9.6 + 0.2 ln 4 us, 0.1 us after VIN passes 1.62 V at 9.5 us.
+    assert enable == pytest.approx(0.1 + 0.1 * math.log(10), abs=2e-3)
+    assert ramp == pytest.approx(0.1 + 0.2 * math.log(4), abs=2e-3)
+
+
+def test_startup_bench_fails_when_the_core_stays_off(tmp_path):
+    time = np.linspace(0, 4e-6, 4001)
+    leakage = np.full_like(time, 1e-12)
+    write_wrdata(tmp_path / "startup_enable.txt", {"time": time, "v(ensrc)": enable_source(time, 1e-6),
+                                                   "i(vamp)": leakage, "v(nominal)": 1 + 0 * time})
+    with pytest.raises(MeasureError, match="never rises"):
+        measure.bench_startup(tmp_path)
+
+
+def test_psrr_bench(tmp_path):
+    freq = np.logspace(3, 8, 101)
+    v_in = np.ones_like(freq) * (1 + 0j)
+    v_out = 10 ** (-50 / 20) * (1 + 1j * freq / 1e5)     # 50 dB, falling 20 dB/decade above 100 kHz
+    write_wrdata(tmp_path / "psrr_op.txt", {"vsrc": [1.8], "vout_op": [1.199]})
+    write_wrdata(tmp_path / "psrr_ac.txt", {"frequency": freq, "v(vin)": v_in, "v(vout)": v_out})
+    (low, high) = [value for _, value in measure.bench_psrr(tmp_path)]
+    assert low == pytest.approx(50 - 10 * math.log10(1.01), abs=1e-3)
+    assert high == pytest.approx(50 - 10 * math.log10(101), abs=2e-2)
+
+
+def test_psrr_bench_fails_off_the_regulating_point(tmp_path):
+    freq = np.logspace(3, 8, 101)
+    write_wrdata(tmp_path / "psrr_op.txt", {"vsrc": [1.8], "vout_op": [0.02]})
+    write_wrdata(tmp_path / "psrr_ac.txt", {"frequency": freq, "v(vin)": freq * 0 + 1j, "v(vout)": freq * 0 + 1e-3j})
+    with pytest.raises(MeasureError, match="not regulating"):
+        measure.bench_psrr(tmp_path)
+
+
+def test_iq_bench(tmp_path):
+    time = np.linspace(0, 8e-6, 801)
+    load = np.full_like(time, 52e-6)
+    supply = -(load + 47e-6 + 1e-6 * np.sin(2 * np.pi * time / 1e-6))
+    write_wrdata(tmp_path / "iq.txt", {"time": time, "i(vsup)": supply, "i(vload)": load, "v(vout)": 1.2 + 0 * time})
+    assert measure.bench_iq(tmp_path) == [("ignd_ua", pytest.approx(47.0, abs=1e-3))]
+
+
+def test_shutdown_bench(tmp_path):
+    time = np.linspace(0, 60e-6, 6001)
+    vout = np.where(time < 5e-6, 1.2, 1.2 * np.exp(-(time - 5e-6) / 1e-6))
+    supply = -np.where(time < 5e-6, 100e-6, 3e-9 + 1e-6 * np.exp(-(time - 5e-6) / 2e-6))
+    write_wrdata(tmp_path / "shutdown.txt", {"time": time, "i(vsup)": supply, "v(vout)": vout})
+    assert measure.bench_shutdown(tmp_path) == [("isd_na", pytest.approx(3.0, abs=1e-3))]
+    write_wrdata(tmp_path / "shutdown.txt", {"time": time, "i(vsup)": supply, "v(vout)": 0 * time})
+    with pytest.raises(MeasureError, match="before EN falls"):
+        measure.bench_shutdown(tmp_path)
+
+
+def test_function_bench(tmp_path):
+    time = np.linspace(0, 29e-6, 5801)
+    vout = np.interp(time, [0, 1e-6, 2e-6, 6e-6, 7e-6, 11e-6, 12e-6, 13e-6, 16e-6, 17e-6, 24e-6, 25e-6, 29e-6],
+                     [0, 0, 1.2, 1.2, 1.19, 1.19, 1.21, 1.2, 1.2, 0.0, 0.0, 1.201, 1.201])
+    write_wrdata(tmp_path / "function.txt", {"time": time, "v(vout)": vout})
+    assert [value for _, value in measure.bench_function(tmp_path)] == pytest.approx([1.2, 1.19, 1.2, 1.201])
+
+
+def test_function_bench_fails_when_unsettled_or_never_asleep(tmp_path):
+    time = np.linspace(0, 29e-6, 5801)
+    vout = 1.2 + 0.01 * np.sin(2 * np.pi * time / 0.3e-6) * (time > 15e-6)
+    write_wrdata(tmp_path / "function.txt", {"time": time, "v(vout)": vout})
+    with pytest.raises(MeasureError, match="EN low did not turn"):
+        measure.bench_function(tmp_path)
+    vout = np.where((time > 17e-6) & (time < 24.5e-6), 0.0, vout)
+    write_wrdata(tmp_path / "function.txt", {"time": time, "v(vout)": vout})
+    with pytest.raises(MeasureError, match="has not settled"):
+        measure.bench_function(tmp_path)
+
+
+def test_dc_bench(tmp_path):
+    time = np.linspace(0, 5e-6, 1001)
+    write_wrdata(tmp_path / "dc.txt", {"time": time, "v(vout)": step_response(time, 0.5e-6, 0.3e-6, 1.21)})
+    assert measure.bench_dc(tmp_path) == [("vout", pytest.approx(1.21, abs=1e-5))]
+    write_wrdata(tmp_path / "dc.txt", {"time": time, "v(vout)": step_response(time, 0.5e-6, 2e-6, 1.21)})
+    with pytest.raises(MeasureError, match="drifts"):
+        measure.bench_dc(tmp_path)
+
+
+@pytest.mark.parametrize("first, second", [(0.2, 0.1), (0.1, 0.2)])
+def test_loadstep_bench(tmp_path, first, second):
+    time = np.linspace(0, 14e-6, 2801)
+    dips = first * np.exp(-((time - 5e-6) / 0.1e-6) ** 2) + second * np.exp(-((time - 7e-6) / 0.1e-6) ** 2)
+    vout = 1.2 - 0.003 * ((time > 4e-6) & (time < 10e-6)) - dips + 0.15 * np.exp(-((time - 10.5e-6) / 0.1e-6) ** 2)
+    write_wrdata(tmp_path / "loadstep.txt", {"time": time, "v(vout)": vout})
+    assert measure.bench_loadstep(tmp_path) == [("undershoot_mv", pytest.approx(203, abs=0.5)),
+                                                ("overshoot_mv", pytest.approx(153, abs=0.5))]
+
+
+def write_loop_case(folder, loads, vout_op=1.2):
+    freq = np.logspace(2, 9, 141)
+    s = 2j * np.pi * freq
+    margins = {}
+    for index, load in enumerate(loads):
+        write_wrdata(folder / f"loop_op_{load}.txt", {"vout_op": [vout_op]})
+        for point, pole in (("vout", 2e6 * (index + 1)), ("fb", 5e6)):
+            gm = 1e-3 / (1 + s / (2 * np.pi * pole))
+            v_inj, v_ret, i_probe = transconductor_runs(freq, gm, 1e-9 + s * 1e-13, 1e-7 + s * 2e-11)
+            write_wrdata(folder / f"loop_{point}_{load}.txt", {"frequency": freq, "vinj": v_inj, "vret": v_ret, "iprobe": i_probe})
+            margins[point, load] = measure.phase_margin(freq, gm / (1e-9 + 1e-7 + s * 2.01e-11))[1]
+    return margins
+
+
+def test_loop_bench_prints_every_load_and_break(tmp_path):
+    margins = write_loop_case(tmp_path, ["5m", "50u", "500u"])
+    result = measure.bench_loop(tmp_path)
+    expected = [margins[point, load] for load in ("50u", "500u", "5m") for point in ("fb", "vout")]
+    assert [value for name, value in result if name == "pm_deg"] == pytest.approx(expected, abs=1e-6)
+    assert len(set(round(value, 3) for value in expected)) == 4
+
+
+def test_loop_bench_checks_the_operating_point(tmp_path):
+    write_loop_case(tmp_path, ["50u"], vout_op=0.0)
+    with pytest.raises(MeasureError, match="not regulating"):
+        measure.bench_loop(tmp_path)
+    with pytest.raises(MeasureError, match="no loop"):
+        measure.bench_loop(tmp_path / "empty")
+
+
+# COMMAND LINE
+
+def test_command_line_prints_figures(tmp_path):
+    write_loop_case(tmp_path, ["1m"])
+    result = run_cli("loop", folder=tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert [name for name, _ in figures(result.stdout)] == ["pm_deg", "crossover_mhz"] * 2
+
+
+def test_command_line_fails_loudly(tmp_path):
+    result = run_cli("iq", folder=tmp_path)
+    assert result.returncode == 1
+    assert result.stdout == ""
+    assert "iq.txt: no such file" in result.stderr
+    assert run_cli("iq").returncode == 2
+    assert run_cli("nonsense", str(tmp_path)).returncode == 2
