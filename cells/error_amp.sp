@@ -13,11 +13,11 @@ xmif FF FB TAIL TAIL sg13_lv_pmos w=20u l=1u as=6.8p ad=6.8p ps=40.68u pd=40.68u
 xmir FR VREF TAIL TAIL sg13_lv_pmos w=20u l=1u as=6.8p ad=6.8p ps=40.68u pd=40.68u         ; lv, matches xmif; VREF is 0.6 V or 0 in every mode
 xmis FR RAMP TAIL TAIL sg13_lv_pmos w=20u l=1u as=6.8p ad=6.8p ps=40.68u pd=40.68u         ; lv, soft-start input; RAMP is clamped near VREF + 0.45 V in operation and 0 in shutdown
 xmnf FF BN VSS VSS sg13_hv_nmos w=16u l=2u as=5.44p ad=5.44p ps=32.68u pd=32.68u           ; 4 uA, twice the half tail
-xmnr FR BN VSS VSS sg13_hv_nmos w=16u l=2u as=5.44p ad=5.44p ps=32.68u pd=32.68u
+xmnr FR BN VSS VSS sg13_hv_nmos w=16u l=2u as=5.44p ad=5.44p ps=32.68u pd=32.68u           ; matches xmnf
 xmcf D1 BNC FF VSS sg13_hv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u             ; cascode, 0.2 uA/sq
-xmcr N1 BNC FR VSS sg13_hv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xmcr N1 BNC FR VSS sg13_hv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u             ; matches xmcf
 xmld D1 D1 VIN VIN sg13_hv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u            ; FB side is the mirror input, so N1 rises with VOUT
-xmlr N1 D1 VIN VIN sg13_hv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmlr N1 D1 VIN VIN sg13_hv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u            ; matches xmld, long for gain
 
 * SECOND STAGE
 xmcs N2 N1 VIN VIN sg13_hv_pmos w=60u l=1u as=20.4p ad=20.4p ps=120.7u pd=120.7u           ; 5 uA at 50 uA load, 310 uA at 5 mA
@@ -42,7 +42,7 @@ xmk2 BK ENI VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68
 
 * SHUTDOWN
 xsn1 N1 ENI VIN VIN sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u          ; second stage off
-xsn2 N2 ENB VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsn2 N2 ENB VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u          ; mirror off
 xst TAIL ENB VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u          ; input pair and folding nodes defined, lv pairs at most VREF
 xsb IBIAS ENI VIN VIN sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u          ; current sources hard off
 xsy Y ENI VIN VIN sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u             ; xmf2 holds X at VSS, so Cc starts charged to VIN and X cannot kick N1 down at wake

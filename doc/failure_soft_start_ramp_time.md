@@ -21,3 +21,5 @@ The capacitor was reduced to 0.70 pF (21.5 um square). The ss_cold budget now ho
 These come from `ngspice -b soft_start.sp` in benches/blocks. The ss_cold and ff_hot rows are the same testbench with the .lib lines changed to mos_ss and cap_wcs (mos_ff and cap_bcs), `.param vdd` and `ibias` set to 1.62 V and 0.75 uA (1.98 V and 1.25 uA), and `.temp` set to -40 (85). Twenty mismatch samples at ss_cold (mos_ss_mismatch, seeds 1 to 20, mismatch switched off in the testbench's own sink mirror) spread from 0.70 to 0.76 us.
 
 Note that the error amplifier's soft-start input device and its wire load can present more than the 50 fF used here. With 80 fF the ss_cold time grows to 0.75 us, so the margin must be checked again in the wake testbench.
+
+The finished bias block gives 0.70 uA at ss_cold rather than 0.75 uA. In the CI run the wake bench, which includes the ramp, takes 1.65 us at ss_cold against the 2 us row.

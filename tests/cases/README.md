@@ -1,0 +1,3 @@
+# Test inputs
+
+The netlists, raw files and wrdata files here are written for the unit tests in `tests/`. Two are simulator output, made by the deck beside them: `lv_stress/ngspice/stress.raw` by `ngspice -b run.sp` in that folder, and `measure/tian_loop.txt` by `ngspice -b tian_loop.sp`. The rest are typed by hand.
