@@ -1,4 +1,3 @@
-import importlib.util
 import os
 import shutil
 import subprocess
@@ -6,14 +5,11 @@ import sys
 from pathlib import Path
 
 import pytest
+from script_module import load_script
 
-ROOT = Path(__file__).resolve().parents[1]
-SCRIPT = ROOT / "scripts" / "lv_stress.py"
 CASES = Path(__file__).resolve().parent / "cases" / "lv_stress"
 
-spec = importlib.util.spec_from_file_location("lv_stress", SCRIPT)
-lv_stress = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(lv_stress)
+lv_stress, SCRIPT = load_script("lv_stress")
 
 
 def pair_names(worst):

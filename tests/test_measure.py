@@ -1,4 +1,3 @@
-import importlib.util
 import math
 import os
 import shutil
@@ -8,14 +7,11 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+from script_module import load_script
 
-ROOT = Path(__file__).resolve().parents[1]
-SCRIPT = ROOT / "scripts" / "measure.py"
 CASES = Path(__file__).resolve().parent / "cases" / "measure"
 
-spec = importlib.util.spec_from_file_location("measure", SCRIPT)
-measure = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(measure)
+measure, SCRIPT = load_script("measure")
 
 MeasureError = measure.MeasureError
 
