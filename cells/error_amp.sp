@@ -32,13 +32,15 @@ xmty Y N1 VIN VIN sg13_hv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u  
 xmtx X N1 VIN VIN sg13_hv_pmos w=1.9u l=1u as=0.646p ad=0.646p ps=4.48u pd=4.48u           ; load-tracking part, 1/32 of xmcs
 xmf1 Y FBC X VSS sg13_hv_nmos w=40u l=1u as=13.6p ad=13.6p ps=80.68u pd=80.68u             ; deep weak inversion keeps X high
 xmf2 X Y VSS VSS sg13_hv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u                ; strong inversion lifts Y above X
-xcc N1 X cap_cmim w=40u l=40u                                                               ; 2.4 pF, sets the crossover with gm of xmif
+xcc N1 X cap_cmim w=42u l=42u                                                               ; 2.65 pF, sets the crossover with gm of xmif
 
 * WAKE BOOST
 * N1 starts at VIN after shutdown and must fall by one PMOS threshold before the second stage conducts.
-* While N2 is still near VSS this weak PMOS helps pull N1 down, and it turns itself off as N2 rises.
-xmk1 N1 N2 BK VIN sg13_hv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u              ; weak, off in regulation at every load
-xmk2 BK ENI VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u          ; no path from VIN in shutdown
+* While N2 is still near VSS and VOUT is still low, this path helps pull N1 down. N2 rising turns it off,
+* and VOUT near 1.2 V keeps it off in regulation, where a leak at ff_hot would otherwise cost loop gain.
+xmk1 N1 N2 BK VIN sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u              ; sized for wake-time margin at ss_cold
+xmk3 BK FBC BK2 VIN sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u          ; wake window, off once VOUT is within a threshold of N1
+xmk2 BK2 ENI VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u         ; no path from VIN in shutdown
 
 * SHUTDOWN
 xsn1 N1 ENI VIN VIN sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u          ; second stage off

@@ -68,7 +68,7 @@ First review of the plan
    * - B2
      - The split output pole bounds the crossover near 2 MHz.
      - major
-     - 20 uA divider, crossover of the outer loop about 1.6 MHz at tt.
+     - 20 uA divider. The outer loop (FB break) crosses over near 1.6 MHz at tt.
      - loop and psrr benches, every corner, CI run
    * - B3
      - The pass device sized at the wrong corner leaves saturation at 5 mA.
@@ -106,7 +106,7 @@ Second reading of the plan
    * - R2
      - Supply rejection at 10 kHz is loop gain less 6 dB when the buffer senses the tap, which misses 40 dB at ss_cold.
      - major
-     - The buffer senses VOUT, so rejection follows the loop gain. The row still misses at ss_cold (39.0 dB), where the bias current is 30 % low.
+     - The buffer senses VOUT, so rejection follows the loop gain. The row still misses at ss_cold (38.2 dB), where the bias current is 30 % low and N1 is short of headroom at 5 mA.
      - psrr bench, every corner, CI run; listed in signoff/pending
    * - R3
      - A start-up switch from the buffer output to FBC, gated by the buffer's own node, shorts FB to ground and latches VOUT at VIN.
@@ -123,3 +123,43 @@ Second reading of the plan
      - major
      - Not built yet. The model's figure must be the absolute relative error, and its test must use a model that is too low and one that is too high.
      - listed in signoff/pending
+
+Review of the changes made in the first cut
+-------------------------------------------
+
+The changes of the first transistor-level cut (the buffer senses VOUT, the lv input pair with the clamped ramp, the new shutdown switches, the wake boost, the load-tracking buffer bias, M = 4, a 60 kOhm divider) were reviewed by a reviewer who had no part in them, with simulations of the cells as they stood.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - C1
+     - At ss, 85 C and 1.62 V with 5 mA the N1 cascode has 37 mV across it against a 152 mV saturation voltage, and the buffer's follower source has 16 mV. Supply rejection at 10 kHz falls to 22.6 dB and the low-frequency loop gain to 39.5 dB.
+     - major
+     - Not fixed yet. The crossing is kept as a project row.
+     - project row psrr_10k_slow_hot (ss_cold with 85 C), CI run; listed in signoff/pending
+   * - C2
+     - VIN dips from 1.8 V to 1.1 V for 4 us with EN high and 1 mA. N1 winds down to VSS in dropout and VOUT peaks at 1.62 V at tt when VIN returns.
+     - major
+     - Not fixed yet. The amplifier needs an anti-windup path or a soft-start that re-arms in dropout. The case is kept as a project row.
+     - dip bench, project row dip_peak, every corner, CI run; listed in signoff/pending
+   * - C3
+     - The release from 5 mA to 50 uA overshoots to 1.33 V at tt and 1.34 V at ss_cold.
+     - minor
+     - No row holds it. It is stated in README.md beside the results and will go into the datasheet.
+     - loadstep bench, overshoot_mv, CI run
+   * - C4
+     - At ff_hot and 50 uA the wake boost leaked 161 nA in regulation, which cut the low-frequency loop gain to 50.7 dB and moved VOUT by 6 mV over the supply range.
+     - minor
+     - A series PMOS gated by VOUT now closes the boost path once VOUT is within a threshold of N1, so the boost no longer leaks in regulation (no VOUT change at ff_hot and 50 uA when the path is removed). Without the leak the phase margin at ff_hot and 50 uA fell from 50.5 to 47.3 deg, and Cc went from 2.4 to 2.65 pF to win it back.
+     - loop bench, every corner, CI run
+   * - C5
+     - A high-impedance VREF (1 GOhm to 0 V) is bootstrapped by the input pair to about 1.1 V after EN, VOUT runs to 1.78 V and the lv ramp clamp sees 1.58 V.
+     - minor
+     - VREF must be driven at DC through at most the 10 kOhm the benches use. This is a condition of use, stated in README.md.
+     - none; a condition of use

@@ -336,6 +336,17 @@ def bench_wake(folder):
     return figures
 
 
+DIP_START = 6e-6            # VIN starts to fall, see benches/dip.sp
+
+
+def bench_dip(folder):
+    time, vout = load(folder, "dip.txt", ["time", "v(vout)"])
+    check_settled(time, vout, DIP_START - 1e-6, DIP_START)
+    check_regulating(windowed_average(time, vout, DIP_START - 1e-6, DIP_START), "before the dip")
+    check_regulating(windowed_average(time, vout, time[-1] - 1e-6, time[-1]), "at the end of the dip run")
+    return [("vout_peak", peak(time, vout, DIP_START))]
+
+
 LOADSTEP_STEP = 4e-6
 LOADSTEP_RELEASE = 9e-6
 
@@ -438,6 +449,7 @@ BENCHES = {
     "function": bench_function,
     "dc": bench_dc,
     "wake": bench_wake,
+    "dip": bench_dip,
     "loadstep": bench_loadstep,
     "iq": bench_iq,
     "shutdown": bench_shutdown,

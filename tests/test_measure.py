@@ -363,6 +363,38 @@ def test_wake_bench(tmp_path):
     assert result[2][1] == pytest.approx(1.28, abs=1e-3)
 
 
+def dip_response(time, bumps):
+    vout = step_response(time, 1.2e-6, 0.1e-6)
+    for at, height in bumps:
+        vout = vout + height * np.exp(-((time - at) / 0.2e-6) ** 2)
+    return vout
+
+
+@pytest.mark.parametrize("bumps", [((12.5e-6, 0.3), (15e-6, 0.1)), ((12.5e-6, 0.1), (15e-6, 0.3))])
+def test_dip_bench_takes_the_highest_bump(tmp_path, bumps):
+    time = np.linspace(0, 20e-6, 10001)
+    write_wrdata(tmp_path / "dip.txt", {"time": time, "v(vout)": dip_response(time, bumps)})
+    assert measure.bench_dip(tmp_path) == [("vout_peak", pytest.approx(1.5, abs=1e-3))]
+
+
+def test_dip_bench_ignores_the_wake_before_the_dip(tmp_path):
+    time = np.linspace(0, 20e-6, 10001)
+    write_wrdata(tmp_path / "dip.txt", {"time": time, "v(vout)": dip_response(time, ((2e-6, 0.4), (13e-6, 0.05)))})
+    assert measure.bench_dip(tmp_path) == [("vout_peak", pytest.approx(1.25, abs=1e-3))]
+
+
+def test_dip_bench_fails_on_a_dead_regulator(tmp_path):
+    time = np.linspace(0, 20e-6, 10001)
+    write_wrdata(tmp_path / "dip.txt", {"time": time, "v(vout)": 0 * time})
+    with pytest.raises(MeasureError, match="not regulating"):
+        measure.bench_dip(tmp_path)
+
+
+def test_dip_bench_fails_without_its_file(tmp_path):
+    with pytest.raises(MeasureError, match="dip.txt: no such file"):
+        measure.bench_dip(tmp_path)
+
+
 def test_wake_bench_fails_on_a_dead_regulator(tmp_path):
     time = np.linspace(0, 7e-6, 3501)
     write_wrdata(tmp_path / "wake_enable.txt", {"time": time, "v(ensrc)": enable_source(time, 1e-6), "v(vout)": 0 * time})

@@ -23,7 +23,7 @@ The error amplifier is a PMOS-input folded cascode followed by a common-source P
 | VIN | supply | 1.62 to 1.98 V | input supply of every block |
 | VSS | ground | 0 V | substrate and return |
 | EN | input | low at most 0.3 V, high from 1.0 V to VIN | enable |
-| VREF | input | 0.6 V | reference, seen only by gates |
+| VREF | input | 0.6 V | reference, seen only by gates; must be driven at DC through 10 kOhm or less |
 | VOUT | output | 1.20 V, 50 uA to 5 mA | regulated output, 50 pF of cap_cmim on chip |
 
 ## Results
@@ -33,20 +33,32 @@ Every figure below comes from `signoff run signoff/ldo.toml` on the schematic (t
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
 | function_typical, VOUT at each settled checkpoint | 1.164 to 1.236 V | 1.1996 to 1.2002 | | | met |
-| function | 1.164 to 1.236 V | 1.1996 to 1.2002 | 1.1996 to 1.2001 | 1.1996 to 1.2067 | met |
-| vout_accuracy, mean and 3 sigma over line, load and temperature | 1.164 to 1.236 V | 1.1852 to 1.2152 | 1.1837 to 1.2143 | 1.1853 to 1.2209 | met |
-| wake_time, 1 mA | at most 2 us | 0.97 | 1.65 | 0.63 | met |
-| wake_peak, after EN and after a VIN ramp | at most 1.32 V | 1.228 | 1.226 | 1.335 | missed at ff_hot, pending |
-| load_undershoot, 50 uA to 5 mA in 1 us | at most 250 mV | 158 | 155 | 161 | met |
-| phase_margin, worst of 7 loads and 2 breaks | at least 45 deg | 53.9 | 59.5 | 50.5 | met |
+| function | 1.164 to 1.236 V | 1.1996 to 1.2002 | 1.1996 to 1.2001 | 1.1996 to 1.2003 | met |
+| vout_accuracy, mean and 3 sigma over line, load and temperature | 1.164 to 1.236 V | 1.1848 to 1.2139 | 1.1833 to 1.2138 | 1.1850 to 1.2139 | met |
+| wake_time, 1 mA | at most 2 us | 0.89 | 1.56 | 0.60 | met |
+| wake_peak, after EN and after a VIN ramp | at most 1.32 V | 1.230 | 1.228 | 1.341 | missed at ff_hot, pending |
+| load_undershoot, 50 uA to 5 mA in 1 us | at most 250 mV | 164 | 161 | 165 | met |
+| phase_margin, worst of 7 loads and 2 breaks | at least 45 deg | 56.3 | 61.7 | 49.0 | met |
 | ground_current, 50 uA load | at most 80 uA | 61.1 | | | met |
 | shutdown_current, 85 C and 1.98 V | at most 200 nA | 3.6 | 1.7 | 9.8 | met |
-| psrr_10k, 5 mA | at least 40 dB | 42.3 | 39.0 | 44.5 | missed at ss_cold, pending |
-| psrr_1m, 5 mA (stretch) | at least 20 dB | 3.2 | 0.8 | 5.1 | missed, gates nothing |
+| psrr_10k, 5 mA | at least 40 dB | 41.4 | 38.2 | 43.7 | missed at ss_cold, pending |
+| psrr_1m, 5 mA (stretch) | at least 20 dB | 2.6 | 0.3 | 4.4 | missed, gates nothing |
 | lv_stress, 1.98 V | at most 1.32 V | 1.038 | 1.092 | 0.978 | met |
 | bias_startup, after EN and after a VIN ramp | at most 1 us | 0.013 | 0.153 | 0.010 | met |
 | model_undershoot | at most 20 % | | | | not built, pending |
-| wake_time_slow_cold_high_supply (project row, ss and -40 C at 1.98 V) | at most 2 us | | 1.30 | | met |
+| wake_time_slow_cold_high_supply (project row, ss and -40 C at 1.98 V) | at most 2 us | | 1.17 | | met |
+| dip_peak (project row, VIN dips to 1.1 V for 4 us with EN high, 1 mA) | at most 1.32 V | 1.664 | 1.575 | 1.631 | missed, pending |
+| psrr_10k_slow_hot (project row, ss and 85 C at 1.62 V, 5 mA) | at least 40 dB | | 22.5 | | missed, pending |
+
+The load release from 5 mA back to 50 uA is not a row. It overshoots by 142 mV at tt, 154 mV at ss_cold and 131 mV at ff_hot (loadstep bench, `overshoot_mv`, same run), so VOUT briefly reaches about 1.34 V. The stretch row psrr_1m is far from its 20 dB, because the loop gain has fallen to near unity at 1 MHz.
+
+Conditions of use and known limits:
+- VREF must be driven. A high-impedance VREF is pulled up by the input pair after EN and VOUT runs towards VIN.
+- An EN-low pulse of any length restarts the soft start, so VOUT falls and ramps again. A 20 ns pulse took VOUT to 0.48 V at tt with 1 mA.
+- A supply dip into dropout with EN high ends in an overshoot when VIN returns (1.66 V at tt for a dip to 1.1 V, dip bench), which is listed in `signoff/pending`.
+- At ss_cold a wake-up into a 5 mA load takes about 2.05 us.
+
+The EN pulse and the 5 mA wake-up figures come from review simulations of the cells just before Cc went to 2.65 pF and the wake boost gained its ramp gate, not from CI. The dip figure comes from the CI run.
 
 Open items, each with its reason, are in `signoff/pending`, which CI prints. Design notes and failures met along the way are in `doc/`, and the review of the plan is in `doc/design_review.rst`.
 

@@ -10,7 +10,7 @@ The adaptive sink devices were 2u/0.5u and carried about 15 uA each at 5 mA, so 
 
 ## Fix
 
-The adaptive devices were removed. The second stage now uses M = 4 with a 60 um common-source PMOS, Cc is 2.4 pF and the divider draws 20 uA. With those changes the rejection is about 42 dB at tt and 44.5 dB at ff_hot, while ss_cold still misses (listed in signoff/pending).
+The adaptive devices were removed. The second stage now uses M = 4 with a 60 um common-source PMOS and the divider draws 20 uA. With Cc at 2.4 pF the rejection was 42.3 dB at tt and 44.5 dB at ff_hot in the CI run, while ss_cold still missed (listed in signoff/pending). Cc was later raised to 2.65 pF for phase margin, and README.md gives the figures of the current cells.
 
 ## Runs
 

@@ -10,7 +10,7 @@ N1 starts at VIN after shutdown and has to fall by about one PMOS threshold befo
 
 ## Fix
 
-A weak PMOS (1u/4u) from N1 to VSS, with its gate on N2 and its source path enabled by ENI, pulls N1 down while N2 is still near VSS, which is only true before the second stage conducts. It turns itself off as N2 rises and is off in regulation at every load. The same scratch run then took 1.37 us. In the CI run the wake takes 0.97 us at tt and 1.65 us at ss_cold.
+A weak PMOS (1u/4u) from N1 towards VSS, with its gate on N2, pulls N1 down while N2 is still near VSS, which is only true before the second stage conducts. It turns itself off as N2 rises. The same scratch run then took 1.37 us. A later review found that at ff_hot and 50 uA the device still leaked 161 nA in regulation, so the path now also runs through a PMOS gated by VOUT, which is off once VOUT is within a PMOS threshold of N1, and through an NMOS switched by ENI. With the leak gone, the boost device was made stronger (4u/2u).
 
 ## Runs
 

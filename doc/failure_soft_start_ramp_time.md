@@ -22,4 +22,4 @@ These come from `ngspice -b soft_start.sp` in benches/blocks. The ss_cold and ff
 
 Note that the error amplifier's soft-start input device and its wire load can present more than the 50 fF used here. With 80 fF the ss_cold time grows to 0.75 us, so the margin must be checked again in the wake testbench.
 
-The finished bias block gives 0.70 uA at ss_cold rather than 0.75 uA. In the CI run the wake bench, which includes the ramp, takes 1.65 us at ss_cold against the 2 us row.
+The finished bias block gives 0.70 uA at ss_cold rather than 0.75 uA. In the CI run the wake bench, which includes the ramp, takes 1.56 us at ss_cold against the 2 us row.
