@@ -156,7 +156,7 @@ The changes of the first transistor-level cut (the buffer senses VOUT, the lv in
    * - C4
      - At ff_hot and 50 uA the wake boost leaked 161 nA in regulation, which cut the low-frequency loop gain to 50.7 dB and moved VOUT by 6 mV over the supply range.
      - minor
-     - A series PMOS gated by VOUT now closes the boost path once VOUT is within a threshold of N1, so the boost no longer leaks in regulation (no VOUT change at ff_hot and 50 uA when the path is removed). Without the leak the phase margin at ff_hot and 50 uA fell from 50.5 to 47.3 deg, and Cc went from 2.4 to 2.65 pF to win it back.
+     - A series PMOS gated by VOUT now closes the boost path once VOUT is within a threshold of N1, so the boost no longer leaks in regulation (no VOUT change at ff_hot and 50 uA when the path is removed). A first version gated by RAMP closed the leak too, and the phase margin at ff_hot and 50 uA then fell from 50.5 to 47.3 deg, so Cc went from 2.4 to 2.65 pF. With the VOUT gate and the larger Cc the CI run reads 49.0 deg there.
      - loop bench, every corner, CI run
    * - C5
      - A high-impedance VREF (1 GOhm to 0 V) is bootstrapped by the input pair to about 1.1 V after EN, VOUT runs to 1.78 V and the lv ramp clamp sees 1.58 V.

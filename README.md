@@ -58,7 +58,7 @@ Conditions of use and known limits:
 - A supply dip into dropout with EN high ends in an overshoot when VIN returns (1.66 V at tt for a dip to 1.1 V, dip bench), which is listed in `signoff/pending`.
 - At ss_cold a wake-up into a 5 mA load takes about 2.05 us.
 
-The EN pulse and the 5 mA wake-up figures come from review simulations of the cells just before Cc went to 2.65 pF and the wake boost gained its ramp gate, not from CI. The dip figure comes from the CI run.
+The EN pulse and the 5 mA wake-up figures come from review simulations of the cells just before Cc went to 2.65 pF and the wake boost gained its VOUT gate, not from CI. The dip figure comes from the CI run.
 
 Open items, each with its reason, are in `signoff/pending`, which CI prints. Design notes and failures met along the way are in `doc/`, and the review of the plan is in `doc/design_review.rst`.
 
