@@ -2,11 +2,13 @@
 SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
 CONFIG := signoff/ldo.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= function
 CORNER ?= tt
 BLOCKS := $(basename $(notdir $(wildcard benches/blocks/*.sp)))
+JOBS ?= $(shell nproc)
 
-.PHONY: all demo test unit signoff sim blocks lock clean
+.PHONY: all demo test unit signoff sim blocks crossings lock clean
 
 all: test
 
@@ -14,14 +16,17 @@ all: test
 demo:
 	signoff sim $(CONFIG) function --corner tt
 
-# Unit tests of the measurement code, then the whole sign-off
+# Unit tests of the measurement code, then the whole sign-off of every configuration
 test: unit signoff
 
 unit:
 	python3 -m pytest -q tests
 
+# Every configuration runs even when an earlier one fails
 signoff:
-	signoff run $(CONFIG)
+	@status=0; for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; signoff run $$config || status=1; \
+	done; exit $$status
 
 # One bench at one corner while designing
 sim:
@@ -37,6 +42,18 @@ blocks:
 	  (cd build/blocks/$$block/benches/blocks && PDK=ihp-sg13g2 ngspice -b $$block.sp > $$block.log 2>&1; status=$$?; \
 	   grep -E '^[a-z_0-9]+ *= ' $$block.log; exit $$status) || exit 1; \
 	done
+
+# Block and system benches once at each crossing in benches/crossings.toml, outside CI
+crossings:
+	python3 scripts/crossings.py -j $(JOBS)
+
+# Error amplifier GDS from its Magic script, never committed
+.PHONY: layout
+layout:
+	mkdir -p build/layout
+	rm -f build/layout/error_amp.gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/error_amp.tcl < /dev/null > build/layout/error_amp.log 2>&1
+	test -s build/layout/error_amp.gds || { tail -20 build/layout/error_amp.log; exit 1; }
 
 lock:
 	signoff lock

@@ -1,4 +1,4 @@
-Bostrel ground current at 50 uA load
+Bostrel ground current at 50 uA and 5 mA load
 .lib cornerMOShv.lib mos_tt
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
@@ -39,6 +39,17 @@ if time[length(time)-1] ge 7.99u
   wrdata iq.txt i(vsup) i(vload) v(vout)
 else
   echo "Error: the transient stopped early"
+end
+destroy all
+
+* FULL LOAD
+alterparam iload=5m
+reset
+tran 2n 8u
+if time[length(time)-1] ge 7.99u
+  wrdata iq_5m.txt i(vsup) i(vload) v(vout)
+else
+  echo "Error: the 5 mA transient stopped early"
 end
 .endc
 .end

@@ -6,12 +6,6 @@ Bostrel bias start-up from zero currents, after EN and after a supply ramp
 .param supply_ramp=0
 .option method=gear reltol=1e-4
 
-* NOMINAL IBAMP CURRENT
-* The bias design gives 0.70, 1.00 and 1.36 uA at ss_cold, tt and ff_hot. ngspice knows
-* temper only at run time, so a behavioural source picks the value and writes it as v(nominal) in uA.
-.param nominal_cold=0.70 nominal_typical=1.0 nominal_hot=1.36
-bnominal nominal 0 v = temper < 0 ? {nominal_cold} : (temper > 50 ? {nominal_hot} : {nominal_typical})
-
 * SUPPLY
 * With supply_ramp = 1 VIN ramps from 0 to vdd between 0.5 and 10.5 us, otherwise it is steady.
 vsup vsrc 0 pwl(0 {supply_ramp ? 0 : vdd} 0.5u {supply_ramp ? 0 : vdd} 10.5u {vdd})
@@ -33,8 +27,10 @@ vamp ampdiode ibamp 0
 xssload ssdiode ssdiode vin vin sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 vsoft ssdiode ibss 0
 
-.save v(ensrc) v(vin) v(nominal) i(vamp)
+.save v(ensrc) v(vin) i(vamp)
 
+* The nominal current is IBAMP averaged over the last microsecond of each run (scripts/measure.py),
+* so each transient must run on well past the start-up.
 .control
 set wr_singlescale
 set wr_vecnames
@@ -42,7 +38,7 @@ set wr_vecnames
 * START FROM EN
 tran 1n 4u
 if time[length(time)-1] ge 3.99u
-  wrdata startup_enable.txt v(ensrc) i(vamp) v(nominal)
+  wrdata startup_enable.txt v(ensrc) i(vamp)
 else
   echo "Error: the enable transient stopped early"
 end
@@ -53,7 +49,7 @@ alterparam supply_ramp=1
 reset
 tran 1n 14u
 if time[length(time)-1] ge 13.99u
-  wrdata startup_supply.txt v(vin) i(vamp) v(nominal)
+  wrdata startup_supply.txt v(vin) i(vamp)
 else
   echo "Error: the supply-ramp transient stopped early"
 end

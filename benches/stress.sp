@@ -36,7 +36,7 @@ vload vout sink 0
 * Only the nets of sg13_lv devices are kept. The post script finds every lv device in
 * the netlist and fails if one of its nets is missing here, so a new lv device must be added.
 .save v(xdut.xcore.xamp.tail) v(xdut.xcore.xamp.ff) v(xdut.xcore.xamp.fr) v(xdut.fb)
-.save v(xdut.xcore.ramp) v(vref)
+.save v(xdut.xcore.ramp) v(vref) v(xdut.xcore.xamp.ot) v(xdut.xcore.xamp.oz)
 
 .control
 set filetype=ascii

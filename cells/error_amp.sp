@@ -23,7 +23,8 @@ xmlr N1 D1 VIN VIN sg13_hv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u 
 xmcs N2 N1 VIN VIN sg13_hv_pmos w=60u l=1u as=20.4p ad=20.4p ps=120.7u pd=120.7u           ; 5 uA at 50 uA load, 310 uA at 5 mA
 xmnd N2 N2 VSS VSS sg13_hv_nmos w=20u l=0.5u as=6.8p ad=6.8p ps=40.68u pd=40.68u           ; mirror input
 xmno GATE N2 VSS VSS sg13_hv_nmos w=80u l=0.5u ng=4 as=21.2p ad=15.2p ps=122.1u pd=81.52u   ; M = 4, so little gate load on N2 at light load
-xmdl GATE GATE VIN VIN sg13_hv_pmos w=150u l=0.45u ng=15 as=30p ad=30p ps=166u pd=166u      ; pass device mirrors it, N = 4
+xmdl GATE GATE VIN VIN sg13_hv_pmos w=225u l=0.45u ng=15 as=45p ad=45p ps=241u pd=241u      ; pass device mirrors it, N = 4
+xmpu GATE IBIAS VIN VIN sg13_hv_pmos w=13u l=0.5u ng=2 as=2.76p ad=2.21p ps=19.3u pd=14.1u      ; about 20 uA that xmno must sink, for drive-chain gm at light load; short, because gate area on IBIAS slows the wake
 
 * FVF BUFFER
 xmfy Y IBIAS VIN VIN sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u            ; 1 uA follower current
@@ -32,7 +33,10 @@ xmty Y N1 VIN VIN sg13_hv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u  
 xmtx X N1 VIN VIN sg13_hv_pmos w=1.9u l=1u as=0.646p ad=0.646p ps=4.48u pd=4.48u           ; load-tracking part, 1/32 of xmcs
 xmf1 Y FBC X VSS sg13_hv_nmos w=40u l=1u as=13.6p ad=13.6p ps=80.68u pd=80.68u             ; deep weak inversion keeps X high
 xmf2 X Y VSS VSS sg13_hv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u                ; strong inversion lifts Y above X
-xcc N1 X cap_cmim w=42u l=42u                                                               ; 2.65 pF, sets the crossover with gm of xmif
+xcc1 N1 X cap_cmim w=19.1u l=19.1u                                                          ; 2.2 pF in four units, sets the crossover with gm of xmif
+xcc2 N1 X cap_cmim w=19.1u l=19.1u                                                          ; the generator draws at most 30 um a side
+xcc3 N1 X cap_cmim w=19.1u l=19.1u
+xcc4 N1 X cap_cmim w=19.1u l=19.1u
 
 * WAKE BOOST
 * N1 starts at VIN after shutdown and must fall by one PMOS threshold before the second stage conducts.
@@ -42,11 +46,29 @@ xmk1 N1 N2 BK VIN sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u    
 xmk3 BK FBC BK2 VIN sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u          ; wake window, off once VOUT is within a threshold of N1
 xmk2 BK2 ENI VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u         ; no path from VIN in shutdown
 
+* OVERSHOOT BOOST
+* A second lv pair compares FB with VREF. Its VREF side must carry more than the 3 uA sink of xoth,
+* about 21 mV of FB above VREF at tt and 17 mV at -40 C, before xod conducts, so the path is off in regulation, dropout
+* and undershoot. Above that the excess is mirrored into N1, which unwinds N1 after dropout and on a load release.
+xot OT IBIAS VIN VIN sg13_hv_pmos w=20u l=2u ng=5 as=4.76p ad=4.08p ps=29.52u pd=24.08u          ; 5 uA, five IBIAS units
+xoa VSS FB OT OT sg13_lv_pmos w=20u l=1u as=6.8p ad=6.8p ps=40.68u pd=40.68u                     ; lv as xmif, weak inversion for a sharp trip; FB at most VOUT/2, OT one Vsg above the lower gate
+xob OZ VREF OT OT sg13_lv_pmos w=20u l=1u as=6.8p ad=6.8p ps=40.68u pd=40.68u                    ; lv, matches xoa; VREF is 0.6 V or 0 in every mode, OZ at most one NMOS Vgs
+xotr OD IBIAS VIN VIN sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u                ; own 1 uA for the threshold, apart from BN
+xotd OD OD VSS VSS sg13_hv_nmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=16.68u                 ; large, because the threshold ratio sets the trip point
+xoth OZ OD VSS VSS sg13_hv_nmos w=24u l=4u ng=3 as=5.44p ad=4.08p ps=33.36u pd=24.72u            ; 3 uA threshold, three xotd units, 0.6 of the tail
+xod OZ OZ VSS VSS sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u                    ; takes only the excess above the threshold
+xom OP OZ VSS VSS sg13_hv_nmos w=10u l=1u ng=5 as=2.04p ad=1.36p ps=14.04u pd=9.36u              ; five xod units
+xokeep OP IBIAS VIN VIN sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u               ; 0.25 uA holds OP at VIN, because the diode alone settles too slowly after a VIN ramp
+xopd OP OP VIN VIN sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u                 ; output mirror input
+xopm N1 OP VIN VIN sg13_hv_pmos w=8u l=0.5u ng=4 as=1.7p ad=1.36p ps=11.7u pd=9.36u              ; four xopd units; eight set up a limit cycle in the dip recovery
+
 * SHUTDOWN
 xsn1 N1 ENI VIN VIN sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u          ; second stage off
 xsn2 N2 ENB VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u          ; mirror off
 xst TAIL ENB VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u          ; input pair and folding nodes defined, lv pairs at most VREF
 xsb IBIAS ENI VIN VIN sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u          ; current sources hard off
 xsy Y ENI VIN VIN sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u             ; xmf2 holds X at VSS, so Cc starts charged to VIN and X cannot kick N1 down at wake
+xso OZ ENB VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u          ; boost off, because OZ floats with the bias off
+xsp OP ENI VIN VIN sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u          ; boost output off at wake
 
 .ends error_amp

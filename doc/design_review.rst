@@ -58,7 +58,7 @@ First review of the plan
    * - L4
      - A start-up time measured against the run's own final current passes a core that never starts.
      - minor
-     - t_bias_us is timed to 90 % of the nominal current written in the deck for each corner. A copy of the bias block without its start-up device was simulated by hand and gave no start-up time at any corner (bias_startup_check.md).
+     - t_bias_us is timed to 90 % of the nominal current, which is IBAMP averaged over the last microsecond of the same run. A nominal outside 0.4 to 2 uA gives no time, so a core left at leakage fails. A copy of the bias block without its start-up device was simulated outside CI and gave no start-up time at any corner (bias_startup_check.md).
      - startup bench, every corner, CI run; the hand run is in bias_startup_check.md
    * - B1
      - With N = 8 the pass-gate pole at ff_hot falls below what the output pole needs.

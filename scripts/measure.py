@@ -357,17 +357,30 @@ def bench_loadstep(folder):
         check_settled(time, vout, edge - 0.5e-6, edge)
         check_regulating(sample_at(time, vout, edge), f"at {edge * 1e6:g} us")
     return [("undershoot_mv", undershoot(time, vout, LOADSTEP_STEP, LOADSTEP_RELEASE) * 1e3),
-            ("overshoot_mv", overshoot(time, vout, LOADSTEP_RELEASE, time[-1]) * 1e3)]
+            ("overshoot_mv", overshoot(time, vout, LOADSTEP_RELEASE, time[-1]) * 1e3),
+            ("release_peak_v", peak(time, vout, LOADSTEP_RELEASE, time[-1]))]
 
 
 IQ_WINDOW = (6e-6, 8e-6)
+IQ_FULL_LOAD = 5e-3
+IQ_LOAD_TOLERANCE = 0.1     # the mirrored sink must carry its bench current within this fraction
+
+
+def ground_current(folder, file_name):
+    """Input current less load current, averaged over IQ_WINDOW, and the load current itself."""
+    time, supply, load_current, vout = load(folder, file_name, ["time", "i(vsup)", "i(vload)", "v(vout)"])
+    check_regulating(windowed_average(time, vout, *IQ_WINDOW), f"in the averaging window of {file_name}")
+    drawn = -windowed_average(time, supply, *IQ_WINDOW)
+    delivered = windowed_average(time, load_current, *IQ_WINDOW)
+    return drawn - delivered, delivered
 
 
 def bench_iq(folder):
-    time, supply, load_current, vout = load(folder, "iq.txt", ["time", "i(vsup)", "i(vload)", "v(vout)"])
-    check_regulating(windowed_average(time, vout, *IQ_WINDOW), "in the averaging window")
-    drawn = -windowed_average(time, supply, *IQ_WINDOW)
-    return [("ignd_ua", (drawn - windowed_average(time, load_current, *IQ_WINDOW)) * 1e6)]
+    light, _ = ground_current(folder, "iq.txt")
+    full, delivered = ground_current(folder, "iq_5m.txt")
+    if abs(delivered - IQ_FULL_LOAD) > IQ_LOAD_TOLERANCE * IQ_FULL_LOAD:
+        raise MeasureError(f"iq_5m.txt: the load carries {delivered * 1e3:.4g} mA, not 5 mA")
+    return [("ignd_ua", light * 1e6), ("ignd_5m_ua", full * 1e6)]
 
 
 SHUTDOWN_ON = (4.5e-6, 5e-6)
@@ -391,24 +404,39 @@ def bench_psrr(folder):
             ("psrr_1m_db", rejection_db(freq, v_in, v_out, 1e6))]
 
 
+BIAS_FINAL = 1e-6          # IBAMP averaged over the last microsecond of a run is its nominal current
+BIAS_WINDOW = (0.4e-6, 2e-6)  # a nominal outside this is a dead or runaway bias, not a corner
+BIAS_DRIFT = 0.02           # largest change of IBAMP between the halves of the final microsecond
+
+
+def bias_startup_time(time, current, start):
+    """Time from start until IBAMP first reaches 90 % of the nominal current of the same run.
+
+    The nominal is the average over the last microsecond. It must lie in BIAS_WINDOW and be
+    settled, so that a core stuck at leakage or one still creeping up gives no time.
+    """
+    final_start = time[-1] - BIAS_FINAL
+    if final_start <= start:
+        raise MeasureError(f"the run ends {(time[-1] - start) * 1e6:.3g} us after the edge, too soon for a final current")
+    nominal = windowed_average(time, current, final_start, time[-1])
+    low, high = BIAS_WINDOW
+    if not low <= nominal <= high:
+        raise MeasureError(f"IBAMP ends at {nominal * 1e9:.4g} nA, outside {low * 1e6:g} to {high * 1e6:g} uA, so the bias is not running")
+    middle = final_start + BIAS_FINAL / 2
+    drift = windowed_average(time, current, middle, time[-1]) - windowed_average(time, current, final_start, middle)
+    if abs(drift) > BIAS_DRIFT * nominal:
+        raise MeasureError(f"IBAMP still moves by {drift * 1e9:.3g} nA over the last microsecond, so it has not settled")
+    return time_to_reach(time, current, 0.9 * nominal, start)
+
+
 def bench_startup(folder):
-    figures = []
-    time, enable, current, nominal = load(folder, "startup_enable.txt", ["time", "v(ensrc)", "i(vamp)", "v(nominal)"])
-    target = 0.9 * nominal_current(nominal)
-    figures.append(("t_bias_us", time_to_reach(time, current, target, edge_time(time, enable)) * 1e6))
+    time, enable, current = load(folder, "startup_enable.txt", ["time", "v(ensrc)", "i(vamp)"])
+    figures = [("t_bias_us", bias_startup_time(time, current, edge_time(time, enable)) * 1e6)]
 
-    time, supply, current, nominal = load(folder, "startup_supply.txt", ["time", "v(vin)", "i(vamp)", "v(nominal)"])
-    target = 0.9 * nominal_current(nominal)
+    time, supply, current = load(folder, "startup_supply.txt", ["time", "v(vin)", "i(vamp)"])
     supplied = first_crossing(time, supply, 0.9 * supply[-1], direction="rise")
-    figures.append(("t_bias_us", time_to_reach(time, current, target, supplied) * 1e6))
+    figures.append(("t_bias_us", bias_startup_time(time, current, supplied) * 1e6))
     return figures
-
-
-def nominal_current(nominal):
-    """The nominal IBAMP current, which the startup deck writes as a node voltage in uA."""
-    if np.ptp(nominal) > 1e-9 or not 0 < nominal[0] < 100:
-        raise MeasureError("v(nominal) is not a constant current in uA")
-    return float(nominal[0]) * 1e-6
 
 
 LOOP_FILE = re.compile(r"loop_(?P<point>[a-z0-9]+)_(?P<load>[0-9.]+[munp]?)\.txt")

@@ -410,30 +410,105 @@ def test_wake_bench_fails_without_the_supply_run(tmp_path):
         measure.bench_wake(tmp_path)
 
 
-def test_startup_bench(tmp_path):
+def write_startup(folder, enable_current=None, supply_current=None):
+    """The two startup runs: EN rising at 1 us in a 4 us run, and VIN ramping from 0.5 to 10.5 us in 14 us."""
     time = np.linspace(0, 4e-6, 4001)
-    current = step_response(time, 1.1e-6, 0.1e-6, 1.0e-6)
-    nominal = np.full_like(time, 1.0)
-    write_wrdata(tmp_path / "startup_enable.txt", {"time": time, "v(ensrc)": enable_source(time, 1e-6),
-                                                   "i(vamp)": current, "v(nominal)": nominal})
+    current = step_response(time, 1.1e-6, 0.1e-6, 1.0e-6) if enable_current is None else enable_current(time)
+    write_wrdata(folder / "startup_enable.txt", {"time": time, "v(ensrc)": enable_source(time, 1e-6), "i(vamp)": current})
     time = np.linspace(0, 14e-6, 2801)
     supply = 1.8 * np.clip((time - 0.5e-6) / 10e-6, 0, 1)
-    current = step_response(time, 9.6e-6, 0.2e-6, 1.2e-6)
-    write_wrdata(tmp_path / "startup_supply.txt", {"time": time, "v(vin)": supply, "i(vamp)": current,
-                                                   "v(nominal)": np.full_like(time, 1.0)})
+    current = step_response(time, 9.6e-6, 0.2e-6, 1.2e-6) if supply_current is None else supply_current(time)
+    write_wrdata(folder / "startup_supply.txt", {"time": time, "v(vin)": supply, "i(vamp)": current})
+
+
+def test_startup_bench(tmp_path):
+    write_startup(tmp_path)
     (enable, ramp) = [value for _, value in measure.bench_startup(tmp_path)]
-    # 90 % of 1 uA: 0.1 + 0.1 ln(10) us after the EN edge, and 1.2 uA reaches 0.9 uA
-    # at 9.6 + 0.2 ln 4 us, 0.1 us after VIN passes 1.62 V at 9.5 us.
+    # 90 % of 1 uA: 0.1 + 0.1 ln 10 us after the EN edge. The ramp run settles at 1.2 uA and
+    # reaches 1.08 uA at 9.6 + 0.2 ln 10 us, 0.1 us after VIN passes 1.62 V at 9.5 us.
     assert enable == pytest.approx(0.1 + 0.1 * math.log(10), abs=2e-3)
-    assert ramp == pytest.approx(0.1 + 0.2 * math.log(4), abs=2e-3)
+    assert ramp == pytest.approx(0.1 + 0.2 * math.log(10), abs=2e-3)
+
+
+@pytest.mark.parametrize("final", [0.45e-6, 0.63e-6, 0.89e-6, 1.07e-6, 1.36e-6, 1.9e-6])
+def test_startup_nominal_follows_the_run(tmp_path, final):
+    # The bias settles where its corner puts it, and is timed to 90 % of that.
+    write_startup(tmp_path, lambda time: step_response(time, 1.1e-6, 0.1e-6, final),
+                  lambda time: step_response(time, 9.6e-6, 0.2e-6, final))
+    (enable, ramp) = [value for _, value in measure.bench_startup(tmp_path)]
+    assert enable == pytest.approx(0.1 + 0.1 * math.log(10), abs=2e-3)
+    assert ramp == pytest.approx(0.1 + 0.2 * math.log(10), abs=2e-3)
+
+
+def plateau_then_rise(time, edge, plateau=0.7e-6, final=1.0e-6, release=1e-6):
+    """A core that jumps to a plateau 0.1 us after the edge and leaves it for its final current release later."""
+    current = step_response(time, edge + 0.1e-6, 0.02e-6, plateau)
+    return current + step_response(time, edge + release, 0.1e-6, final - plateau)
+
+
+@pytest.mark.parametrize("which", ["enable", "supply"])
+def test_startup_bench_times_a_stall_below_90_percent(tmp_path, which):
+    # 0.7 uA until 1 us after the edge, then 1 uA. The 90 % point is 0.1 ln 3 us into the second rise,
+    # so the time exceeds the 1 us limit of the row.
+    stalled = {"enable": lambda time: plateau_then_rise(time, 1e-6),
+               "supply": lambda time: plateau_then_rise(time, 9.5e-6)}
+    write_startup(tmp_path, **{f"{which}_current": stalled[which]})
+    result = dict(zip(["enable", "supply"], [value for _, value in measure.bench_startup(tmp_path)]))
+    assert result[which] == pytest.approx(1.0 + 0.1 * math.log(3), abs=2e-3)
+    assert result[which] > 1.0
+    other = "supply" if which == "enable" else "enable"
+    assert result[other] < 0.7
+
+
+@pytest.mark.parametrize("which", ["enable", "supply"])
+def test_startup_bench_fails_on_a_core_still_creeping(tmp_path, which):
+    # Stuck at 0.7 uA and creeping at 0.1 uA/us to the end of the run, so the last
+    # microsecond is no final current.
+    def creeping(time):
+        return 0.7e-6 * (time > 1.2e-6) + 0.1 * np.clip(time - 1.2e-6, 0, None)
+    write_startup(tmp_path, **{f"{which}_current": creeping})
+    with pytest.raises(MeasureError, match="has not settled"):
+        measure.bench_startup(tmp_path)
+
+
+@pytest.mark.parametrize("which", ["enable", "supply"])
+@pytest.mark.parametrize("level", [5e-9, 0.35e-6, 2.5e-6])
+def test_startup_bench_fails_outside_the_nominal_window(tmp_path, which, level):
+    # A core at leakage, one short of the window and a runaway, in either run.
+    write_startup(tmp_path, **{f"{which}_current": lambda time: step_response(time, 1.1e-6, 0.1e-6, level)})
+    with pytest.raises(MeasureError, match="outside 0.4 to 2 uA"):
+        measure.bench_startup(tmp_path)
 
 
 def test_startup_bench_fails_when_the_core_stays_off(tmp_path):
-    time = np.linspace(0, 4e-6, 4001)
-    leakage = np.full_like(time, 1e-12)
+    write_startup(tmp_path, lambda time: np.full_like(time, 1e-12))
+    with pytest.raises(MeasureError, match="not running"):
+        measure.bench_startup(tmp_path)
+
+
+def test_startup_bench_fails_on_a_run_too_short_for_a_final_current(tmp_path):
+    time = np.linspace(0, 1.5e-6, 1501)
     write_wrdata(tmp_path / "startup_enable.txt", {"time": time, "v(ensrc)": enable_source(time, 1e-6),
-                                                   "i(vamp)": leakage, "v(nominal)": 1 + 0 * time})
-    with pytest.raises(MeasureError, match="never rises"):
+                                                   "i(vamp)": step_response(time, 1.05e-6, 0.05e-6, 1e-6)})
+    with pytest.raises(MeasureError, match="too soon"):
+        measure.bench_startup(tmp_path)
+
+
+def test_startup_bench_fails_on_missing_or_garbled_files(tmp_path):
+    write_startup(tmp_path)
+    (tmp_path / "startup_supply.txt").unlink()
+    with pytest.raises(MeasureError, match="startup_supply.txt: no such file"):
+        measure.bench_startup(tmp_path)
+    write_startup(tmp_path)
+    lines = (tmp_path / "startup_enable.txt").read_text().splitlines()
+    lines[2000] = " " + " ".join(lines[2000].split()[:2])
+    (tmp_path / "startup_enable.txt").write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasureError, match="startup_enable.txt:2001: 2 values for 3 columns"):
+        measure.bench_startup(tmp_path)
+    time = np.linspace(0, 4e-6, 4001)
+    write_wrdata(tmp_path / "startup_enable.txt", {"time": time, "v(ensrc)": enable_source(time, 1e-6),
+                                                   "v(nominal)": np.ones_like(time)})
+    with pytest.raises(MeasureError, match="no column i\\(vamp\\)"):
         measure.bench_startup(tmp_path)
 
 
@@ -456,12 +531,30 @@ def test_psrr_bench_fails_off_the_regulating_point(tmp_path):
         measure.bench_psrr(tmp_path)
 
 
-def test_iq_bench(tmp_path):
+def write_iq(folder, file_name, load_current, ground, vout=1.2):
     time = np.linspace(0, 8e-6, 801)
-    load = np.full_like(time, 52e-6)
-    supply = -(load + 47e-6 + 1e-6 * np.sin(2 * np.pi * time / 1e-6))
-    write_wrdata(tmp_path / "iq.txt", {"time": time, "i(vsup)": supply, "i(vload)": load, "v(vout)": 1.2 + 0 * time})
-    assert measure.bench_iq(tmp_path) == [("ignd_ua", pytest.approx(47.0, abs=1e-3))]
+    load = np.full_like(time, load_current)
+    supply = -(load + ground + 0.02 * ground * np.sin(2 * np.pi * time / 1e-6))
+    write_wrdata(folder / file_name, {"time": time, "i(vsup)": supply, "i(vload)": load, "v(vout)": vout + 0 * time})
+
+
+def test_iq_bench(tmp_path):
+    write_iq(tmp_path, "iq.txt", 52e-6, 47e-6)
+    write_iq(tmp_path, "iq_5m.txt", 5.01e-3, 1.7e-3)
+    assert measure.bench_iq(tmp_path) == [("ignd_ua", pytest.approx(47.0, abs=1e-3)),
+                                          ("ignd_5m_ua", pytest.approx(1700.0, abs=0.05))]
+
+
+def test_iq_bench_fails_on_swapped_or_missing_full_load(tmp_path):
+    write_iq(tmp_path, "iq.txt", 52e-6, 47e-6)
+    with pytest.raises(MeasureError, match="iq_5m.txt: no such file"):
+        measure.bench_iq(tmp_path)
+    write_iq(tmp_path, "iq_5m.txt", 52e-6, 47e-6)
+    with pytest.raises(MeasureError, match="not 5 mA"):
+        measure.bench_iq(tmp_path)
+    write_iq(tmp_path, "iq_5m.txt", 5.01e-3, 1.7e-3, vout=0.9)
+    with pytest.raises(MeasureError, match="iq_5m.txt, so the regulator is not regulating"):
+        measure.bench_iq(tmp_path)
 
 
 def test_shutdown_bench(tmp_path):
@@ -511,7 +604,24 @@ def test_loadstep_bench(tmp_path, first, second):
     vout = 1.2 - 0.003 * ((time > 4e-6) & (time < 10e-6)) - dips + 0.15 * np.exp(-((time - 10.5e-6) / 0.1e-6) ** 2)
     write_wrdata(tmp_path / "loadstep.txt", {"time": time, "v(vout)": vout})
     assert measure.bench_loadstep(tmp_path) == [("undershoot_mv", pytest.approx(203, abs=0.5)),
-                                                ("overshoot_mv", pytest.approx(153, abs=0.5))]
+                                                ("overshoot_mv", pytest.approx(153, abs=0.5)),
+                                                ("release_peak_v", pytest.approx(1.35, abs=1e-3))]
+
+
+@pytest.mark.parametrize("earlier, release", [(0.25, 0.1), (0.1, 0.25)])
+def test_loadstep_release_peak_starts_at_the_release(tmp_path, earlier, release):
+    # Overshoots at wake (2 us) and after the step (6 us) come before the release at 9 us.
+    time = np.linspace(0, 14e-6, 2801)
+    vout = (1.2 + earlier * np.exp(-((time - 2e-6) / 0.1e-6) ** 2)
+            + 0.8 * earlier * np.exp(-((time - 6e-6) / 0.1e-6) ** 2)
+            + release * np.exp(-((time - 10.5e-6) / 0.1e-6) ** 2))
+    write_wrdata(tmp_path / "loadstep.txt", {"time": time, "v(vout)": vout})
+    assert dict(measure.bench_loadstep(tmp_path))["release_peak_v"] == pytest.approx(1.2 + release, abs=1e-3)
+
+
+def test_loadstep_bench_fails_without_its_file(tmp_path):
+    with pytest.raises(MeasureError, match="loadstep.txt: no such file"):
+        measure.bench_loadstep(tmp_path)
 
 
 def write_loop_case(folder, loads, vout_op=1.2):

@@ -35,20 +35,26 @@ option method=gear reltol=1e-4
 save v(vin) v(eni) v(vin_ramp) i(vsense_bias) i(vsense_amp) i(vsense_ss) i(vsense_ramp)
 tran 1n 14u
 
-* nominal output at this corner
-let inom = 1.00e-6
-let i90 = 0.9*inom
+* NOMINAL OUTPUT
+* Each case takes its nominal from its own last microsecond, before EN falls at 6 us and at the
+* end of the run. A nominal outside 0.4 to 2 uA is a dead or runaway core and stops the bench.
+meas tran iamp avg i(vsense_amp) from=5u to=6u
+meas tran iss avg i(vsense_ss) from=5u to=6u
+meas tran iamp_ramp avg i(vsense_ramp) from=13u to=14u
+if iamp < 0.4u or iamp > 2u or iamp_ramp < 0.4u or iamp_ramp > 2u
+  echo "Error: IBAMP ends outside 0.4 to 2 uA, so the bias core is not running"
+  quit 1
+end
+let i90_enable = 0.9*iamp
+let i90_ramp = 0.9*iamp_ramp
 
 meas tran vsupply find v(vin) at=1u
 let half = vsupply/2
 meas tran t_eni when v(eni)=$&half rise=1
-meas tran t90_enable when i(vsense_amp)=$&i90 rise=last from=2u to=6u
-meas tran t90_ramp when i(vsense_ramp)=$&i90 rise=last from=0 to=14u
+meas tran t90_enable when i(vsense_amp)=$&i90_enable rise=last from=2u to=6u
+meas tran t90_ramp when i(vsense_ramp)=$&i90_ramp rise=last from=0 to=14u
 meas tran vin_at_90 find v(vin_ramp) at=t90_ramp
 
-meas tran iamp avg i(vsense_amp) from=5u to=6u
-meas tran iss avg i(vsense_ss) from=5u to=6u
-meas tran iamp_ramp avg i(vsense_ramp) from=13u to=14u
 meas tran icell avg i(vsense_bias) from=5u to=6u
 meas tran ipeak max i(vsense_amp) from=2u to=6u
 meas tran ioff avg i(vsense_bias) from=7u to=8u

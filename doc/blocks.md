@@ -7,9 +7,9 @@ Each leaf block is one hand-written subcircuit in `cells/`. The top level `ldo` 
 | enable | VIN VSS EN ENI ENB | ratioed input inverter with hysteresis, three restoring stages and two drivers, sg13_hv |
 | bias | VIN VSS ENI ENB IBAMP IBSS | K = 4 beta multiplier with five rppd units, precharged start-up, cascoded 1 uA outputs, sg13_hv |
 | soft_start | VIN VSS IBIAS ENB VREF RAMP | 0.70 pF cap_cmim charged by a copy of IBIAS, clamped one lv Vsg above VREF, discharged in shutdown |
-| error_amp | VIN VSS VREF RAMP FB FBC IBIAS ENI ENB GATE | lv PMOS-input folded cascode, PMOS common-source stage into an NMOS mirror (M = 4), gate diode mirrored by the pass device (N = 4), FVF buffer and 2.65 pF Cc into N1, wake boost, shutdown switches |
-| pass_device | VIN GATE VOUT ENI | 600 um sg13_hv pass PMOS and the gate pull-up used in shutdown |
-| divider | VOUT FB VSS | two strings of four equal 7.5 kOhm rppd units, 20 uA at 1.2 V |
+| error_amp | VIN VSS VREF RAMP FB FBC IBIAS ENI ENB GATE | lv PMOS-input folded cascode, PMOS common-source stage into an NMOS mirror (M = 4), gate diode mirrored by the pass device (N = 4) with a 20 uA standing current into GATE, FVF buffer and 2.2 pF Cc (four units) into N1, wake boost, overshoot boost, shutdown switches |
+| pass_device | VIN GATE VOUT ENI | 900 um sg13_hv pass PMOS and the gate pull-up used in shutdown |
+| divider | VOUT FB VSS | two strings of four equal 15 kOhm rppd units, 10 uA at 1.2 V, and a 0.3 pF feed-forward cap_cmim from VOUT to FB |
 
 Against the plan, error_amp has an ENI port, because N1, Y and the bias gates are pulled to VIN in shutdown, and soft_start has a VREF port for its clamp. FBC is tied to VOUT, as explained in fvf_sense_point.md.
 
@@ -18,6 +18,17 @@ Against the plan, error_amp has an ENI port, because N1, Y and the bias gates ar
 | Device | Terminals | Bound |
 |---|---|---|
 | error_amp xmif, xmir, xmis | gates FB, VREF and RAMP, source and bulk TAIL, drains FF and FR | FB is VOUT/2, RAMP is clamped below about 1.1 V, TAIL is one lv Vsg above the lowest gate in operation and at VSS in shutdown |
+| error_amp xoa, xob | gates FB and VREF, source and bulk OT, drains VSS and OZ | as the input pair, and OZ is at most one NMOS Vgs |
 | soft_start xm4 | gate VREF, source and bulk RAMP, drain VSS | RAMP is at most VREF plus one lv Vsg in operation and 0 V in shutdown |
 
-The stress bench saves the nets of these devices, and `scripts/lv_stress.py` fails if an lv device appears whose nets are not saved. In the CI run the highest terminal-pair voltage was 1.092 V, at ss_cold with 1.98 V in.
+The stress bench saves the nets of these devices, and `scripts/lv_stress.py` fails if an lv device appears whose nets are not saved. 
+
+## Drive chain and overshoot boost
+
+The standing current of xmpu flows into GATE and must be sunk by xmno, so the drive chain carries it at every load. At light load this raises the transconductance from N1 to the pass current from I_pass/(n UT) to (I_pass + N I_pu)/(n UT), which moves the split output pole up and lets Cc be 2.2 pF instead of 2.65 pF. The cost is 25 uA of ground current, partly returned by the 120 kOhm divider, and a slower wake at ss_cold, because N1 must fall further before xmno overcomes the standing current.
+
+The overshoot boost is a second lv pair on FB and VREF with its own 5 uA tail. Its VREF side feeds a 3 uA sink (xoth), and only the current above that reaches the diode xod, so the path is off in regulation, dropout and undershoot. Once FB is about 25 mV above VREF at tt (20 mV at -40 C, 30 mV at 85 C) the excess is mirrored five times into OP and four times into N1. It pulls N1 towards VIN after dropout and on a load release.
+
+## Drawn error amplifier
+
+The cell is drawn by layout/error_amp.tcl (see the README for its area). Two ratioed copies are not drawn from equal units: xmty and xmtx are 1/120 and 1/32 of xmcs, which a unit finger of xmcs cannot give at these sizes. Their ratio only sets the buffer's extra current at heavy load, and no row depends on it closely.

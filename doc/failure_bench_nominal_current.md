@@ -18,3 +18,7 @@ bnominal nominal 0 v = temper < 0 ? {nominal_cold} : (temper > 50 ? {nominal_hot
 ```
 
 The testbench saves v(nominal) beside i(vamp), and `scripts/measure.py startup` times IBAMP to 90 % of it. The values are the bias block's own output at each corner, from benches/blocks/bias.sp run at tt, ss_cold and ff_hot.
+
+## Later
+
+A nominal picked by temperature alone was wrong at the crossings of process and passives (ff with wcs resistors at 85 C settles near 1.07 uA against 1.36 uA). The behavioural source was removed, and the measurement now takes the nominal from IBAMP over the last microsecond of the same run, held to 0.4 to 2 uA (see bias_startup_check.md).

@@ -12,7 +12,7 @@ An NMOS FVF only works while its input lies between one follower Vgs plus the sh
 | ss_cold | 0.76 V | 0.79 |
 | ff_hot | 0.53 V | 0.79 |
 
-The tt row is the bench as committed. The other two were the same deck with the .lib corners, `vdd` and `.temp` changed, run by hand. A tap at 0.6 V lies below the range at every corner. An sg13_lv follower would fit, but its drain node goes to VIN whenever the buffer leaves its range (early in every wake-up), which breaks the rule for lv devices.
+The tt row is the bench as committed. The other two were the same deck with the .lib corners, `vdd` and `.temp` changed, run outside CI. A tap at 0.6 V lies below the range at every corner. An sg13_lv follower would fit, but its drain node goes to VIN whenever the buffer leaves its range (early in every wake-up), which breaks the rule for lv devices.
 
 Sensing the tap also halves the Miller feedback factor. The split output pole and the supply rejection set by Cc both scale with that factor, so the tap costs 6 dB of rejection at 10 kHz and half of the split pole at 50 uA.
 
