@@ -13,7 +13,7 @@ JOBS ?= $(shell nproc)
 all: test
 
 # Whole regulator waking and regulating at tt
-demo:
+demo: layout
 	signoff sim $(CONFIG) function --corner tt
 
 # Unit tests of the measurement code, then the whole sign-off of every configuration
@@ -23,13 +23,13 @@ unit:
 	python3 -m pytest -q tests
 
 # Every configuration runs even when an earlier one fails
-signoff:
+signoff: layout
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; signoff run $$config || status=1; \
 	done; exit $$status
 
 # One bench at one corner while designing
-sim:
+sim: layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # Block testbenches at tt, each in its own folder

@@ -163,3 +163,118 @@ The changes of the first transistor-level cut (the buffer senses VOUT, the lv in
      - minor
      - VREF must be driven at DC through at most the 10 kOhm the benches use. This is a condition of use, stated in README.md.
      - none; a condition of use
+
+Repairs at the corners
+----------------------
+
+The first cut was reviewed at the edges of its range, and each case below was repaired at its cause in the circuit. Figures marked CI run come from ``signoff run signoff/ldo.toml`` with the drawn error amplifier extracted and the other blocks on the schematic. Schematic runs were made with ``signoff sim signoff/ldo.toml BENCH --schematic`` on the same cells.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - D1
+     - At ss, 85 C, 1.62 V and 5 mA the pass device ran in triode with GATE at 0.45 V, N2 at 1.11 V and N1 at 0.22 V, 37 mV above its cascode's source. psrr_10k_slow_hot read 22.5 dB, and psrr_10k at ss_cold 38.2 dB, where GATE sat at 0.42 V.
+     - blocker
+     - The pass device is 900 um (gate diode 225 um, N = 4 kept), Cc is 2.2 pF, and a standing current into GATE restores the light-load margin that the smaller Cc costs. psrr_10k reads 40.8 dB at ss_cold in the CI run. At ss, 85 C and 1.62 V N1 still sits near 0.25 V, and psrr_10k_slow_hot reads 29.1 dB after three recorded attempts (failure_second_stage_resize.md).
+     - psrr_10k at every corner, CI run; project row psrr_10k_slow_hot, listed in signoff/pending
+   * - D2, E3
+     - Windup in dropout. A VIN ramp with EN high peaked at 1.341 V at ff_hot and a dip to 1.1 V peaked at 1.66 V at tt.
+     - blocker
+     - An overshoot boost acts on N1. A second lv pair compares FB with VREF, and only its current above a 3 uA threshold is mirrored into N1, so it is off in regulation, dropout and undershoot. wake_peak reads at most 1.274 V in the CI run. dip_peak reads 1.37 to 1.42 V after three recorded attempts (failure_overshoot_boost.md), because the bias and the buffer are starved while VIN is 1.1 to 1.4 V.
+     - wake_peak at every corner, CI run; project row dip_peak, listed in signoff/pending
+   * - D3, E2
+     - The release from 5 mA to 50 uA reached about 1.34 V at tt and 1.45 V at ss, 85 C, 1.62 V.
+     - major
+     - The standing current into GATE raises the drive chain's transconductance at light load to (I_pass + N I_pu)/(n UT), and the overshoot boost pulls N1 up once FB is about 21 mV above VREF. The new project row release_peak reads at most 1.273 V without mismatch and 1.270 V over 30 samples at tt in the CI run.
+     - project row release_peak, every corner, 30 samples at each, CI run
+   * - D4
+     - 49.0 deg at ff_hot and 50 uA left 4 deg for the parasitics of the drawn amplifier.
+     - major
+     - A 0.3 pF feed-forward capacitor across the upper divider string removes the 30 kOhm tap pole, and the standing current raises the split output pole. The schematic reads 51.3 deg at ff_hot and 50 uA, 0.7 deg short of the 52 deg target. The first drawing lost 7 deg at 2 mA to 19.5 fF between X and Y, so the layout routes X and Y apart (3.2 fF). The CI run reads 50.8 deg worst on the extracted amplifier.
+     - phase_margin at every load, break and corner, CI run
+   * - D5
+     - 1.70 mA of ground current at 5 mA and tt.
+     - minor
+     - The iq bench prints ignd_5m_ua, and a stretch row prints it at every corner against a quarter of the load. The repairs kept N = 4 and M = 4, because a larger N lowers the gate pole at 50 uA, so it is still 1.68 mA at tt.
+     - stretch row ground_current_full_load, CI run; crossings.md
+   * - E4
+     - The start-up nominal was picked by temperature, so a working bias failed at ff with wcs resistors and a stalled one passed at ss with bcs.
+     - major
+     - The nominal is IBAMP over the last microsecond of the same run, held to 0.4 to 2 uA and required to be settled, in benches/startup.sp and benches/blocks/bias.sp, with unit tests for a known answer, a stall and a dead bias.
+     - bias_startup at every corner, CI run; every crossing, crossings.md
+   * - E5
+     - The wire loads on nets between blocks must stay when the amplifier is drawn.
+     - minor
+     - The seven estimated loads stay in ``ldo_core``. The amplifier had no estimated loads of its own, so none were removed.
+     - cells/ldo.sp in the CI run
+
+Review of the corner repairs
+----------------------------
+
+The repairs above were reviewed by a reviewer who had no part in them, with simulations of the changed cells on the schematic. The cell sizes were then changed where the table says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - F1
+     - The loop bench's operating point at tt and 200 uA failed with 'timestep too small', so phase_margin had no value there.
+     - blocker
+     - The case did not recur with the final cells. The CI run gives all 14 values at every corner. A ``.nodeset`` of VOUT, FB and TAP made the operating point at tt fail, and one of VOUT alone made no difference, so the bench is unchanged.
+     - loop bench at every corner, CI run
+   * - F2
+     - dip_peak reads 1.35 to 1.42 V.
+     - blocker (project row)
+     - Not fixed. Listed with its attempts.
+     - project row dip_peak, signoff/pending
+   * - F3
+     - psrr_10k_slow_hot reads 28.4 dB.
+     - blocker (project row)
+     - Not fixed. Listed with its attempts.
+     - project row psrr_10k_slow_hot, signoff/pending
+   * - F4
+     - psrr_10k at ss_cold leaves 0.55 dB of margin on the schematic.
+     - major
+     - Not widened. Rejection at 10 kHz follows gm1/Cc, and so does the margin at 50 uA, which has no more to give. The extracted amplifier reads 40.8 dB.
+     - psrr_10k at every corner, CI run
+   * - F5
+     - The boost threshold at ss_cold and -40 C had 18.2 mV of margin over the regulated FB with a sigma of 5.3 mV over 30 samples, and a sample about 3.4 sigma out would set up a limit cycle at light load.
+     - major
+     - The threshold sink has its own 1 uA reference and 8 um by 4 um units (xotr, xotd, xoth), apart from BN. A 30-sample run of the same trip bench gave 16.9 mV with a sigma of 2.9 mV, 5.9 sigma.
+     - release_peak with 30 samples at every corner, CI run; trip bench, schematic run outside CI
+   * - F6
+     - Wake at ss_cold took 1.82 us against 2 us (first cut 1.56 us).
+     - major
+     - The standing-current device (80 um by 2 um) and the five-unit boost tail tripled the gate area on IBIAS, which the 1 uA bias must discharge before the tail conducts. xmpu is now 13 um by 0.5 um. wake_time reads 1.56 us at ss_cold in the CI run.
+     - wake_time at every corner and wake_time_slow_cold_high_supply, CI run
+   * - F7
+     - 50.7 deg at ff_hot and 50 uA on the schematic against the 52 deg target.
+     - major
+     - Not reached (see D4). The extracted amplifier reads 50.8 deg.
+     - phase_margin, CI run
+   * - F8
+     - Ground current at 50 uA was 76.96 uA at tt against 80 uA.
+     - minor
+     - The budget table of the plan no longer holds. The standing current and what xmno takes for it cost about 25 uA, and the divider returns 10 uA. The CI run reads 77.9 uA.
+     - ground_current at tt, CI run
+   * - F9
+     - A release from 5 mA to 50 uA in 100 ns peaks at 1.36 V at tt and 1.50 V at ss with 85 C.
+     - minor
+     - No row asks for a faster edge than 1 us. The edge rate for which the release holds 1.32 V is a condition of use in README.md.
+     - none; a condition of use
+   * - F10
+     - The comment on the boost said about 25 mV at FB at tt, where 20.8 mV was measured.
+     - minor
+     - The comment now gives 21 mV at tt and 17 mV at -40 C.
+     - cells/error_amp.sp

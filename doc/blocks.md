@@ -25,10 +25,12 @@ The stress bench saves the nets of these devices, and `scripts/lv_stress.py` fai
 
 ## Drive chain and overshoot boost
 
-The standing current of xmpu flows into GATE and must be sunk by xmno, so the drive chain carries it at every load. At light load this raises the transconductance from N1 to the pass current from I_pass/(n UT) to (I_pass + N I_pu)/(n UT), which moves the split output pole up and lets Cc be 2.2 pF instead of 2.65 pF. The cost is 25 uA of ground current, partly returned by the 120 kOhm divider, and a slower wake at ss_cold, because N1 must fall further before xmno overcomes the standing current.
+The standing current of xmpu flows into GATE and must be sunk by xmno, so the drive chain carries it at every load. At light load this raises the transconductance from N1 to the pass current from I_pass/(n UT) to (I_pass + N I_pu)/(n UT), which moves the split output pole up and lets Cc be 2.2 pF instead of 2.65 pF. It costs about 25 uA of ground current, of which the 120 kOhm divider returns 10 uA. xmpu is a short 13 um device rather than a stack of IBIAS units, because every um2 of gate on IBIAS must be discharged by the 1 uA bias at wake, and an 80 um by 2 um copy slowed the wake at ss_cold from 1.49 to 1.82 us.
 
-The overshoot boost is a second lv pair on FB and VREF with its own 5 uA tail. Its VREF side feeds a 3 uA sink (xoth), and only the current above that reaches the diode xod, so the path is off in regulation, dropout and undershoot. Once FB is about 25 mV above VREF at tt (20 mV at -40 C, 30 mV at 85 C) the excess is mirrored five times into OP and four times into N1. It pulls N1 towards VIN after dropout and on a load release.
+The overshoot boost is a second lv pair on FB and VREF with its own 5 uA tail. Its VREF side feeds a 3 uA sink (xoth, mirrored from its own 1 uA reference xotr and xotd), and only the current above that reaches the diode xod, so the path is off in regulation, dropout and undershoot. Once FB is about 21 mV above VREF at tt (17 mV at -40 C, 24 mV at 85 C) the excess is mirrored five times into OP and four times into N1. It pulls N1 towards VIN after dropout and on a load release.
 
 ## Drawn error amplifier
 
 The cell is drawn by layout/error_amp.tcl (see the README for its area). Two ratioed copies are not drawn from equal units: xmty and xmtx are 1/120 and 1/32 of xmcs, which a unit finger of xmcs cannot give at these sizes. Their ratio only sets the buffer's extra current at heavy load, and no row depends on it closely.
+
+The buffer's PMOS sources xmfy and xmfx sit at the right end of the P row beside the other buffer devices, about 100 um from xmpb, so that X and Y stay short and apart (see failure_layout_x_y_coupling.md). Their mismatch against xmpb only moves the buffer current, which no row holds closely.

@@ -29,20 +29,20 @@ The system testbenches are startup (bias_startup), iq (ground_current, and ignd_
 
 ## Results
 
-The figures below come from one run of `make crossings JOBS=3` on the cells with the corner repairs (pass device 900 um, 20 uA into GATE, 120 kOhm divider with its feed-forward capacitor, Cc 2.2 pF in four units and the overshoot boost), all on the schematic. All 72 runs (nine testbenches at eight crossings) finished and printed their figures, and none failed. The script prints the figures only, and the comparisons with the limits below were read from the table.
+The figures below come from one run of `make crossings JOBS=3` on the cells with the corner repairs of commit e814269 (pass device 900 um, about 20 uA into GATE, 120 kOhm divider with its feed-forward capacitor, Cc 2.2 pF in four units and the overshoot boost), all on the schematic. All 72 runs (nine testbenches at eight crossings) finished and printed their figures, and none failed. The script prints the figures only, and the comparisons with the limits below were read from the table.
 
 Rows met at every crossing:
 
 - function, 1.1995 to 1.2002 V.
-- psrr_10k, at least 40.55 dB (ss_cold_low). The old cells missed at ss_cold_low with 38.18 dB and at ff_wcs_hot with 39.56 dB, and both now pass (41.39 dB at ff_wcs_hot).
-- release_peak (project row), at most 1.266 V (ss_bcs_hot). The old cells missed it at seven of the eight crossings, with up to 1.380 V at ff_wcs_hot.
+- psrr_10k, at least 40.55 dB (ss_cold_low). The first-cut cells missed at ss_cold_low with 38.18 dB and at ff_wcs_hot with 39.56 dB, and both now pass (41.39 dB at ff_wcs_hot).
+- release_peak (project row), at most 1.267 V (ss_bcs_hot). The first-cut cells missed it at seven of the eight crossings, with up to 1.380 V at ff_wcs_hot.
 - load_undershoot, at most 147.6 mV (ff_wcs_hot).
 - bias_startup, at most 0.154 us (ss_cold_low, after EN).
 
 Rows that miss at a crossing:
 
 - The stretch row psrr_1m (at least 20 dB) misses everywhere, with 2.1 to 6.0 dB.
-- ground_current is held at tt alone, where it reads 76.96 uA against 80 uA. At ff_hot_low and ss_bcs_hot it reads 94.3 and 95.4 uA, because the bias current and the standing current into GATE rise with temperature at fast transistors or bcs resistors. The specification gives this row at typical only, so nothing is listed.
+- ground_current is held at tt alone, where it reads 77.94 uA against 80 uA. At ff_hot_low and ss_bcs_hot it reads 95.5 and 92.3 uA, because the bias current and the standing current into GATE rise with temperature at fast transistors or bcs resistors. The specification gives this row at typical only, so nothing is listed.
 
 The ground current at 5 mA is 1.65 to 1.75 mA. It is printed for the datasheet and gates nothing.
 
@@ -51,7 +51,7 @@ No block stops working at a crossing:
 - The bias core settles between 0.70 uA (ss_cold_low) and 1.35 uA (ss_bcs_hot) and reaches 90 % of it at most 148 ns after ENI.
 - The enable trip points lie between 0.557 V (falling, ff_hot_low) and 0.810 V (rising, ss_cold_high), inside the 0.3 V and 1.0 V levels of the port, with 62 to 93 mV of hysteresis. The enable block draws up to 129 nA with EN high (ff_wcs_hot) and up to 1.98 nA with EN at 0.3 V.
 - The soft-start ramp runs at 1.19 to 1.49 V/us and ends 0.45 to 0.55 us after the bias starts.
-- The FVF buffer keeps its slope down to a VOUT of 0.76 V at worst (ss_cold_low). In the block testbench at 1 mA N1 sits lowest at ss_cold_low, at 0.61 V.
+- The FVF buffer keeps its slope down to a VOUT of 0.77 V at worst (ss_cold_low). In the block testbench at 1 mA N1 sits lowest at ss_cold_low, at 0.61 V.
 
 Times named t_on_low, t_eni and the like are absolute times in seconds, as ngspice prints them, and currents without a unit in their name are in amperes.
 
@@ -106,18 +106,18 @@ Every figure printed by the run above, from build/crossings/table.md. A name pri
 | enable | t_eni_fall_full_ns | 11.962 | 13.093 | 11.158 | 12.791 | 11.93 | 13.083 | 10.91 | 12.001 |
 | enable | iq_en_high_na | 59.344 | 0.080033 | 125.74 | 28.173 | 12.841 | 58.243 | 63.995 | 129.31 |
 | enable | iq_en_low_na | 0.039226 | 9.3129e-05 | 0.00010403 | 1.9279 | 9.521e-05 | 0.22507 | 0.0026696 | 1.9805 |
-| error_amp | vout_fvf_low | 0.65288 | 0.76523 | 0.73303 | 0.57129 | 0.74633 | 0.67442 | 0.63291 | 0.55036 |
-| error_amp | x_at_nominal | 0.49272 | 0.40939 | 0.41036 | 0.57632 | 0.40987 | 0.49902 | 0.48958 | 0.57691 |
-| error_amp | y_at_nominal | 1.1246 | 1.175 | 1.1637 | 1.0794 | 1.1692 | 1.2045 | 1.0453 | 1.0732 |
-| error_amp | slope_at_nominal | 0.78708 | 0.7872 | 0.78796 | 0.78631 | 0.78768 | 0.77369 | 0.80049 | 0.78711 |
+| error_amp | vout_fvf_low | 0.65291 | 0.7651 | 0.73293 | 0.5715 | 0.74622 | 0.67368 | 0.63349 | 0.55056 |
+| error_amp | x_at_nominal | 0.49272 | 0.40941 | 0.41038 | 0.57629 | 0.40989 | 0.49913 | 0.48946 | 0.57687 |
+| error_amp | y_at_nominal | 1.1247 | 1.1748 | 1.1635 | 1.0798 | 1.169 | 1.2034 | 1.0465 | 1.0736 |
+| error_amp | slope_at_nominal | 0.78708 | 0.78719 | 0.78795 | 0.78632 | 0.78768 | 0.77366 | 0.80053 | 0.78711 |
 | error_amp | v(vout) | 1.1999 | 1.1999 | 1.1999 | 1.1999 | 1.1999 | 1.1999 | 1.1999 | 1.1999 |
-| error_amp | v(xamp.n1) | 0.89904 | 0.60643 | 0.98201 | 0.81788 | 0.79434 | 0.88089 | 0.92132 | 1.0066 |
+| error_amp | v(xamp.n1) | 0.89895 | 0.6067 | 0.98228 | 0.81741 | 0.79461 | 0.88232 | 0.91967 | 1.0061 |
 | error_amp | v(gate) | 1.0338 | 0.73498 | 1.0976 | 0.97085 | 0.91627 | 1.0206 | 1.0509 | 1.1529 |
-| error_amp | v(xamp.x) | 0.49266 | 0.40934 | 0.41032 | 0.57623 | 0.40983 | 0.49894 | 0.48954 | 0.57682 |
-| error_amp | v(xamp.y) | 1.1246 | 1.175 | 1.1637 | 1.0794 | 1.1692 | 1.2045 | 1.0453 | 1.0732 |
+| error_amp | v(xamp.x) | 0.49265 | 0.40935 | 0.41033 | 0.5762 | 0.40985 | 0.49904 | 0.48942 | 0.57678 |
+| error_amp | v(xamp.y) | 1.1247 | 1.1748 | 1.1635 | 1.0798 | 1.169 | 1.2034 | 1.0465 | 1.0736 |
 | error_amp | v(xamp.tail) | 0.97608 | 1.06 | 1.0601 | 0.8847 | 1.06 | 0.98184 | 0.96548 | 0.88476 |
 | error_amp | v(xamp.ff) | 0.19781 | 0.18388 | 0.18659 | 0.21089 | 0.1853 | 0.21874 | 0.17971 | 0.21211 |
-| error_amp | v(xamp.fr) | 0.19721 | 0.18308 | 0.18603 | 0.21023 | 0.18464 | 0.21803 | 0.17922 | 0.21155 |
+| error_amp | v(xamp.fr) | 0.19721 | 0.18308 | 0.18603 | 0.21023 | 0.18464 | 0.21804 | 0.1792 | 0.21155 |
 | soft_start | t_start | 3.5699e-07 | 3.5587e-07 | 3.5498e-07 | 3.5288e-07 | 3.5372e-07 | 3.5683e-07 | 3.5393e-07 | 3.5438e-07 |
 | soft_start | t_low | 4.2422e-07 | 4.3147e-07 | 4.2842e-07 | 4.1395e-07 | 4.1503e-07 | 4.1805e-07 | 4.271e-07 | 4.2759e-07 |
 | soft_start | t_high | 7.2088e-07 | 7.664e-07 | 7.538e-07 | 6.8164e-07 | 6.8588e-07 | 6.8654e-07 | 7.512e-07 | 7.5016e-07 |
@@ -140,11 +140,11 @@ Every figure printed by the run above, from build/crossings/table.md. A name pri
 | soft_start | i_after_disable_na | 0.54637 | 0.39635 | 0.40041 | 0.70136 | 0.39836 | 0.68972 | 0.40473 | 0.70358 |
 | soft_start | t_discharge_ns | 28.257 | 30.604 | 26.502 | 29.655 | 26.287 | 31.101 | 25.319 | 29.941 |
 | startup | t_bias_us | 0.012764 / 0 | 0.15358 / 0.046662 | 0.014991 / 0 | 0.013629 / 0 | 0.029857 / 0 | 0.016944 / 0 | 0.011729 / 0 | 0.010959 / 0 |
-| iq | ignd_ua | 76.955 | 63.035 | 62.502 | 94.312 | 75.931 | 95.416 | 61.996 | 77.284 |
-| iq | ignd_5m_ua | 1679.7 | 1733 | 1647 | 1748.4 | 1690.3 | 1707.4 | 1654.5 | 1667.7 |
-| psrr | psrr_10k_db | 43.218 | 40.551 | 42.52 | 42.973 | 45.536 | 43.72 | 42.364 | 41.388 |
-| psrr | psrr_1m_db | 4.1221 | 2.0567 | 3.6445 | 3.9879 | 6.0499 | 4.4667 | 3.5673 | 2.7711 |
+| iq | ignd_ua | 77.941 | 64.118 | 63.513 | 95.45 | 76.329 | 92.31 | 67.161 | 78.847 |
+| iq | ignd_5m_ua | 1681.1 | 1734.4 | 1648.4 | 1750.4 | 1691.1 | 1704.7 | 1660.2 | 1669.9 |
+| psrr | psrr_10k_db | 43.217 | 40.549 | 42.519 | 42.971 | 45.536 | 43.728 | 42.364 | 41.386 |
+| psrr | psrr_1m_db | 4.1162 | 2.0493 | 3.6405 | 3.977 | 6.0446 | 4.4598 | 3.5644 | 2.7649 |
 | function | vout | 1.2001 / 1.1996 / 1.2001 / 1.2001 | 1.2001 / 1.1996 / 1.2001 / 1.2001 | 1.2001 / 1.1997 / 1.2001 / 1.2001 | 1.2002 / 1.1995 / 1.2002 / 1.2002 | 1.2001 / 1.1997 / 1.2001 / 1.2001 | 1.2002 / 1.1995 / 1.2002 / 1.2002 | 1.2001 / 1.1997 / 1.2001 / 1.2001 | 1.2002 / 1.1995 / 1.2002 / 1.2002 |
-| loadstep | undershoot_mv | 121.09 | 125.08 | 119.2 | 117.28 | 94.467 | 123.49 | 112.15 | 147.55 |
-| loadstep | overshoot_mv | 51.736 | 43.392 | 41.991 | 63.175 | 45.294 | 66.487 | 40.704 | 58.85 |
-| loadstep | release_peak_v | 1.2514 | 1.243 | 1.2417 | 1.2626 | 1.245 | 1.266 | 1.2404 | 1.2584 |
+| loadstep | undershoot_mv | 121.46 | 125.07 | 119.27 | 117.84 | 95.005 | 127.51 | 108.92 | 147.61 |
+| loadstep | overshoot_mv | 55.528 | 45.556 | 42.483 | 63.574 | 50.623 | 67.749 | 40.794 | 61.086 |
+| loadstep | release_peak_v | 1.2552 | 1.2452 | 1.2422 | 1.263 | 1.2503 | 1.2673 | 1.2405 | 1.2606 |
