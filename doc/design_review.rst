@@ -191,7 +191,7 @@ The first cut was reviewed at the edges of its range, and each case below was re
    * - D3, E2
      - The release from 5 mA to 50 uA reached about 1.34 V at tt and 1.45 V at ss, 85 C, 1.62 V.
      - major
-     - The standing current into GATE raises the drive chain's transconductance at light load to (I_pass + N I_pu)/(n UT), and the overshoot boost pulls N1 up once FB is about 21 mV above VREF. The new project row release_peak reads at most 1.273 V without mismatch and 1.270 V over 30 samples at tt in the CI run.
+     - The standing current into GATE raises the drive chain's transconductance at light load to (I_pass + N I_pu)/(n UT), and the overshoot boost pulls N1 up once FB is about 21 mV above VREF. The new project row release_peak reads at most 1.280 V over 30 samples at ff_hot in the CI run (1.270 V at tt, 1.260 V at ss_cold).
      - project row release_peak, every corner, 30 samples at each, CI run
    * - D4
      - 49.0 deg at ff_hot and 50 uA left 4 deg for the parasitics of the drawn amplifier.
@@ -269,7 +269,7 @@ The repairs above were reviewed by a reviewer who had no part in them, with simu
      - The budget table of the plan no longer holds. The standing current and what xmno takes for it cost about 25 uA, and the divider returns 10 uA. The CI run reads 77.9 uA.
      - ground_current at tt, CI run
    * - F9
-     - A release from 5 mA to 50 uA in 100 ns peaks at 1.36 V at tt and 1.50 V at ss with 85 C.
+     - A release from 5 mA to 50 uA in 100 ns peaked at 1.36 V at tt and 1.50 V at ss with 85 C, on the reviewed cells.
      - minor
      - No row asks for a faster edge than 1 us. The edge rate for which the release holds 1.32 V is a condition of use in README.md.
      - none; a condition of use

@@ -46,8 +46,8 @@ Every figure below comes from `signoff run signoff/ldo.toml` as `.ci/run` calls 
 | lv_stress, 1.98 V | at most 1.32 V | 1.038 | 1.092 | 0.978 | met |
 | bias_startup, after EN and after a VIN ramp | at most 1 us | 0.013 | 0.154 | 0.010 | met |
 | model_undershoot | at most 20 % | | | | not built, pending |
-| release_peak (project row, highest VOUT after the 5 mA to 50 uA release in 1 us) | at most 1.32 V | RELEASE_TT | RELEASE_SS | RELEASE_FF | met |
-| ground_current_full_load (project stretch row, 5 mA load) | at most 1250 uA | IQ5_TT | IQ5_SS | IQ5_FF | missed, gates nothing |
+| release_peak (project row, highest VOUT after the 5 mA to 50 uA release in 1 us, worst of 30 samples) | at most 1.32 V | 1.270 | 1.260 | 1.280 | met |
+| ground_current_full_load (project stretch row, 5 mA load) | at most 1250 uA | 1681 | 1734 | 1656 | missed, gates nothing |
 | wake_time_slow_cold_high_supply (project row, ss and -40 C at 1.98 V) | at most 2 us | | 1.23 | | met |
 | dip_peak (project row, VIN dips to 1.1 V for 4 us with EN high, 1 mA) | at most 1.32 V | 1.411 | 1.368 | 1.419 | missed, pending |
 | psrr_10k_slow_hot (project row, ss and 85 C at 1.62 V, 5 mA) | at least 40 dB | | 29.1 | | missed, pending |
@@ -58,7 +58,7 @@ Conditions of use and known limits:
 - VREF must be driven. A high-impedance VREF is pulled up by the input pair after EN and VOUT runs towards VIN.
 - An EN-low pulse of any length restarts the soft start, so VOUT falls and ramps again.
 - A supply dip into dropout with EN high ends in an overshoot when VIN returns (dip_peak above), which is listed in `signoff/pending`.
-- The release peak holds 1.32 V for load edges of 1 us. A release in 100 ns peaked at 1.36 V at tt and 1.50 V at ss with 85 C and 1.62 V in a review run outside CI.
+- The release peak holds 1.32 V for load edges of 1 us. A release in 100 ns peaked at 1.36 V at tt and 1.50 V at ss with 85 C and 1.62 V in a review run outside CI, on the cells before xmpu was shortened and the boost threshold got its own reference.
 - A wake-up into a 5 mA load took 1.87 us at ss_cold and 1.14 us at tt (`signoff sim signoff/ldo.toml wake --corner ss_cold --at iload=5m`, extracted amplifier, outside CI).
 - The ground current at 50 uA is 92 to 96 uA at fast or bcs crossings at 85 C (doc/crossings.md). The specification holds it at typical only.
 
@@ -76,7 +76,7 @@ make layout   # the error amplifier's GDS in build/layout from its Magic script
 make test     # unit tests of the scripts, then signoff run on every configuration in signoff/
 ```
 
-`make sim BENCH=wake CORNER=ss_cold` runs one bench at one corner, and `make blocks` runs the block testbenches in `benches/blocks` at tt with plain ngspice. `make crossings` runs the block and short system testbenches at the crossings in `benches/crossings.toml`. A whole `.ci/run` takes about 15 minutes on 8 cores.
+`make sim BENCH=wake CORNER=ss_cold` runs one bench at one corner, and `make blocks` runs the block testbenches in `benches/blocks` at tt with plain ngspice. `make crossings` runs the block and short system testbenches at the crossings in `benches/crossings.toml`. A whole `.ci/run` took 17 minutes on 8 cores.
 
 ## Layout of the repository
 

@@ -14,7 +14,7 @@
 
 ## Fix
 
-The pair is 20 um by 1 um in weak inversion with a 5 uA tail and a 3 uA threshold, whose sink has its own 1 uA reference so that its ratio to the tail does not depend on BN. A 0.25 uA source (xokeep) holds OP at VIN while xom is off, and switches hold OZ at VSS and OP at VIN in shutdown. xopm is 8 um. The CI run reads a release peak of at most 1.273 V and a dip peak of 1.37 to 1.42 V. The dip peak still misses its 1.32 V (see signoff/pending), because at 1.1 to 1.4 V the bias and the buffer are starved, so X falls and drags N1 down through Cc while VIN returns. An xopm of 4 um gave 1.33 to 1.37 V on the schematic but a larger release overshoot, and was not kept.
+The pair is 20 um by 1 um in weak inversion with a 5 uA tail and a 3 uA threshold, whose sink has its own 1 uA reference so that its ratio to the tail does not depend on BN. A 0.25 uA source (xokeep) holds OP at VIN while xom is off, and switches hold OZ at VSS and OP at VIN in shutdown. xopm is 8 um. The CI run reads a release peak of at most 1.280 V over 30 samples at each corner and a dip peak of 1.37 to 1.42 V. The dip peak still misses its 1.32 V (see signoff/pending), because at 1.1 to 1.4 V the bias and the buffer are starved, so X falls and drags N1 down through Cc while VIN returns. An xopm of 4 um gave 1.33 to 1.37 V on the schematic but a larger release overshoot, and was not kept.
 
 ## Runs
 
