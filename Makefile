@@ -8,7 +8,7 @@ CORNER ?= tt
 BLOCKS := $(basename $(notdir $(wildcard benches/blocks/*.sp)))
 JOBS ?= $(shell nproc)
 
-.PHONY: all demo test unit signoff sim blocks crossings lock clean
+.PHONY: all demo test unit signoff sim blocks crossings layout lock clean
 
 all: test
 
@@ -48,7 +48,6 @@ crossings:
 	python3 scripts/crossings.py -j $(JOBS)
 
 # Error amplifier GDS from its Magic script, never committed
-.PHONY: layout
 layout:
 	mkdir -p build/layout
 	rm -f build/layout/error_amp.gds

@@ -20,7 +20,7 @@ xmld D1 D1 VIN VIN sg13_hv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u 
 xmlr N1 D1 VIN VIN sg13_hv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u            ; matches xmld, long for gain
 
 * SECOND STAGE
-xmcs N2 N1 VIN VIN sg13_hv_pmos w=60u l=1u as=20.4p ad=20.4p ps=120.7u pd=120.7u           ; 5 uA at 50 uA load, 310 uA at 5 mA
+xmcs N2 N1 VIN VIN sg13_hv_pmos w=60u l=1u as=20.4p ad=20.4p ps=120.7u pd=120.7u           ; about 9 uA at 50 uA load with the GATE standing current, 320 uA at 5 mA
 xmnd N2 N2 VSS VSS sg13_hv_nmos w=20u l=0.5u as=6.8p ad=6.8p ps=40.68u pd=40.68u           ; mirror input
 xmno GATE N2 VSS VSS sg13_hv_nmos w=80u l=0.5u ng=4 as=21.2p ad=15.2p ps=122.1u pd=81.52u   ; M = 4, so little gate load on N2 at light load
 xmdl GATE GATE VIN VIN sg13_hv_pmos w=225u l=0.45u ng=15 as=45p ad=45p ps=241u pd=241u      ; pass device mirrors it, N = 4
