@@ -8,12 +8,12 @@ CORNER ?= tt
 BLOCKS := $(basename $(notdir $(wildcard benches/blocks/*.sp)))
 JOBS ?= $(shell nproc)
 
-.PHONY: all demo test unit signoff sim blocks crossings layout lock clean
+.PHONY: all demo test unit signoff sim blocks crossings layout model model-records lock clean
 
 all: test
 
 # Whole regulator waking and regulating at tt
-demo: layout
+demo: layout model
 	signoff sim $(CONFIG) function --corner tt
 
 # Unit tests of the measurement code, then the whole sign-off of every configuration
@@ -23,13 +23,13 @@ unit:
 	python3 -m pytest -q tests
 
 # Every configuration runs even when an earlier one fails
-signoff: layout
+signoff: layout model
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; signoff run $$config || status=1; \
 	done; exit $$status
 
 # One bench at one corner while designing
-sim: layout
+sim: layout model
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # Block testbenches at tt, each in its own folder
@@ -53,6 +53,15 @@ layout:
 	rm -f build/layout/error_amp.gds
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/error_amp.tcl < /dev/null > build/layout/error_amp.log 2>&1
 	test -s build/layout/error_amp.gds || { tail -20 build/layout/error_amp.log; exit 1; }
+
+# Verilog-A model for the OSDI interface of ngspice
+model:
+	mkdir -p build/model
+	openvaf model/ldo.va -o build/model/ldo.osdi > build/model/openvaf.log 2>&1 || { cat build/model/openvaf.log; exit 1; }
+
+# Long records on the model, fitted at tt, outside CI
+model-records: layout model
+	python3 scripts/records.py
 
 lock:
 	signoff lock

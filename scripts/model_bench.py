@@ -1,0 +1,507 @@
+#!/usr/bin/env python3
+
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+LOADSTEP_DECK = ROOT / "benches" / "loadstep.sp"
+TOP_CELLS = ROOT / "cells" / "ldo.sp"
+MODEL_NAME = "ldo_fit"
+
+VOUT_NOMINAL = 1.2
+LIGHT_LOAD = 50e-6
+HEAVY_LOAD = 5e-3
+FIT_MARGIN = (0.5, 1.5)        # the drive chain is fitted from half its lightest to 1.5 times its heaviest current
+PAIR_FIT_MAX = 0.02            # the overshoot boost is off below this error at FB
+CAP_FREQUENCY = 1e6            # node capacitances are read here, near the loop crossover
+LAMBDA_STEP = 0.1              # second drain voltage of the pass device sweep, below VOUT
+N1_STEP = 0.1                  # second N1 level of the pair sweep
+ENABLE_STEP = 0.2e-6
+RAMP_RUN = 6e-6
+SIMULATION_TIMEOUT = 1800
+
+
+class ModelError(Exception):
+    pass
+
+
+# LAWS
+
+def ekv(overdrive, slope):
+    """EKV interpolation ln^2(1 + exp(overdrive/slope)), exact in weak and strong inversion."""
+    soft = np.logaddexp(0.0, np.asarray(overdrive, dtype=float) / slope)
+    return soft * soft
+
+
+def pass_law(vsg, vsd, scale, threshold, slope, lam, vds_fit, thermal):
+    """Forward less reverse EKV current of the pass device, with its output conductance."""
+    factor = slope / (2 * thermal)
+    forward = ekv(vsg - threshold, slope)
+    reverse = ekv(vsg - threshold - factor * vsd, slope)
+    return scale * (forward - reverse) * (1 + lam * (vsd - vds_fit))
+
+
+def thermal_voltage(celsius):
+    return 1.380649e-23 * (celsius + 273.15) / 1.602176634e-19
+
+
+# FITS
+
+def _refine(cost, ranges, rounds=4, points=25):
+    """Grid search that narrows around the best point, for smooth costs of two variables."""
+    (low_a, high_a), (low_b, high_b) = ranges
+    best = None
+    for _ in range(rounds):
+        grid_a = np.linspace(low_a, high_a, points)
+        grid_b = np.linspace(low_b, high_b, points)
+        for a in grid_a:
+            for b in grid_b:
+                value = cost(a, b)
+                if np.isfinite(value[0]) and (best is None or value[0] < best[0]):
+                    best = (value[0], a, b, value[1])
+        if best is None:
+            raise ModelError("no point of the fit grid gives a finite error")
+        step_a, step_b = (high_a - low_a) / (points - 1), (high_b - low_b) / (points - 1)
+        low_a, high_a = best[1] - 2 * step_a, best[1] + 2 * step_a
+        low_b, high_b = best[2] - 2 * step_b, best[2] + 2 * step_b
+    return best
+
+
+def _checked(x, y, name, least=6):
+    x, y = np.asarray(x, dtype=float), np.asarray(y, dtype=float)
+    if x.shape != y.shape or len(x) < least:
+        raise ModelError(f"{name}: {len(x)} points, fewer than {least}")
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
+        raise ModelError(f"{name}: holds NaN or infinite values")
+    return x, y
+
+
+def fit_ekv(voltage, current, offset=False):
+    """Fit current = scale * ekv(voltage - threshold, slope) [+ constant] on relative error.
+
+    Returns (scale, threshold, slope, constant, rms relative error).
+    """
+    voltage, current = _checked(voltage, current, "EKV fit")
+    if np.any(current <= 0):
+        raise ModelError("EKV fit: the current must be positive")
+
+    def cost(threshold, slope):
+        shape = ekv(voltage - threshold, slope)
+        if offset:
+            basis = np.column_stack((shape, np.ones_like(shape))) / current[:, None]
+            coefficients, *_ = np.linalg.lstsq(basis, np.ones_like(current), rcond=None)
+            if coefficients[0] <= 0 or coefficients[1] < 0:
+                return (np.inf, None)
+            model = basis @ coefficients
+            return (float(np.sqrt(np.mean((model - 1) ** 2))), tuple(coefficients))
+        scale = math.exp(float(np.mean(np.log(current) - np.log(shape))))
+        relative = scale * shape / current - 1
+        return (float(np.sqrt(np.mean(relative ** 2))), (scale, 0.0))
+
+    span = float(voltage.max() - voltage.min())
+    error, threshold, slope, (scale, constant) = _refine(
+        cost, [(voltage.min() - span, voltage.max()), (0.01, 0.3)])
+    return scale, threshold, slope, constant, error
+
+
+def fit_tanh(error, current):
+    """Fit current = bound * tanh((error - offset) / scale). Returns (bound, scale, offset, rms error / bound)."""
+    error, current = _checked(error, current, "tanh fit")
+
+    def cost(offset, scale):
+        shape = np.tanh((error - offset) / scale)
+        bound = float(shape @ current / (shape @ shape))
+        return (float(np.sqrt(np.mean((bound * shape - current) ** 2))), bound)
+
+    width = float(np.max(np.abs(error)))
+    rms, offset, scale, bound = _refine(cost, [(-0.1 * width, 0.1 * width), (0.002, width)])
+    if bound <= 0:
+        raise ModelError("tanh fit: the current falls as the error rises, so the sweep has the wrong sign")
+    return bound, scale, offset, rms / bound
+
+
+def boost_law(error, height, width, threshold):
+    """Mirrored excess of the boost pair's VREF side over its threshold, as in the circuit."""
+    tipped = 0.5 * (1 + np.tanh(np.asarray(error, dtype=float) / width)) - threshold
+    return height * 0.005 * np.logaddexp(0.0, tipped / 0.005) / (1 - threshold)
+
+
+def fit_boost(error, current):
+    """Fit the overshoot boost. Returns (height, width, threshold fraction)."""
+    error, current = _checked(error, current, "boost fit")
+
+    def cost(width, threshold):
+        shape = boost_law(error, 1.0, width, threshold)
+        if not np.any(shape > 0):
+            return (np.inf, None)
+        height = float(shape @ current / (shape @ shape))
+        return (float(np.sqrt(np.mean((height * shape - current) ** 2))), height)
+
+    _, width, threshold, height = _refine(cost, [(0.005, 0.3), (0.5, 0.95)])
+    return max(height, 0.0), width, threshold
+
+
+def fit_pass(vsg, current, vsd, thermal):
+    """Fit the pass device's EKV law at one drain voltage. Returns (scale, threshold, slope, rms)."""
+    vsg, current = _checked(vsg, current, "pass device fit")
+    if np.any(current <= 0):
+        raise ModelError("pass device fit: the current must be positive")
+
+    def cost(threshold, slope):
+        shape = pass_law(vsg, vsd, 1.0, threshold, slope, 0.0, vsd, thermal)
+        if np.any(shape <= 0):
+            return (np.inf, None)
+        scale = math.exp(float(np.mean(np.log(current) - np.log(shape))))
+        return (float(np.sqrt(np.mean((scale * shape / current - 1) ** 2))), scale)
+
+    span = float(vsg.max() - vsg.min())
+    error, threshold, slope, scale = _refine(cost, [(vsg.min() - span, vsg.max()), (0.01, 0.3)])
+    return scale, threshold, slope, error
+
+
+def inverse(function, target, low, high):
+    """The argument in [low, high] where a rising function reaches target, by bisection."""
+    if not function(low) <= target <= function(high):
+        raise ModelError(f"{target:.4g} lies outside {function(low):.4g} to {function(high):.4g}")
+    for _ in range(60):
+        middle = 0.5 * (low + high)
+        if function(middle) < target:
+            low = middle
+        else:
+            high = middle
+    return 0.5 * (low + high)
+
+
+def in_range(x, y, low, high, name):
+    keep = (y >= low) & (y <= high)
+    if np.count_nonzero(keep) < 6:
+        raise ModelError(f"{name}: fewer than 6 points from {low:.3g} to {high:.3g} A")
+    return x[keep], y[keep]
+
+
+# FIGURE
+
+def undershoot_error_pct(model, transistors):
+    """Absolute relative error of the model's undershoot against the transistors', in percent."""
+    if not (math.isfinite(model) and math.isfinite(transistors)):
+        raise ModelError("an undershoot is not a number")
+    if transistors <= 0:
+        raise ModelError(f"the transistors' undershoot is {transistors * 1e3:.3g} mV, so there is no step to compare")
+    return abs(model - transistors) / transistors * 100
+
+
+# DECKS
+
+def block_deck(header, netlist, vdd, vgate, vn1, control):
+    return f"""Bostrel blocks for the model fit
+.include {header}
+.include {netlist}
+.include {TOP_CELLS}
+
+* BIAS
+* N1 and GATE are held from outside, which opens the loop at both stages.
+vsup vin 0 {vdd}
+ven en 0 dc {vdd} pulse(0 {vdd} {ENABLE_STEP} 10n 10n 1 2)
+vref vref 0 0.6
+xcore vin 0 en vref vout drain tap fb ldo_core
+vfb fb 0 dc 0.6 ac 0
+vout vout 0 dc {VOUT_NOMINAL} ac 0
+vdrain drain 0 dc {VOUT_NOMINAL} ac 0
+vgate xcore.gate 0 dc {vgate} ac 0
+vn1 xcore.xamp.n1 0 dc {vn1} ac 0
+
+.control
+set wr_singlescale
+set wr_vecnames
+{control}
+.endc
+.end
+"""
+
+
+def first_control(vdd):
+    low = VOUT_NOMINAL - LAMBDA_STEP
+    return f"""op
+wrdata quiescent.txt i(vsup) i(vgate) i(vdrain) i(vout) v(tap)
+dc vgate 0.2 {vdd - 0.15:.3f} 0.005
+wrdata gate_sweep.txt i(vgate) i(vdrain)
+alter vdrain dc={low}
+dc vgate 0.2 {vdd - 0.15:.3f} 0.005
+wrdata gate_sweep_low.txt i(vdrain)
+alter vdrain dc={VOUT_NOMINAL}
+dc ven 0 {vdd} 0.005
+wrdata enable_sweep.txt v(xcore.eni)
+tran 5n {RAMP_RUN}
+wrdata ramp.txt v(xcore.ramp)
+alter ven dc=0
+alter vout dc=0
+alter vdrain dc=0
+alter vgate dc={vdd}
+alter vn1 dc={vdd}
+op
+wrdata shutdown.txt i(vsup) i(vn1) i(vgate)"""
+
+
+def second_control(vdd, vn1):
+    return f"""dc vn1 0.1 {vdd} 0.005
+wrdata sink_sweep.txt i(vgate) i(vsup)
+alter vn1 dc={vn1}
+dc vfb 0.4 0.8 0.002
+wrdata pair_sweep.txt i(vn1)
+alter vn1 dc={vn1 + N1_STEP:.4f}
+dc vfb 0.4 0.8 0.002
+wrdata pair_sweep_high.txt i(vn1)
+alter vn1 dc={vn1}
+alter vn1 ac=1
+ac lin 1 {CAP_FREQUENCY:g} {CAP_FREQUENCY:g}
+wrdata cap_n1.txt i(vn1)
+alter vn1 ac=0
+alter vout ac=1
+ac lin 1 {CAP_FREQUENCY:g} {CAP_FREQUENCY:g}
+wrdata cap_miller.txt i(vn1) i(vout)
+alter vout ac=0
+alter vgate ac=1
+ac lin 1 {CAP_FREQUENCY:g} {CAP_FREQUENCY:g}
+wrdata cap_gate.txt i(vgate)
+alter vgate ac=0
+alter vdrain ac=1
+ac lin 1 {CAP_FREQUENCY:g} {CAP_FREQUENCY:g}
+wrdata cap_drain.txt i(vdrain)"""
+
+
+def replace_once(text, old, new, where=LOADSTEP_DECK.name):
+    if text.count(old) != 1:
+        raise ModelError(f"{where}: expected exactly one '{old.strip()}'")
+    return text.replace(old, new)
+
+
+def regulator_deck(bench, transistors, header, netlist, card, where=LOADSTEP_DECK.name):
+    """A system bench with the corner's header, and the transistors or the model as its regulator."""
+    lines = [line for line in bench.splitlines() if not line.lower().startswith((".lib", ".include"))]
+    text = "\n".join(lines[:1] + [f".include {header}"]
+                     + ([f".include {netlist}", f".include {TOP_CELLS}"] if transistors else [f".include {card}"])
+                     + lines[1:]) + "\n"
+    text = replace_once(text, ".param vdd=1.8\n", "", where)
+    if not transistors:
+        text = replace_once(text, "xdut vin 0 en vref vout ldo\n", f"ndut vin 0 en vref vout {MODEL_NAME}\n", where)
+    return text
+
+
+def step_deck(bench, transistors, header, netlist, card):
+    """The load step bench itself, with the transistors or the model as its regulator."""
+    text = regulator_deck(bench, transistors, header, netlist, card)
+    probe = "v(xdut.xcore.xamp.n1)" if transistors else "v(ndut#n1)"
+    name = "step_transistors" if transistors else "step_model"
+    text = replace_once(text, ".save v(vout)", f".save v(vout) {probe}")
+    text = replace_once(text, "wrdata loadstep.txt v(vout)", f"wrdata {name}.txt v(vout) {probe}")
+    return name, text
+
+
+# RUNS
+
+def simulate(folder, name, text):
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    try:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
+                              timeout=SIMULATION_TIMEOUT)
+    except FileNotFoundError:
+        raise ModelError("ngspice is not installed") from None
+    except subprocess.TimeoutExpired:
+        raise ModelError(f"{name}: ngspice ran past {SIMULATION_TIMEOUT} s") from None
+    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
+    failed = [line for line in (done.stdout + done.stderr).splitlines()
+              if line.lower().startswith("error") and "osdi" not in line.lower()]
+    if done.returncode != 0 or failed:
+        raise ModelError(f"{name}: ngspice failed ({failed[0] if failed else 'exit ' + str(done.returncode)}), see {name}.log")
+
+
+def table(folder, name, columns, minimum_rows=measure.MINIMUM_ROWS):
+    try:
+        return measure.load(folder, f"{name}.txt", columns, minimum_rows)
+    except measure.MeasureError as error:
+        raise ModelError(str(error)) from None
+
+
+def enable_trip(enable, eni, vdd):
+    try:
+        return measure.first_crossing(enable, eni, vdd / 2, direction="rise")
+    except measure.MeasureError as error:
+        raise ModelError(f"enable sweep: ENI {error}") from None
+
+
+def ramp_slope(time, ramp):
+    """Final level of RAMP and its slope between 20 and 80 % of that level."""
+    top = measure.windowed_average(time, ramp, RAMP_RUN - 0.5e-6, RAMP_RUN)
+    if top < 0.3:
+        raise ModelError(f"RAMP ends at {top:.3g} V, so the soft start did not run")
+    rise = measure.first_crossing(time, ramp, 0.8 * top) - measure.first_crossing(time, ramp, 0.2 * top)
+    return top, 0.6 * top / rise
+
+
+def capacitance(folder, name, column_name):
+    (frequency, current) = table(folder, name, ["frequency", column_name], minimum_rows=1)
+    return float(np.imag(current[0])) / (2 * math.pi * float(np.real(frequency[0])))
+
+
+def fit(folder, header, netlist, vdd, temp):
+    """Every parameter of the model, from block simulations at this corner."""
+    thermal = thermal_voltage(temp)
+    parameters = {}
+
+    # PASS DEVICE AND GATE NODE
+    simulate(folder, "blocks_gate", block_deck(header, netlist, vdd, vdd - 0.8, vdd, first_control(vdd)))
+    vgate, iup, ipass = table(folder, "gate_sweep", ["v-sweep", "i(vgate)", "i(vdrain)"])
+    (ipass_low,) = table(folder, "gate_sweep_low", ["i(vdrain)"])
+    vsg = vdd - vgate
+    vsd = vdd - VOUT_NOMINAL
+    light, heavy = LIGHT_LOAD + VOUT_NOMINAL / 120e3, HEAVY_LOAD + VOUT_NOMINAL / 120e3
+
+    x, y = in_range(vsg, ipass, FIT_MARGIN[0] * light, FIT_MARGIN[1] * heavy, "pass device sweep")
+    isp, vtp, vsp, pass_error = fit_pass(x, y, vsd, thermal)
+    heavy_vsg = inverse(lambda v: float(pass_law(v, vsd, isp, vtp, vsp, 0, vsd, thermal)), heavy, 0.0, vdd)
+    light_vsg = inverse(lambda v: float(pass_law(v, vsd, isp, vtp, vsp, 0, vsd, thermal)), light, 0.0, vdd)
+    index = int(np.argmin(np.abs(vsg - heavy_vsg)))
+    law_ratio = (pass_law(vsg[index], vsd + LAMBDA_STEP, 1, vtp, vsp, 0, vsd, thermal)
+                 / pass_law(vsg[index], vsd, 1, vtp, vsp, 0, vsd, thermal))
+    lam = float((ipass_low[index] / ipass[index] / law_ratio - 1) / LAMBDA_STEP)
+
+    iup_light = float(np.interp(light_vsg, vsg[::-1], iup[::-1]))
+    iup_heavy = float(np.interp(heavy_vsg, vsg[::-1], iup[::-1]))
+    x, y = in_range(vsg, iup, FIT_MARGIN[0] * iup_light, FIT_MARGIN[1] * iup_heavy, "gate sweep")
+    isd, vtd, vsd_slope, ipu, gate_error = fit_ekv(x, y, offset=True)
+
+    (supply, up, drain, divider, tap) = table(folder, "quiescent",
+                                              ["i(vsup)", "i(vgate)", "i(vdrain)", "i(vout)", "v(tap)"], 1)
+    iq = float(-supply[0] - up[0] - drain[0])
+    enable, eni = table(folder, "enable_sweep", ["v-sweep", "v(xcore.eni)"])
+    time, ramp = table(folder, "ramp", ["time", "v(xcore.ramp)"])
+    ramp_top, ramp_rate = ramp_slope(time, ramp)
+    # In shutdown N1 and GATE sit at VIN, so what their sources deliver comes from VIN in the regulator.
+    off = -sum(table(folder, "shutdown", ["i(vsup)", "i(vn1)", "i(vgate)"], 1))
+    parameters.update(en_trip=enable_trip(enable, eni, vdd), ratio=float(tap[0]) / VOUT_NOMINAL,
+                      rdiv=VOUT_NOMINAL / float(-divider[0]), isp=isp, vtp=vtp, vsp=vsp, **{"lambda": lam},
+                      vds_fit=vsd, isd=isd, vtd=vtd, vsd=vsd_slope, ipu=ipu, iq=iq, ioff=float(off[0]),
+                      ramp_top=ramp_top, ramp_rate=ramp_rate)
+
+    # SECOND STAGE, INPUT PAIR AND NODE CAPACITANCES
+    middle = math.sqrt(light * heavy)
+    vgate_mid = vdd - inverse(lambda v: float(pass_law(v, vsd, isp, vtp, vsp, 0, vsd, thermal)), middle, 0.0, vdd)
+    iup_mid = float(isd * ekv(vdd - vgate_mid - vtd, vsd_slope) + ipu)
+    simulate(folder, "blocks_pair", block_deck(header, netlist, vdd, vgate_mid, vdd,
+                                               second_control(vdd, vdd / 2)))
+    vn1, held, supply = table(folder, "sink_sweep", ["v-sweep", "i(vgate)", "i(vsup)"])
+    off_index = int(np.argmax(vn1))
+    isink = held[off_index] - held
+    vsg2 = vdd - vn1
+    x, y = in_range(vsg2, isink, FIT_MARGIN[0] * iup_light, FIT_MARGIN[1] * iup_heavy, "second stage sweep")
+    is2, vt2, vs2, _, sink_error = fit_ekv(x, y)
+    own = -(supply - supply[off_index])
+    keep = (isink >= FIT_MARGIN[0] * iup_light) & (isink <= FIT_MARGIN[1] * iup_heavy)
+    kvin = float(np.sum(own[keep] * isink[keep]) / np.sum(isink[keep] ** 2))
+    vn1_mid = vdd - inverse(lambda v: float(is2 * ekv(v - vt2, vs2)), iup_mid, 0.0, vdd)
+
+    # The pair is swept at N1 = VIN/2 and VIN/2 + N1_STEP; the sink sweep set vn1_mid afterwards.
+    vfb, pair = table(folder, "pair_sweep", ["v-sweep", "i(vn1)"])
+    (pair_high,) = table(folder, "pair_sweep_high", ["i(vn1)"])
+    error = vfb - 0.6
+    calm = error <= PAIR_FIT_MAX
+    itail, vlin, vos, pair_error = fit_tanh(error[calm], pair[calm])
+    near = np.abs(error) < 0.01
+    gout1 = max(0.0, float(np.mean(pair[near] - pair_high[near]) / N1_STEP))
+    boost = pair - itail * np.tanh((error - vos) / vlin)
+    iboost, sboost, fboost = fit_boost(error - vos, boost)
+
+    c_self = -capacitance(folder, "cap_n1", "i(vn1)")
+    c_miller = capacitance(folder, "cap_miller", "i(vn1)")
+    c_fbc = -capacitance(folder, "cap_miller", "i(vout)")
+    c_gate = -capacitance(folder, "cap_gate", "i(vgate)")
+    c_drain = -capacitance(folder, "cap_drain", "i(vdrain)")
+    parameters.update(itail=itail, vlin=vlin, vos=vos, gout1=gout1, vn1_fit=vdd / 2, iboost=iboost,
+                      sboost=sboost, fboost=fboost, is2=is2, vt2=vt2, vs2=vs2, kvin=kvin,
+                      c1=c_self - c_miller, cc=c_miller, cg=c_gate, cout=c_drain + c_fbc)
+    quality = {"pass": pass_error, "gate": gate_error, "sink": sink_error, "pair": pair_error}
+    return parameters, quality, vn1_mid
+
+
+def model_card(parameters):
+    body = " ".join(f"{name}={value:.6g}" for name, value in parameters.items())
+    return f".model {MODEL_NAME} ldo {body}\n"
+
+
+def n1_swing(time, n1):
+    """N1 settled before the step, less its lowest value during the step."""
+    return measure.undershoot(time, n1, measure.LOADSTEP_STEP, measure.LOADSTEP_RELEASE)
+
+
+def run(folder):
+    header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
+    if not header or not netlist:
+        raise ModelError("SIGNOFF_HEADER and SIGNOFF_NETLIST must name the corner's header and netlist")
+    for path in (header, netlist, LOADSTEP_DECK, TOP_CELLS):
+        if not Path(path).is_file():
+            raise ModelError(f"{path}: no such file")
+    try:
+        vdd, temp = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
+    except (KeyError, ValueError):
+        raise ModelError("SIGNOFF_VDD and SIGNOFF_TEMP must hold the corner's supply and temperature") from None
+
+    parameters, quality, _ = fit(folder, header, netlist, vdd, temp)
+    card = folder / "model_card.sp"
+    card.write_text(model_card(parameters))
+
+    bench = LOADSTEP_DECK.read_text()
+    results = {}
+    for transistors in (True, False):
+        name, text = step_deck(bench, transistors, header, netlist, card)
+        simulate(folder, name, text)
+        probe = "v(xdut.xcore.xamp.n1)" if transistors else "v(ndut#n1)"
+        time, vout, n1 = table(folder, name, ["time", "v(vout)", probe])
+        try:
+            measure.check_settled(time, vout, measure.LOADSTEP_STEP - 0.5e-6, measure.LOADSTEP_STEP)
+            results[transistors] = (measure.undershoot(time, vout, measure.LOADSTEP_STEP, measure.LOADSTEP_RELEASE),
+                                    n1_swing(time, n1))
+        except measure.MeasureError as error:
+            raise ModelError(f"{name}: {error}") from None
+
+    (under_t, swing_t), (under_m, swing_m) = results[True], results[False]
+    return [("undershoot_error_pct", undershoot_error_pct(under_m, under_t)),
+            ("undershoot_model_mv", under_m * 1e3), ("undershoot_transistors_mv", under_t * 1e3),
+            ("n1_swing_model_mv", swing_m * 1e3), ("n1_swing_transistors_mv", swing_t * 1e3),
+            ("itail_ua", parameters["itail"] * 1e6), ("vlin_mv", parameters["vlin"] * 1e3),
+            ("cc_pf", parameters["cc"] * 1e12), ("c1_pf", parameters["c1"] * 1e12),
+            ("cg_pf", parameters["cg"] * 1e12), ("is2_ua", parameters["is2"] * 1e6),
+            ("vt2_v", parameters["vt2"]), ("vs2_mv", parameters["vs2"] * 1e3),
+            ("ipu_ua", parameters["ipu"] * 1e6), ("isp_ma", parameters["isp"] * 1e3),
+            ("vtp_v", parameters["vtp"]), ("iboost_ua", parameters["iboost"] * 1e6),
+            ("sink_fit_error_pct", quality["sink"] * 100), ("pass_fit_error_pct", quality["pass"] * 100)]
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder or not Path(folder).is_dir():
+        print("error: model: SIGNOFF_DIR must name the run folder", file=sys.stderr)
+        return 2
+    try:
+        figures = run(Path(folder))
+        for name, value in figures:
+            if not math.isfinite(value):
+                raise ModelError(f"{name} is {value}")
+    except ModelError as error:
+        print(f"error: model: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
