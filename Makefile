@@ -8,7 +8,7 @@ CORNER ?= tt
 BLOCKS := $(basename $(notdir $(wildcard benches/blocks/*.sp)))
 JOBS ?= $(shell nproc)
 
-.PHONY: all demo test unit signoff sim blocks crossings layout lock clean
+.PHONY: all demo test unit kit-rules signoff sim blocks crossings layout lock clean
 
 all: test
 
@@ -16,11 +16,15 @@ all: test
 demo: layout
 	signoff sim $(CONFIG) function --corner tt
 
-# Unit tests of the measurement code, then the whole sign-off of every configuration
-test: unit signoff
+# Unit tests, the project's own kit rules on the layout, then the whole sign-off of every configuration
+test: unit kit-rules signoff
 
 unit:
 	python3 -m pytest -q tests
+
+# LU.b and the wide-line spacing rules, measured by the project's own script
+kit-rules: layout
+	python3 scripts/kit_rules.py build/layout/error_amp.gds --top error_amp
 
 # Every configuration runs even when an earlier one fails
 signoff: layout

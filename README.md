@@ -66,15 +66,18 @@ Open items, each with its reason, are in `signoff/pending`, which CI prints. Des
 
 ## Tools
 
-The project needs ngspice 45, Magic, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with numpy and pytest, GNU make, and `signoff`, the sign-off command installed on the build machines. `signoff` judges every row against the locked limits in `signoff/ldo.limits.toml` and `signoff/error_amp.limits.toml`. `scripts/layout_png.py` needs KLayout's Python module (`$PYTHON_EXE` on the build machines) and is not run by CI. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs ngspice 45, Magic, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with numpy, pytest and KLayout's Python module (`klayout` from PyPI, which `.ci/run` installs), GNU make, and `signoff`, the sign-off command installed on the build machines. `signoff` judges every row against the locked limits in `signoff/ldo.limits.toml` and `signoff/error_amp.limits.toml`. `scripts/layout_png.py` also needs the module and is not run by CI. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ## Use
 
 ```
-make demo     # the whole regulator waking, stepping its load and sleeping at tt, with its figures
-make layout   # the error amplifier's GDS in build/layout from its Magic script
-make test     # unit tests of the scripts, then signoff run on every configuration in signoff/
+make demo       # the whole regulator waking, stepping its load and sleeping at tt, with its figures
+make layout     # the error amplifier's GDS in build/layout from its Magic script
+make kit-rules  # LU.b and the wide-line spacing rules on the error amplifier's GDS, by scripts/kit_rules.py
+make test       # unit tests of the scripts, make kit-rules, then signoff run on every configuration in signoff/
 ```
+
+`make kit-rules` measures LU.b and the wide-line spacing rules (M1.e, M1.f, M2.e to M5.f and TM2.bR) on the flattened error amplifier with the project's own script rather than the kit's deck. It prints the violation count of each rule with the location of every violation, and it fails on any violation and on a file it cannot measure. With the GDS that `make layout` builds now, `make kit-rules` counts 0 for every rule and puts the farthest N+ Activ 17.0 um from a substrate tie. The amplifier has no TopMetal2, so TM2.bR finds nothing to measure.
 
 `make sim BENCH=wake CORNER=ss_cold` runs one bench at one corner, and `make blocks` runs the block testbenches in `benches/blocks` at tt with plain ngspice. `make crossings` runs the block and short system testbenches at the crossings in `benches/crossings.toml`. A whole `.ci/run` took 17 minutes on 8 cores.
 
@@ -86,7 +89,7 @@ make test     # unit tests of the scripts, then signoff run on every configurati
 | benches/ | the system testbenches, plain ngspice decks |
 | benches/blocks/ | block testbenches |
 | layout/ | `error_amp.tcl`, the Magic script that draws the error amplifier from the kit's generators |
-| scripts/ | `measure.py` (every figure but one, from the waveforms the decks write), `lv_stress.py`, `crossings.py` and `layout_png.py` |
+| scripts/ | `measure.py` (every figure but one, from the waveforms the decks write), `lv_stress.py`, `crossings.py`, `kit_rules.py` and `layout_png.py` |
 | tests/ | unit tests of the scripts, with their inputs in `tests/cases/`, and the planted layout fault in `tests/faults/` |
 | signoff/ | the configurations of the regulator and of the drawn error amplifier, their locked limits and the pending list |
 | doc/ | design notes, failure notes and the design review |
