@@ -7,8 +7,11 @@ BENCH ?= function
 CORNER ?= tt
 BLOCKS := $(basename $(notdir $(wildcard benches/blocks/*.sp)))
 JOBS ?= $(shell nproc)
+BUDGET := build/budget
+BUDGET_CONFIG := benches/budget/budget.toml
+BUDGET_CORNERS := tt ss_cold ff_hot
 
-.PHONY: all demo test unit signoff sim blocks crossings layout lock clean
+.PHONY: all demo test unit signoff sim blocks crossings budget layout lock clean
 
 all: test
 
@@ -46,6 +49,17 @@ blocks:
 # Block and system benches once at each crossing in benches/crossings.toml, outside CI
 crossings:
 	python3 scripts/crossings.py -j $(JOBS)
+
+# Output error budget outside CI, two simulations at a time
+# The mismatch runs sit at the centre point, and their nominal run gives the systematic offset.
+budget: layout
+	@for corner in $(BUDGET_CORNERS); do \
+	  signoff sim $(BUDGET_CONFIG) budget -j 2 --corner $$corner --samples 30 \
+	    --at vdd=1.8 --at temp=27 --at iload=1m --out $(BUDGET)/mismatch_$$corner || exit 1; \
+	  signoff sim $(BUDGET_CONFIG) budget -j 2 --corner $$corner --samples 0 \
+	    --at vdd=1.62,1.98 --at temp=-40,85 --at iload=50u,5m --out $(BUDGET)/sweep_$$corner || exit 1; \
+	done
+	python3 scripts/budget.py $(BUDGET)
 
 # Error amplifier GDS from its Magic script, never committed
 layout:

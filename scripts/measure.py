@@ -319,6 +319,33 @@ def bench_dc(folder):
     return [("vout", value)]
 
 
+BUDGET_NOMINAL_RATIO = 0.5
+BUDGET_NOMINAL_VOUT = 1.2
+
+
+def bench_budget(folder):
+    """VOUT and its error split at the amplifier input, from the settled end of the run.
+
+    The divider error is the VOUT shift that the divider ratio alone makes with FB
+    held at its nominal, 1.2 V (0.5 / ratio - 1), and the amplifier error is FB - VREF
+    referred to VOUT through the nominal ratio. Both carry the sign of the VOUT shift,
+    so with VREF at 0.6 V they add up to VOUT - 1.2 V to first order.
+    """
+    time, vout, feedback, reference = load(folder, "budget.txt", ["time", "v(vout)", "v(xdut.fb)", "v(vref)"])
+    first, middle, last = DC_HALVES
+    value = windowed_average(time, vout, middle, last)
+    drift = value - windowed_average(time, vout, first, middle)
+    if abs(drift) > DC_DRIFT:
+        raise MeasureError(f"VOUT drifts by {drift * 1e3:.2f} mV over the last 1 us, so it has not settled")
+    check_regulating(value, "at the end of the run")
+    tap = windowed_average(time, feedback, middle, last)
+    ratio = tap / value
+    input_error = tap - windowed_average(time, reference, middle, last)
+    return [("vout", value),
+            ("divider_error_mv", BUDGET_NOMINAL_VOUT * (BUDGET_NOMINAL_RATIO / ratio - 1) * 1e3),
+            ("amp_error_mv", input_error / BUDGET_NOMINAL_RATIO * 1e3)]
+
+
 WAKE_FINAL = 6e-6           # average from here to the end is the final value
 WAKE_BAND = 0.02
 
@@ -476,6 +503,7 @@ def bench_loop(folder):
 BENCHES = {
     "function": bench_function,
     "dc": bench_dc,
+    "budget": bench_budget,
     "wake": bench_wake,
     "dip": bench_dip,
     "loadstep": bench_loadstep,

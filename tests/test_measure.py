@@ -597,6 +597,41 @@ def test_dc_bench(tmp_path):
         measure.bench_dc(tmp_path)
 
 
+def write_budget(folder, vout, feedback, reference, tau=0.3e-6):
+    time = np.linspace(0, 5e-6, 1001)
+    response = step_response(time, 0.5e-6, tau, 1.0)
+    write_wrdata(folder / "budget.txt", {"time": time, "v(vout)": vout * response,
+                                         "v(xdut.fb)": feedback * response, "v(vref)": np.full(1001, reference)})
+
+
+@pytest.mark.parametrize("vout, feedback, reference, divider, amplifier", [
+    (1.21, 0.600, 0.599, 10.0, 2.0),
+    (1.19, 0.598, 0.600, -6.020067, -4.0),
+    (1.20, 0.600, 0.600, 0.0, 0.0),
+])
+def test_budget_bench_splits_the_error(tmp_path, vout, feedback, reference, divider, amplifier):
+    write_budget(tmp_path, vout, feedback, reference)
+    assert measure.bench_budget(tmp_path) == [("vout", pytest.approx(vout, abs=1e-5)),
+                                              ("divider_error_mv", pytest.approx(divider, abs=2e-3)),
+                                              ("amp_error_mv", pytest.approx(amplifier, abs=2e-3))]
+
+
+def test_budget_bench_fails_unsettled_off_or_incomplete(tmp_path):
+    write_budget(tmp_path, 1.2, 0.6, 0.6, tau=2e-6)
+    with pytest.raises(MeasureError, match="drifts"):
+        measure.bench_budget(tmp_path)
+    write_budget(tmp_path, 0.5, 0.25, 0.6)
+    with pytest.raises(MeasureError, match="not regulating"):
+        measure.bench_budget(tmp_path)
+    time = np.linspace(0, 5e-6, 1001)
+    write_wrdata(tmp_path / "budget.txt", {"time": time, "v(vout)": np.full(1001, 1.2), "v(vref)": np.full(1001, 0.6)})
+    with pytest.raises(MeasureError, match="no column v\\(xdut.fb\\)"):
+        measure.bench_budget(tmp_path)
+    (tmp_path / "budget.txt").unlink()
+    with pytest.raises(MeasureError, match="no such file"):
+        measure.bench_budget(tmp_path)
+
+
 @pytest.mark.parametrize("first, second", [(0.2, 0.1), (0.1, 0.2)])
 def test_loadstep_bench(tmp_path, first, second):
     time = np.linspace(0, 14e-6, 2801)

@@ -76,7 +76,7 @@ make layout   # the error amplifier's GDS in build/layout from its Magic script
 make test     # unit tests of the scripts, then signoff run on every configuration in signoff/
 ```
 
-`make sim BENCH=wake CORNER=ss_cold` runs one bench at one corner, and `make blocks` runs the block testbenches in `benches/blocks` at tt with plain ngspice. `make crossings` runs the block and short system testbenches at the crossings in `benches/crossings.toml`. A whole `.ci/run` took 17 minutes on 8 cores.
+`make sim BENCH=wake CORNER=ss_cold` runs one bench at one corner, and `make blocks` runs the block testbenches in `benches/blocks` at tt with plain ngspice. `make crossings` runs the block and short system testbenches at the crossings in `benches/crossings.toml`. `make budget` runs the output error budget outside CI (`benches/budget/budget.toml`, two simulations at a time, about 9 minutes), and `scripts/budget.py` prints its table, which the note Output voltage error budget in `doc/` gives with the run behind every figure. A whole `.ci/run` took 17 minutes on 8 cores.
 
 ## Layout of the repository
 
@@ -86,7 +86,7 @@ make test     # unit tests of the scripts, then signoff run on every configurati
 | benches/ | the system testbenches, plain ngspice decks |
 | benches/blocks/ | block testbenches |
 | layout/ | `error_amp.tcl`, the Magic script that draws the error amplifier from the kit's generators |
-| scripts/ | `measure.py` (every figure but one, from the waveforms the decks write), `lv_stress.py`, `crossings.py` and `layout_png.py` |
+| scripts/ | `measure.py` (every figure but one, from the waveforms the decks write), `lv_stress.py`, `crossings.py`, `budget.py` and `layout_png.py` |
 | tests/ | unit tests of the scripts, with their inputs in `tests/cases/`, and the planted layout fault in `tests/faults/` |
 | signoff/ | the configurations of the regulator and of the drawn error amplifier, their locked limits and the pending list |
 | doc/ | design notes, failure notes and the design review |
