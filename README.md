@@ -79,7 +79,7 @@ make test       # unit tests of the scripts, make kit-rules, then signoff run on
 
 `make kit-rules` measures LU.b and the wide-line spacing rules (M1.e, M1.f, M2.e to M5.f and TM2.bR) on the flattened error amplifier with the project's own script rather than the kit's deck. It prints the violation count of each rule with the location of every violation, and it fails on any violation and on a file it cannot measure. With the GDS that `make layout` builds now, `make kit-rules` counts 0 for every rule and puts the farthest N+ Activ 17.0 um from a substrate tie. The amplifier has no TopMetal2, so TM2.bR finds nothing to measure.
 
-`make sim BENCH=wake CORNER=ss_cold` runs one bench at one corner, and `make blocks` runs the block testbenches in `benches/blocks` at tt with plain ngspice. `make crossings` runs the block and short system testbenches at the crossings in `benches/crossings.toml`. A whole `.ci/run` took 17 minutes on 8 cores.
+`make sim BENCH=wake CORNER=ss_cold` runs one bench at one corner, and `make blocks` runs the block testbenches in `benches/blocks` at tt with plain ngspice. `make crossings` runs the block and short system testbenches at the crossings in `benches/crossings.toml`. `make budget` runs the output error budget outside CI (`benches/budget/budget.toml`, two simulations at a time, about 9 minutes), and `scripts/budget.py` prints its table, which the note Output voltage error budget in `doc/` gives with the run behind every figure. A whole `.ci/run` took 17 minutes on 8 cores.
 
 ## Layout of the repository
 
@@ -89,7 +89,7 @@ make test       # unit tests of the scripts, make kit-rules, then signoff run on
 | benches/ | the system testbenches, plain ngspice decks |
 | benches/blocks/ | block testbenches |
 | layout/ | `error_amp.tcl`, the Magic script that draws the error amplifier from the kit's generators |
-| scripts/ | `measure.py` (every figure but one, from the waveforms the decks write), `lv_stress.py`, `crossings.py`, `kit_rules.py` and `layout_png.py` |
+| scripts/ | `measure.py` (every figure but one, from the waveforms the decks write), `lv_stress.py`, `crossings.py`, `kit_rules.py`, `budget.py`, `model_bench.py`, `records.py` and `layout_png.py` |
 | tests/ | unit tests of the scripts, with their inputs in `tests/cases/`, and the planted layout fault in `tests/faults/` |
 | signoff/ | the configurations of the regulator and of the drawn error amplifier, their locked limits and the pending list |
 | doc/ | design notes, failure notes and the design review |
