@@ -51,12 +51,12 @@ blocks:
 	done
 
 # Block and system benches once at each crossing in benches/crossings.toml, outside CI
-crossings:
+crossings: model
 	python3 scripts/crossings.py -j $(JOBS)
 
 # Output error budget outside CI, two simulations at a time
 # The mismatch runs sit at the centre point, and their nominal run gives the systematic offset.
-budget: layout
+budget: layout model
 	@for corner in $(BUDGET_CORNERS); do \
 	  signoff sim $(BUDGET_CONFIG) budget -j 2 --corner $$corner --samples 30 \
 	    --at vdd=1.8 --at temp=27 --at iload=1m --out $(BUDGET)/mismatch_$$corner || exit 1; \
