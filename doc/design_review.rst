@@ -121,8 +121,8 @@ Second reading of the plan
    * - R5
      - A signed model error passes a model that underestimates the undershoot by any amount.
      - major
-     - Not built yet. The model's figure must be the absolute relative error, and its test must use a model that is too low and one that is too high.
-     - listed in signoff/pending
+     - The model bench prints undershoot_error_pct, the absolute error of the model's undershoot relative to the transistors'. Its unit tests give 30 for a model 30 % low and for one 30 % high, and both fail the row.
+     - model bench at every corner, CI run; tests/test_model_bench.py
 
 Review of the changes made in the first cut
 -------------------------------------------
@@ -208,6 +208,11 @@ The first cut was reviewed at the edges of its range, and each case below was re
      - major
      - The nominal is IBAMP over the last microsecond of the same run, held to 0.4 to 2 uA and required to be settled, in benches/startup.sp and benches/blocks/bias.sp, with unit tests for a known answer, a stall and a dead bias.
      - bias_startup at every corner, CI run; every crossing, crossings.md
+   * - E1
+     - A linear input stage reads the undershoot about 27 % low at ss_cold, where the 2.8 uA tail gives only 0.80 of itself at the trough error, and a tanh on the second stage cannot follow xmcs from 5 to 310 uA.
+     - major
+     - The model's pair current is a tanh of the error bounded by the tail, fitted to a sweep of FB on the extracted amplifier with N1 held, and the common-source stage follows an EKV law fitted from half its lightest to 1.5 times its heaviest current. The model reads the undershoot 10.9, 8.1 and 13.1 % low at tt, ss_cold and ff_hot (doc/model.md), and its N1 swing is within 3 % of the transistors'.
+     - model bench at every corner, CI run
    * - E5
      - The wire loads on nets between blocks must stay when the amplifier is drawn.
      - minor

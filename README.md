@@ -28,7 +28,7 @@ The error amplifier is a PMOS-input folded cascode followed by a common-source P
 
 ## Results
 
-Every figure below comes from `signoff run signoff/ldo.toml` as `.ci/run` calls it. The error amplifier, with Cc and the FVF buffer, is the extracted layout (C only) of `layout/error_amp.tcl`. The other blocks are on the schematic, with junction areas and the estimated wire loads of the nets between blocks. signoff labels such rows 'on the schematic' because not every block is drawn. The vout_accuracy and release_peak rows use 30 fixed-seed mismatch samples at each corner, vout_accuracy at every combination of supply, temperature and load. The model row does not exist yet.
+Every figure below comes from `signoff run signoff/ldo.toml` as `.ci/run` calls it. The error amplifier, with Cc and the FVF buffer, is the extracted layout (C only) of `layout/error_amp.tcl`. The other blocks are on the schematic, with junction areas and the estimated wire loads of the nets between blocks. signoff labels such rows 'on the schematic' because not every block is drawn. The vout_accuracy and release_peak rows use 30 fixed-seed mismatch samples at each corner, vout_accuracy at every combination of supply, temperature and load. The model row compares the Verilog-A model, fitted at each corner, with the same transistors.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -45,7 +45,7 @@ Every figure below comes from `signoff run signoff/ldo.toml` as `.ci/run` calls 
 | psrr_1m, 5 mA (stretch) | at least 20 dB | 4.2 | 2.2 | 6.0 | missed, gates nothing |
 | lv_stress, 1.98 V | at most 1.32 V | 1.038 | 1.092 | 0.978 | met |
 | bias_startup, after EN and after a VIN ramp | at most 1 us | 0.013 | 0.154 | 0.010 | met |
-| model_undershoot | at most 20 % | | | | not built, pending |
+| model_undershoot, load-step undershoot of the model against the transistors | at most 20 % | 10.9 | 8.1 | 13.1 | met |
 | release_peak (project row, highest VOUT after the 5 mA to 50 uA release in 1 us, worst of 30 samples) | at most 1.32 V | 1.270 | 1.260 | 1.280 | met |
 | ground_current_full_load (project stretch row, 5 mA load) | at most 1250 uA | 1681 | 1734 | 1656 | missed, gates nothing |
 | wake_time_slow_cold_high_supply (project row, ss and -40 C at 1.98 V) | at most 2 us | | 1.23 | | met |
@@ -66,16 +66,20 @@ Open items, each with its reason, are in `signoff/pending`, which CI prints. Des
 
 ## Tools
 
-The project needs ngspice 45, Magic, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with numpy, pytest and KLayout's Python module (`klayout` from PyPI, which `.ci/run` installs), GNU make, and `signoff`, the sign-off command installed on the build machines. `signoff` judges every row against the locked limits in `signoff/ldo.limits.toml` and `signoff/error_amp.limits.toml`. `scripts/layout_png.py` also needs the module and is not run by CI. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs ngspice 45, Magic, OpenVAF, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with numpy, pytest and KLayout's Python module (`klayout` from PyPI, which `.ci/run` installs), GNU make, and `signoff`, the sign-off command installed on the build machines. `signoff` judges every row against the locked limits in `signoff/ldo.limits.toml` and `signoff/error_amp.limits.toml`. `scripts/layout_png.py` also needs the module and is not run by CI. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ## Use
 
 ```
 make demo       # the whole regulator waking, stepping its load and sleeping at tt, with its figures
 make layout     # the error amplifier's GDS in build/layout from its Magic script
+make model      # the Verilog-A model, compiled by OpenVAF into build/model/ldo.osdi
 make kit-rules  # LU.b and the wide-line spacing rules on the error amplifier's GDS, by scripts/kit_rules.py
 make test       # unit tests of the scripts, make kit-rules, then signoff run on every configuration in signoff/
+make model-records  # the duty-cycle record on the model fitted at tt, written into doc/datasheet.md
 ```
+
+The model bench (`model` in `signoff/ldo.toml`) fits every parameter of `model/ldo.va` from block runs at the corner on the extracted amplifier and compares the model's load-step undershoot with the transistors'. `doc/model.md` gives its equations, the fit and the agreement at each corner.
 
 `make kit-rules` measures LU.b and the wide-line spacing rules (M1.e, M1.f, M2.e to M5.f and TM2.bR) on the flattened error amplifier with the project's own script rather than the kit's deck. It prints the violation count of each rule with the location of every violation, and it fails on any violation and on a file it cannot measure. With the GDS that `make layout` builds now, `make kit-rules` counts 0 for every rule and puts the farthest N+ Activ 17.0 um from a substrate tie. The amplifier has no TopMetal2, so TM2.bR finds nothing to measure.
 
@@ -88,8 +92,11 @@ make test       # unit tests of the scripts, make kit-rules, then signoff run on
 | cells/ | one hand-written SPICE subcircuit for each block, and the top level `ldo` (with `ldo_core`, which exposes the loop-break points) |
 | benches/ | the system testbenches, plain ngspice decks |
 | benches/blocks/ | block testbenches |
+| benches/records/ | the duty-cycle record, run on the model |
+| benches/budget/ | the error budget bench and its configuration, outside CI |
 | layout/ | `error_amp.tcl`, the Magic script that draws the error amplifier from the kit's generators |
+| model/ | `ldo.va`, the Verilog-A model of the regulator |
 | scripts/ | `measure.py` (every figure but one, from the waveforms the decks write), `lv_stress.py`, `crossings.py`, `kit_rules.py`, `budget.py`, `model_bench.py`, `records.py` and `layout_png.py` |
-| tests/ | unit tests of the scripts, with their inputs in `tests/cases/`, and the planted layout fault in `tests/faults/` |
+| tests/ | unit tests of the scripts and the model, with their inputs in `tests/cases/`, and the planted layout and circuit faults in `tests/faults/` |
 | signoff/ | the configurations of the regulator and of the drawn error amplifier, their locked limits and the pending list |
 | doc/ | design notes, failure notes and the design review |
