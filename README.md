@@ -62,6 +62,16 @@ Conditions of use and known limits:
 - A wake-up into a 5 mA load took 1.87 us at ss_cold and 1.14 us at tt (`signoff sim signoff/ldo.toml wake --corner ss_cold --at iload=5m`, extracted amplifier, outside CI).
 - The ground current at 50 uA is 92 to 96 uA at fast or bcs crossings at 85 C (doc/crossings.md). The specification holds it at typical only.
 
+Three planted faults are patches in `tests/faults/` that `signoff run` applies to a copy of the project. Each must turn a passing check into a failing one:
+
+| Patch | Slip | Caught by | Figure on a patched copy |
+|---|---|---|---|
+| `swapped_input_gates.patch` | two input gates of the drawn pair swapped in `layout/error_amp.tcl` | LVS in `signoff/error_amp.toml` | |
+| `pass_device_half_width.patch` | the pass device typed with half its fingers, so N = 2 | ground_current at tt | 97.2 uA; the model bench fits isp = 0.075 mA against 0.139 mA |
+| `ramp_capacitor_size.patch` | the soft-start capacitor typed with twice its side | wake_time at ss_cold | 2.90 us |
+
+The figures on patched copies come from `signoff sim signoff/ldo.toml iq --corner tt`, `model --corner tt` and `wake --corner ss_cold` run in a copy with the patch applied, outside CI.
+
 Open items, each with its reason, are in `signoff/pending`, which CI prints. Design notes and failures met along the way are in `doc/`, and the design review with its cases and the runs that cover them is in `doc/design_review.rst`.
 
 ## Tools
