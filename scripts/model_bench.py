@@ -260,21 +260,20 @@ alter vn1 dc={vn1 + N1_STEP:.4f}
 dc vfb 0.4 0.8 0.002
 wrdata pair_sweep_high.txt i(vn1)
 alter vn1 dc={vn1}
-alter vn1 ac=1
-ac lin 1 {CAP_FREQUENCY:g} {CAP_FREQUENCY:g}
-wrdata cap_n1.txt i(vn1)
-alter vn1 ac=0
-alter vout ac=1
-ac lin 1 {CAP_FREQUENCY:g} {CAP_FREQUENCY:g}
-wrdata cap_miller.txt i(vn1) i(vout)
-alter vout ac=0
-alter vgate ac=1
-ac lin 1 {CAP_FREQUENCY:g} {CAP_FREQUENCY:g}
-wrdata cap_gate.txt i(vgate)
-alter vgate ac=0
-alter vdrain ac=1
-ac lin 1 {CAP_FREQUENCY:g} {CAP_FREQUENCY:g}
-wrdata cap_drain.txt i(vdrain)"""
+{admittances()}"""
+
+
+ADMITTANCES = (("vn1", "cap_n1", "i(vn1)"), ("vout", "cap_miller", "i(vn1) i(vout)"),
+               ("vgate", "cap_gate", "i(vgate)"), ("vdrain", "cap_drain", "i(vdrain)"))
+
+
+def admittances():
+    """One AC point for each held node in turn, the others at AC ground."""
+    lines = []
+    for source, name, currents in ADMITTANCES:
+        lines += [f"alter {source} ac=1", f"ac lin 1 {CAP_FREQUENCY:g} {CAP_FREQUENCY:g}",
+                  f"wrdata {name}.txt {currents}", f"alter {source} ac=0"]
+    return "\n".join(lines)
 
 
 def replace_once(text, old, new, where=LOADSTEP_DECK.name):
