@@ -200,13 +200,18 @@ def _log_interpolate(freq, quantity, at):
     return float(np.interp(math.log10(at), np.log10(freq), quantity))
 
 
-def rejection_db(freq, v_in, v_out, at):
-    """Supply rejection 20 log10 |v_in / v_out| at one frequency, interpolated in log frequency."""
+def rejection_curve(v_in, v_out):
+    """Supply rejection 20 log10 |v_in / v_out| at every frequency of the sweep."""
     with np.errstate(divide="ignore", invalid="ignore"):
         ratio = 20 * np.log10(np.abs(v_in) / np.abs(v_out))
     if not np.all(np.isfinite(ratio)):
         raise MeasureError("zero or invalid response")
-    return _log_interpolate(freq, ratio, at)
+    return ratio
+
+
+def rejection_db(freq, v_in, v_out, at):
+    """Supply rejection at one frequency, interpolated in log frequency."""
+    return _log_interpolate(freq, rejection_curve(v_in, v_out), at)
 
 
 def tian_loop_gain(v_inj, v_ret, i_probe):
@@ -230,6 +235,14 @@ def tian_loop_gain(v_inj, v_ret, i_probe):
     return loop_gain
 
 
+def gain_and_phase(loop_gain):
+    """|T| in dB and the phase of T in degrees, unwrapped from the lowest frequency."""
+    loop_gain = np.asarray(loop_gain, dtype=complex)
+    if not np.all(np.isfinite(loop_gain)) or np.any(loop_gain == 0):
+        raise MeasureError("loop gain is zero or not finite")
+    return 20 * np.log10(np.abs(loop_gain)), np.degrees(np.unwrap(np.angle(loop_gain)))
+
+
 def phase_margin(freq, loop_gain):
     """Crossover frequency and phase margin in degrees, 180 + phase of T where |T| = 1.
 
@@ -246,12 +259,9 @@ def phase_margin(freq, loop_gain):
         raise MeasureError("too few points")
     if np.any(freq <= 0) or np.any(np.diff(freq) <= 0):
         raise MeasureError("frequencies must be positive and rising")
-    if not np.all(np.isfinite(loop_gain)) or np.any(loop_gain == 0):
-        raise MeasureError("loop gain is zero or not finite")
-    phase = np.degrees(np.unwrap(np.angle(loop_gain)))
+    gain_db, phase = gain_and_phase(loop_gain)
     if not -135 < phase[0] < 90:
         raise MeasureError(f"phase {phase[0]:.0f} deg at {freq[0]:g} Hz: not a negative feedback loop")
-    gain_db = 20 * np.log10(np.abs(loop_gain))
     log_freq = np.log10(freq)
     above = gain_db >= 0
     crossings = np.nonzero(above[:-1] != above[1:])[0]
@@ -266,6 +276,65 @@ def phase_margin(freq, loop_gain):
         if worst is None or margin < worst[1]:
             worst = (float(10 ** crossing), float(margin))
     return worst
+
+
+def gain_margin(freq, loop_gain):
+    """Gain margin in dB, -20 log10 |T| where the unwrapped phase of T passes -180 degrees.
+
+    Where the phase passes -180 more than once, the smallest margin is returned. A loop
+    whose phase never reaches -180 within the sweep has no margin to give and fails.
+    """
+    freq = np.asarray(freq, dtype=float)
+    if len(freq) < 2 or len(freq) != len(loop_gain):
+        raise MeasureError("too few points")
+    if np.any(freq <= 0) or np.any(np.diff(freq) <= 0):
+        raise MeasureError("frequencies must be positive and rising")
+    gain_db, phase = gain_and_phase(loop_gain)
+    below = phase <= -180
+    crossings = np.nonzero(below[:-1] != below[1:])[0]
+    if not len(crossings):
+        raise MeasureError("the phase never passes -180 deg")
+    margins = []
+    for index in crossings:
+        fraction = (phase[index] + 180) / (phase[index] - phase[index + 1])
+        margins.append(-(gain_db[index] + fraction * (gain_db[index + 1] - gain_db[index])))
+    return float(min(margins))
+
+
+def integrated_noise(freq, density, start, stop):
+    """RMS noise from start to stop of a density in V/sqrt(Hz).
+
+    The density is taken as a power law between neighbouring points, as ngspice
+    integrates it, so white and 1/f noise come out exact at any point spacing.
+    """
+    freq = np.asarray(freq, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if len(freq) < 2 or len(freq) != len(density):
+        raise MeasureError("too few points")
+    if np.any(freq <= 0) or np.any(np.diff(freq) <= 0):
+        raise MeasureError("frequencies must be positive and rising")
+    if not np.all(np.isfinite(density)) or np.any(density <= 0):
+        raise MeasureError("noise density is zero, negative or not finite")
+    if stop <= start:
+        raise MeasureError(f"empty band {start:g} to {stop:g} Hz")
+    log_freq, log_power = np.log(freq), np.log(density ** 2)
+    ends = [math.log(start), math.log(stop)]
+    if ends[0] < log_freq[0] - 1e-9 or ends[1] > log_freq[-1] + 1e-9:
+        raise MeasureError(f"band {start:g} to {stop:g} Hz lies outside the sweep, {freq[0]:g} to {freq[-1]:g} Hz")
+    inside = (log_freq > ends[0]) & (log_freq < ends[1])
+    points = np.concatenate(([ends[0]], log_freq[inside], [ends[1]]))
+    powers = np.interp(points, log_freq, log_power)
+
+    total = 0.0
+    for index in range(len(points) - 1):
+        width = points[index + 1] - points[index]
+        exponent = (powers[index + 1] - powers[index]) / width + 1
+        base = math.exp(powers[index] + points[index])
+        if abs(exponent * width) < 1e-9:
+            total += base * width
+        else:
+            total += base * math.expm1(exponent * width) / exponent
+    return math.sqrt(total)
 
 
 # BENCHES
@@ -439,6 +508,86 @@ def bench_startup(folder):
     return figures
 
 
+DROPOUT_SETTLED = (5e-6, 6e-6)   # before VIN starts to fall
+DROPOUT_REFERENCE = 1.62    # VIN of the reference output
+DROPOUT_FALL = 0.02         # dropout is where VOUT is this fraction below the reference output
+DROPOUT_LOAD = 5e-3
+
+
+def dropout_point(vin, vout, reference=DROPOUT_REFERENCE, fall=DROPOUT_FALL):
+    """VOUT at VIN = reference, and VIN and VOUT where VOUT has first fallen by fall below it.
+
+    VIN must fall through the reference and on, in time order, as the dropout deck ramps it.
+    """
+    vin = np.asarray(vin, dtype=float)
+    vout = np.asarray(vout, dtype=float)
+    index = np.arange(len(vin), dtype=float)
+    try:
+        at_reference = first_crossing(index, vin, reference, direction="fall")
+    except MeasureError:
+        raise MeasureError(f"VIN never falls through {reference:g} V") from None
+    vout_reference = sample_at(index, vout, at_reference)
+    level = (1 - fall) * vout_reference
+    try:
+        at_dropout = first_crossing(index, vout, level, start=at_reference, direction="fall")
+    except MeasureError:
+        raise MeasureError(f"VOUT never falls {fall:.0%} below {vout_reference:.4g} V, so the ramp ends before dropout") from None
+    return vout_reference, sample_at(index, vin, at_dropout), level
+
+
+def bench_dropout(folder):
+    time, vin, vout, load_current = load(folder, "dropout.txt", ["time", "v(vin)", "v(vout)", "i(vload)"])
+    check_settled(time, vout, *DROPOUT_SETTLED)
+    check_regulating(windowed_average(time, vout, *DROPOUT_SETTLED), "before VIN falls")
+    delivered = windowed_average(time, load_current, *DROPOUT_SETTLED)
+    if abs(delivered - DROPOUT_LOAD) > IQ_LOAD_TOLERANCE * DROPOUT_LOAD:
+        raise MeasureError(f"the load carries {delivered * 1e3:.4g} mA, not 5 mA")
+    start = DROPOUT_SETTLED[1]
+    ramp = time >= start
+    vout_reference, vin_dropout, vout_dropout = dropout_point(vin[ramp], vout[ramp])
+    return [("vout_1v62", vout_reference), ("vin_dropout_v", vin_dropout),
+            ("dropout_mv", (vin_dropout - vout_dropout) * 1e3)]
+
+
+SHORT_WINDOW = (3e-6, 4e-6)     # EN rises at 0.2 us, see benches/short.sp
+SHORT_DRIFT = 0.02          # largest change of the input current between the halves of the window
+SHORT_VOUT = 0.5            # a short that leaves VOUT above this is no short
+SHORT_SHARE = 0.5           # the drive chain draws about a third of the pass current on top
+
+
+def bench_short(folder):
+    time, enable, vout, supply, shorted = load(folder, "short.txt", ["time", "v(ensrc)", "v(vout)", "i(vsup)", "i(vshort)"])
+    start, stop = SHORT_WINDOW
+    if edge_time(time, enable) >= start:
+        raise MeasureError("EN does not rise before the averaging window")
+    middle = (start + stop) / 2
+    first, second = -windowed_average(time, supply, start, middle), -windowed_average(time, supply, middle, stop)
+    drawn = (first + second) / 2
+    if drawn <= 0:
+        raise MeasureError(f"the input current is {drawn * 1e3:.4g} mA, so nothing is drawn from VIN")
+    if abs(second - first) > SHORT_DRIFT * drawn:
+        raise MeasureError(f"the input current moves from {first * 1e3:.4g} to {second * 1e3:.4g} mA, so it has not settled")
+    held = windowed_average(time, vout, start, stop)
+    if held > SHORT_VOUT:
+        raise MeasureError(f"VOUT is {held:.3g} V, so the output is not shorted")
+    if windowed_average(time, shorted, start, stop) < SHORT_SHARE * drawn:
+        raise MeasureError(f"less than {SHORT_SHARE:.0%} of the input current flows in the short")
+    return [("ishort_ma", drawn * 1e3)]
+
+
+NOISE_BAND = (10.0, 100e3)
+NOISE_SPOTS = ((100.0, "density_100hz_nv"), (10e3, "density_10khz_nv"))
+
+
+def bench_noise(folder):
+    (vout,) = load(folder, "noise_op.txt", ["vout_op"], minimum_rows=1)
+    check_regulating(float(vout[0]), "at the operating point")
+    freq, density = load(folder, "noise.txt", ["frequency", "onoise_spectrum"])
+    total = integrated_noise(freq, density, *NOISE_BAND)
+    figures = [(name, math.exp(_log_interpolate(freq, np.log(density), at)) * 1e9) for at, name in NOISE_SPOTS]
+    return figures + [("noise_uvrms", total * 1e6)]
+
+
 LOOP_FILE = re.compile(r"loop_(?P<point>[a-z0-9]+)_(?P<load>[0-9.]+[munp]?)\.txt")
 SUFFIX = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12}
 
@@ -484,6 +633,9 @@ BENCHES = {
     "psrr": bench_psrr,
     "startup": bench_startup,
     "loop": bench_loop,
+    "dropout": bench_dropout,
+    "short": bench_short,
+    "noise": bench_noise,
 }
 
 

@@ -278,6 +278,35 @@ def test_phase_margin_fails_without_crossover_or_with_positive_feedback():
         measure.phase_margin(freq[::-1], two_pole(freq[::-1]))
 
 
+def test_gain_margin_of_a_three_pole_loop():
+    # Three equal poles reach -180 deg at sqrt(3) times the pole, where |T| = A / 8.
+    freq = np.logspace(2, 9, 701)
+    for gain, margin in ((4.0, 20 * math.log10(2)), (2.0, 20 * math.log10(4))):
+        loop = gain / (1 + 1j * freq / 1e6) ** 3
+        assert measure.gain_margin(freq, loop) == pytest.approx(margin, abs=0.01)
+
+
+@pytest.mark.parametrize("first, last", [(-12.0, -6.0), (-6.0, -12.0)])
+def test_gain_margin_takes_the_worst_crossing(first, last):
+    # The phase passes -180 deg at 1 MHz, back at 10 MHz and again at 100 MHz.
+    freq = np.logspace(5, 9, 401)
+    log_freq = np.log10(freq)
+    phase = np.interp(log_freq, [5, 6, 7, 8, 9], [-90, -180, -180, -180, -270])
+    phase = np.where((log_freq > 6) & (log_freq < 7), -180 - 20 * np.sin(np.pi * (log_freq - 6)), phase)
+    phase = np.where((log_freq >= 7) & (log_freq < 8), -180 + 20 * np.sin(np.pi * (log_freq - 7)), phase)
+    gain_db = np.interp(log_freq, [5, 6, 7, 8, 9], [10, first, -30, last, -60])
+    loop = 10 ** (gain_db / 20) * np.exp(1j * np.radians(phase))
+    assert measure.gain_margin(freq, loop) == pytest.approx(min(-first, -last, 30), abs=0.05)
+
+
+def test_gain_margin_fails_without_a_phase_crossing():
+    freq = np.logspace(1, 9, 161)
+    with pytest.raises(MeasureError, match="never passes -180"):
+        measure.gain_margin(freq, two_pole(freq))
+    with pytest.raises(MeasureError, match="rising"):
+        measure.gain_margin(freq[::-1], two_pole(freq[::-1]))
+
+
 def transconductor_runs(freq, transconductance, inj_admittance, ret_admittance):
     """Voltage-run and current-run results at a break between INJ (a transconductor's input, loaded by
     inj_admittance) and RET (its inverting output, loaded by ret_admittance). Its loop gain is gm/(Yinj + Yret)."""
@@ -336,6 +365,44 @@ def test_tian_against_ngspice(tmp_path):
     shutil.copy(CASES / "tian_loop.sp", tmp_path)
     subprocess.run(["ngspice", "-b", "tian_loop.sp"], cwd=tmp_path, capture_output=True, check=True, timeout=120)
     check_tian_case(tmp_path)
+
+
+def test_integrated_noise_of_white_and_flicker_densities():
+    # 100 nV/sqrt(Hz) white over 10 Hz to 100 kHz is sqrt(1e-14 * 99990) V, and a density of
+    # 1 uV/sqrt(Hz) at 1 Hz falling as 1/sqrt(f) gives sqrt(1e-12 ln 1e4) V.
+    for per_decade in (20, 3):
+        freq = np.logspace(0, 7, 7 * per_decade + 1)
+        white = np.full_like(freq, 100e-9)
+        flicker = 1e-6 / np.sqrt(freq)
+        assert measure.integrated_noise(freq, white, 10, 100e3) == pytest.approx(math.sqrt(1e-14 * 99990), rel=1e-9)
+        assert measure.integrated_noise(freq, flicker, 10, 100e3) == pytest.approx(math.sqrt(1e-12 * math.log(1e4)), rel=1e-9)
+    freq = np.logspace(0, 7, 141)
+    both = np.sqrt(100e-9 ** 2 + 1e-12 / freq)
+    assert measure.integrated_noise(freq, both, 10, 100e3) == pytest.approx(math.sqrt(1e-14 * 99990 + 1e-12 * math.log(1e4)), rel=1e-3)
+
+
+def test_integrated_noise_between_sweep_points():
+    freq = np.array([1.0, 100.0, 1e4, 1e6])
+    white = np.full(4, 10e-9)
+    assert measure.integrated_noise(freq, white, 30, 3e5) == pytest.approx(10e-9 * math.sqrt(3e5 - 30), rel=1e-9)
+
+
+def test_integrated_noise_fails_on_bad_spectra():
+    freq = np.logspace(0, 7, 141)
+    white = np.full_like(freq, 100e-9)
+    with pytest.raises(MeasureError, match="outside the sweep"):
+        measure.integrated_noise(freq[20:], white[20:], 1, 100e3)
+    with pytest.raises(MeasureError, match="outside the sweep"):
+        measure.integrated_noise(freq[:80], white[:80], 10, 100e3)
+    for bad in (0.0, -1e-9, np.nan):
+        spoiled = white.copy()
+        spoiled[50] = bad
+        with pytest.raises(MeasureError, match="zero, negative or not finite"):
+            measure.integrated_noise(freq, spoiled, 10, 100e3)
+    with pytest.raises(MeasureError, match="rising"):
+        measure.integrated_noise(freq[::-1], white, 10, 100e3)
+    with pytest.raises(MeasureError, match="empty band"):
+        measure.integrated_noise(freq, white, 100e3, 10)
 
 
 # BENCHES
@@ -652,6 +719,160 @@ def test_loop_bench_checks_the_operating_point(tmp_path):
         measure.bench_loop(tmp_path)
     with pytest.raises(MeasureError, match="no loop"):
         measure.bench_loop(tmp_path / "empty")
+
+
+def dropout_run(time, knee=0.25, bump=None, vdd=1.8):
+    """VIN at vdd to 3 us, at 1.98 V from 4 to 6 us, then falling at 10 mV/us, and a VOUT of 1.2 V that follows VIN less knee below it."""
+    vin = np.interp(time, [0, 3e-6, 4e-6, 6e-6, 84e-6, 86e-6], [vdd, vdd, 1.98, 1.98, 1.2, 1.2])
+    vout = np.minimum(step_response(time, 1.2e-6, 0.1e-6), vin - knee)
+    if bump is not None:
+        at, depth = bump
+        vout = vout - depth * np.exp(-((time - at) / 0.3e-6) ** 2)
+    return vin, vout
+
+
+def write_dropout(folder, knee=0.25, bump=None, load=5.01e-3, vdd=1.8):
+    time = np.linspace(0, 86e-6, 8601)
+    vin, vout = dropout_run(time, knee, bump, vdd)
+    write_wrdata(folder / "dropout.txt", {"time": time, "v(vin)": vin, "v(vout)": vout, "i(vload)": np.full_like(time, load)})
+
+
+@pytest.mark.parametrize("knee, vdd", [(0.25, 1.8), (0.12, 1.8), (0.25, 1.62)])
+def test_dropout_bench(tmp_path, knee, vdd):
+    # VOUT reaches 2 % below 1.2 V, 1.176 V, where VIN is 1.176 V + knee. A wake at 1.62 V
+    # comes before the ramp and is no reference.
+    write_dropout(tmp_path, knee, vdd=vdd)
+    assert measure.bench_dropout(tmp_path) == [("vout_1v62", pytest.approx(1.2, abs=1e-6)),
+                                               ("vin_dropout_v", pytest.approx(1.176 + knee, abs=1e-6)),
+                                               ("dropout_mv", pytest.approx(knee * 1e3, abs=1e-3))]
+
+
+def test_dropout_takes_the_reference_at_1v62():
+    time = np.linspace(0, 86e-6, 8601)
+    vin, vout = dropout_run(time)
+    vout = vout - 0.01 * (1.98 - vin)         # 10 mV/V of line regulation: 1.1964 V at 1.62 V
+    reference, vin_dropout, vout_dropout = measure.dropout_point(vin, vout)
+    assert reference == pytest.approx(1.2 - 0.0036, abs=1e-6)
+    assert vout_dropout == pytest.approx(0.98 * reference, abs=1e-9)
+    # On the knee VOUT = 1.01 VIN - 0.2698 V, so the 2 % level is met at VIN = (level + 0.2698 V) / 1.01.
+    assert vin_dropout == pytest.approx((vout_dropout + 0.2698) / 1.01, abs=1e-6)
+    assert vin_dropout - vout_dropout == pytest.approx(0.2555, abs=1e-4)
+
+
+@pytest.mark.parametrize("bump", [(3e-6, 0.1), (20e-6, 0.1)])
+def test_dropout_ignores_dips_before_1v62(tmp_path, bump):
+    # A 100 mV dip at wake or at VIN = 1.84 V falls below 1.176 V before VIN reaches 1.62 V.
+    write_dropout(tmp_path, 0.25, bump)
+    assert dict(measure.bench_dropout(tmp_path))["dropout_mv"] == pytest.approx(250, abs=1e-3)
+
+
+def test_dropout_takes_the_first_fall_after_1v62(tmp_path):
+    # A 40 mV dip at 45 us (VIN = 1.59 V) crosses the level before the knee does.
+    write_dropout(tmp_path, 0.25, (45e-6, 0.04))
+    vin_dropout = dict(measure.bench_dropout(tmp_path))["vin_dropout_v"]
+    assert 1.59 < vin_dropout < 1.60
+
+
+def test_dropout_bench_fails_without_dropout_or_on_a_rising_supply(tmp_path):
+    write_dropout(tmp_path, knee=-0.1)
+    with pytest.raises(MeasureError, match="ramp ends before dropout"):
+        measure.bench_dropout(tmp_path)
+    time = np.linspace(0, 86e-6, 8601)
+    vin, vout = dropout_run(time)
+    with pytest.raises(MeasureError, match="never falls through 1.62"):
+        measure.dropout_point(vin[::-1], vout[::-1])
+
+
+def test_dropout_bench_fails_on_a_wrong_load_or_a_dead_regulator(tmp_path):
+    write_dropout(tmp_path, load=1e-3)
+    with pytest.raises(MeasureError, match="not 5 mA"):
+        measure.bench_dropout(tmp_path)
+    time = np.linspace(0, 86e-6, 8601)
+    write_wrdata(tmp_path / "dropout.txt", {"time": time, "v(vin)": np.full_like(time, 1.8),
+                                            "v(vout)": 0 * time, "i(vload)": 0 * time})
+    with pytest.raises(MeasureError, match="not regulating"):
+        measure.bench_dropout(tmp_path)
+
+
+def test_dropout_bench_fails_on_a_missing_file_or_column(tmp_path):
+    with pytest.raises(MeasureError, match="dropout.txt: no such file"):
+        measure.bench_dropout(tmp_path)
+    time = np.linspace(0, 86e-6, 8601)
+    write_wrdata(tmp_path / "dropout.txt", {"time": time, "v(vout)": 1.2 + 0 * time})
+    with pytest.raises(MeasureError, match="no column v\\(vin\\)"):
+        measure.bench_dropout(tmp_path)
+
+
+def write_short(folder, drawn=18.8e-3, share=0.76, vout=None, tau=0.2e-6, edge=0.2e-6):
+    time = np.linspace(0, 4e-6, 2001)
+    supply = -step_response(time, edge + 0.1e-6, tau, drawn)
+    shorted = share * -supply
+    held = shorted * 1.0 if vout is None else np.full_like(time, vout)
+    write_wrdata(folder / "short.txt", {"time": time, "v(ensrc)": enable_source(time, edge), "v(vout)": held,
+                                        "i(vsup)": supply, "i(vshort)": shorted})
+
+
+@pytest.mark.parametrize("drawn", [18.8e-3, 9.4e-3])
+def test_short_bench(tmp_path, drawn):
+    write_short(tmp_path, drawn)
+    assert measure.bench_short(tmp_path) == [("ishort_ma", pytest.approx(drawn * 1e3, rel=1e-5))]
+
+
+def test_short_bench_fails_when_unsettled_or_not_shorted(tmp_path):
+    write_short(tmp_path, tau=1.5e-6)
+    with pytest.raises(MeasureError, match="has not settled"):
+        measure.bench_short(tmp_path)
+    write_short(tmp_path, drawn=1.1e-3, vout=1.2)
+    with pytest.raises(MeasureError, match="not shorted"):
+        measure.bench_short(tmp_path)
+    write_short(tmp_path, share=0.3)
+    with pytest.raises(MeasureError, match="flows in the short"):
+        measure.bench_short(tmp_path)
+    write_short(tmp_path, edge=3.5e-6)
+    with pytest.raises(MeasureError, match="does not rise before"):
+        measure.bench_short(tmp_path)
+
+
+def test_short_bench_fails_on_reversed_current_or_missing_file(tmp_path):
+    with pytest.raises(MeasureError, match="short.txt: no such file"):
+        measure.bench_short(tmp_path)
+    write_short(tmp_path, drawn=-18.8e-3, share=-0.76)
+    with pytest.raises(MeasureError, match="nothing is drawn"):
+        measure.bench_short(tmp_path)
+
+
+def write_noise(folder, vout_op=1.2, white=200e-9, flicker=2e-6):
+    freq = np.logspace(0, 7, 141)
+    density = np.sqrt(white ** 2 + flicker ** 2 / freq)
+    write_wrdata(folder / "noise_op.txt", {"vsrc": [1.8], "vout_op": [vout_op]})
+    write_wrdata(folder / "noise.txt", {"frequency": freq, "onoise_spectrum": density, "inoise_spectrum": density / 2})
+
+
+def test_noise_bench(tmp_path):
+    write_noise(tmp_path)
+    result = dict(measure.bench_noise(tmp_path))
+    assert result["density_100hz_nv"] == pytest.approx(math.sqrt(4e-14 + 4e-12 / 100) * 1e9, rel=1e-6)
+    assert result["density_10khz_nv"] == pytest.approx(math.sqrt(4e-14 + 4e-12 / 1e4) * 1e9, rel=1e-6)
+    total = math.sqrt(4e-14 * 99990 + 4e-12 * math.log(1e4))
+    assert result["noise_uvrms"] == pytest.approx(total * 1e6, rel=1e-3)
+
+
+def test_noise_bench_reads_the_output_column(tmp_path):
+    # The input-referred column is half the output one, and must not be taken.
+    write_noise(tmp_path, white=100e-9, flicker=0)
+    assert dict(measure.bench_noise(tmp_path))["noise_uvrms"] == pytest.approx(0.1 * math.sqrt(99990), rel=1e-6)
+
+
+def test_noise_bench_fails_off_the_regulating_point_or_without_files(tmp_path):
+    with pytest.raises(MeasureError, match="noise_op.txt: no such file"):
+        measure.bench_noise(tmp_path)
+    write_noise(tmp_path, vout_op=0.01)
+    with pytest.raises(MeasureError, match="not regulating"):
+        measure.bench_noise(tmp_path)
+    write_noise(tmp_path)
+    (tmp_path / "noise.txt").unlink()
+    with pytest.raises(MeasureError, match="noise.txt: no such file"):
+        measure.bench_noise(tmp_path)
 
 
 # COMMAND LINE
