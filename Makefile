@@ -8,7 +8,7 @@ CORNER ?= tt
 BLOCKS := $(basename $(notdir $(wildcard benches/blocks/*.sp)))
 JOBS ?= $(shell nproc)
 
-.PHONY: all demo test unit signoff sim blocks crossings layout lock clean
+.PHONY: all demo test unit signoff sim blocks crossings datasheet-runs datasheet-plots layout lock clean
 
 all: test
 
@@ -46,6 +46,24 @@ blocks:
 # Block and system benches once at each crossing in benches/crossings.toml, outside CI
 crossings:
 	python3 scripts/crossings.py -j $(JOBS)
+
+# Runs behind the datasheet curves, outside CI, two simulations at a time
+# The commands must match RUNS in scripts/datasheet_plots.py, which names them under each plot.
+datasheet-runs: export OMP_NUM_THREADS := 1
+datasheet-runs: layout
+	signoff sim signoff/ldo.toml wake -j 2 --samples 0 --corner tt,ss_cold,ff_hot --out build/datasheet/wake
+	signoff sim signoff/ldo.toml loadstep -j 2 --samples 0 --corner tt,ss_cold,ff_hot --out build/datasheet/loadstep
+	signoff sim signoff/ldo.toml loop -j 2 --samples 0 --corner tt,ss_cold,ff_hot --out build/datasheet/loop
+	signoff sim benches/datasheet.toml rejection -j 2 --samples 0 --corner tt,ss_cold,ff_hot --out build/datasheet/psrr
+	signoff sim benches/datasheet.toml rejection -j 1 --samples 0 --corner ss_cold --at temp=85 --out build/datasheet/psrr_slow_hot
+	signoff sim benches/datasheet.toml ground -j 2 --samples 0 --corner tt,ss_cold,ff_hot --at iload=50u,200u,1m,2m,5m --out build/datasheet/ground
+	signoff sim signoff/ldo.toml short -j 2 --samples 0 --corner tt,ss_cold,ff_hot --out build/datasheet/short
+	signoff sim benches/datasheet.toml dropout -j 2 --samples 0 --corner tt,ss_cold,ff_hot --out build/datasheet/dropout
+	signoff sim benches/datasheet.toml noise -j 2 --samples 0 --corner tt,ss_cold,ff_hot --out build/datasheet/noise
+
+# Datasheet plots in doc/datasheet from the runs above
+datasheet-plots:
+	python3 scripts/datasheet_plots.py build/datasheet doc/datasheet
 
 # Error amplifier GDS from its Magic script, never committed
 layout:

@@ -52,6 +52,8 @@ Every figure below comes from `signoff run signoff/ldo.toml` as `.ci/run` calls 
 | dip_peak (project row, VIN dips to 1.1 V for 4 us with EN high, 1 mA) | at most 1.32 V | 1.411 | 1.368 | 1.419 | missed, pending |
 | psrr_10k_slow_hot (project row, ss and 85 C at 1.62 V, 5 mA) | at least 40 dB | | 29.1 | | missed, pending |
 
+The datasheet in `doc/datasheet.md` gives these figures with their sources, and adds the curves, the dropout, short-circuit and noise figures and the conditions of use.
+
 The drawn error amplifier has 14,909 um2 of bounding box (`error_amp.area_um2` in `signoff run signoff/error_amp.toml`, which passes its DRC, LVS and own row). Its layout is in `doc/error_amp_layout.png`, made by `scripts/layout_png.py`. The block benches were also run once at eight crossings of process, passives, temperature and supply outside CI (`make crossings`), and `doc/crossings.md` gives every figure.
 
 Conditions of use and known limits:
@@ -66,7 +68,7 @@ Open items, each with its reason, are in `signoff/pending`, which CI prints. Des
 
 ## Tools
 
-The project needs ngspice 45, Magic, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with numpy and pytest, GNU make, and `signoff`, the sign-off command installed on the build machines. `signoff` judges every row against the locked limits in `signoff/ldo.limits.toml` and `signoff/error_amp.limits.toml`. `scripts/layout_png.py` needs KLayout's Python module (`$PYTHON_EXE` on the build machines) and is not run by CI. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs ngspice 45, Magic, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with numpy and pytest, GNU make, and `signoff`, the sign-off command installed on the build machines. `signoff` judges every row against the locked limits in `signoff/ldo.limits.toml` and `signoff/error_amp.limits.toml`. `scripts/layout_png.py` needs KLayout's Python module (`$PYTHON_EXE` on the build machines) and `scripts/datasheet_plots.py` needs matplotlib, and CI runs neither. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ## Use
 
@@ -76,17 +78,17 @@ make layout   # the error amplifier's GDS in build/layout from its Magic script
 make test     # unit tests of the scripts, then signoff run on every configuration in signoff/
 ```
 
-`make sim BENCH=wake CORNER=ss_cold` runs one bench at one corner, and `make blocks` runs the block testbenches in `benches/blocks` at tt with plain ngspice. `make crossings` runs the block and short system testbenches at the crossings in `benches/crossings.toml`. A whole `.ci/run` took 17 minutes on 8 cores.
+`make sim BENCH=wake CORNER=ss_cold` runs one bench at one corner, and `make blocks` runs the block testbenches in `benches/blocks` at tt with plain ngspice. `make crossings` runs the block and short system testbenches at the crossings in `benches/crossings.toml`. `make datasheet-runs` makes every run behind the datasheet curves in `build/datasheet`, two simulations at a time, and `make datasheet-plots` draws them into `doc/datasheet`. A whole `.ci/run` took 17 minutes on 8 cores.
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
 | cells/ | one hand-written SPICE subcircuit for each block, and the top level `ldo` (with `ldo_core`, which exposes the loop-break points) |
-| benches/ | the system testbenches, plain ngspice decks |
+| benches/ | the system testbenches, plain ngspice decks, and `datasheet.toml`, the configuration of the datasheet benches that CI does not run |
 | benches/blocks/ | block testbenches |
 | layout/ | `error_amp.tcl`, the Magic script that draws the error amplifier from the kit's generators |
-| scripts/ | `measure.py` (every figure but one, from the waveforms the decks write), `lv_stress.py`, `crossings.py` and `layout_png.py` |
+| scripts/ | `measure.py` (every figure but one, from the waveforms the decks write), `lv_stress.py`, `crossings.py`, `layout_png.py` and `datasheet_plots.py` |
 | tests/ | unit tests of the scripts, with their inputs in `tests/cases/`, and the planted layout fault in `tests/faults/` |
 | signoff/ | the configurations of the regulator and of the drawn error amplifier, their locked limits and the pending list |
-| doc/ | design notes, failure notes and the design review |
+| doc/ | the datasheet with its plots in `doc/datasheet/`, design notes, failure notes and the design review |

@@ -1,0 +1,199 @@
+# Bostrel LDO datasheet
+
+Bostrel is a capacitor-less low-dropout regulator hard macro for IHP SG13G2. It takes 1.62 to 1.98 V and delivers 1.20 V for loads of 50 uA to 5 mA, with only 50 pF of cap_cmim on chip at the output. It wakes from EN in under 2 us and draws a few nA with EN low, so it suits the 1.2 V analog domain of a duty-cycled sensor chip that sleeps between readouts.
+
+The error amplifier is a PMOS-input folded cascode followed by a common-source PMOS stage, whose current an NMOS mirror delivers to the gate of an sg13_hv pass device. The compensation capacitor Cc is fed from VOUT through a flipped-voltage-follower (FVF) buffer into the first-stage output, so there is no right-half-plane zero and the pass-gate pole stays high. A standing current into the pass gate keeps the drive chain fast at light load, and an overshoot boost pulls the amplifier back when FB rises about 20 mV above VREF, after dropout and on a load release. A self-biased beta multiplier feeds every block, and a soft-start ramp enters the amplifier beside the reference.
+
+## Block diagram
+
+```
+             VIN ──────────────┬──────────────────────────────┐
+                               │                              │
+  EN ──▶ enable ── ENI/ENB ──▶ bias ── IBAMP/IBSS ─┬────┐  pass_device
+                                                   ▼    ▼     │ GATE
+                                            soft_start  error_amp ──┘
+  VREF ─────────────────────────── RAMP ───────▶│  ▲  ▲       │
+                                  ─────────────▶┘  │  │       ├──▶ VOUT ── 50 pF
+                                              FB ──┘  └─ FBC ─┤
+                                               └──── divider ◀┘
+```
+
+## Pins
+
+| Pin | Direction | Range | Description |
+|---|---|---|---|
+| VIN | supply | 1.62 to 1.98 V | input supply of every block |
+| VSS | ground | 0 V | substrate and return |
+| EN | input | low at most 0.3 V, high from 1.0 V to VIN | enable, active high |
+| VREF | input | 0.6 V | reference, seen only by gates, driven at DC through 10 kOhm or less |
+| VOUT | output | 1.20 V, 50 uA to 5 mA | regulated output, with 50 pF of cap_cmim on chip |
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Input voltage VIN | 1.62 | 1.80 | 1.98 | V |
+| Load current | 0.05 | | 5 | mA |
+| Temperature | -40 | 27 | 85 | C |
+| Reference VREF | | 0.6 | | V |
+| Source resistance of VREF | | | 10 | kOhm |
+| Output capacitance (cap_cmim on chip) | | 50 | | pF |
+
+Every testbench drives VIN through 0.1 Ohm, VREF through 10 kOhm and EN through 1 kOhm with 10 ns edges, and has exactly 50 pF at VOUT. Other output capacitances were not simulated. The load is an sg13_hv NMOS sink mirrored 1:20 from the bench current, so it carries nothing at VOUT = 0.
+
+## Electrical characteristics
+
+The three corners are those of the specification:
+
+| Corner | Transistors | Resistors, capacitors, HBT | VIN | Temperature |
+|---|---|---|---|---|
+| tt | tt | typical | 1.80 V | 27 C |
+| ss_cold | ss | wcs | 1.62 V | -40 C |
+| ff_hot | ff | bcs | 1.98 V | 85 C |
+
+Every figure in the table below is from the last CI run, `signoff run signoff/ldo.toml` as `.ci/run` calls it. In that run the error amplifier, with Cc and the FVF buffer, is the extracted layout (C only), and the other blocks are on the schematic with junction areas and estimated wire loads. The Source column says "extracted" for this mix. vout_accuracy and release_peak use 30 fixed-seed mismatch samples at each corner.
+
+| Parameter | Conditions | Limit | tt | ss_cold | ff_hot | Unit | Source | Status |
+|---|---|---|---|---|---|---|---|---|
+| Output voltage (function) | at each settled checkpoint of wake, load step and sleep | 1.164 to 1.236 | 1.1996 to 1.2001 | 1.1997 to 1.2001 | 1.1996 to 1.2002 | V | extracted | met |
+| Output accuracy (vout_accuracy) | mean and 3 sigma over 1.62 and 1.98 V, -40 and 85 C, 50 uA and 5 mA | 1.164 to 1.236 | 1.1834 to 1.2169 | 1.1828 to 1.2168 | 1.1835 to 1.2170 | V | extracted | met |
+| Wake time (wake_time) | EN edge to within 2 % of final, 1 mA | at most 2 | 0.93 | 1.56 | 0.61 | us | extracted | met |
+| Wake time at 1.98 V (wake_time_slow_cold_high_supply) | ss and -40 C at 1.98 V, 1 mA | at most 2 | | 1.23 | | us | extracted | met |
+| Wake peak (wake_peak) | after EN and after a VIN ramp, 1 mA | at most 1.32 | 1.224 | 1.218 | 1.274 | V | extracted | met |
+| Load undershoot (load_undershoot) | 50 uA to 5 mA in 1 us | at most 250 | 121 | 125 | 114 | mV | extracted | met |
+| Release peak (release_peak) | highest VOUT after 5 mA to 50 uA in 1 us, worst of 30 samples | at most 1.32 | 1.270 | 1.260 | 1.280 | V | extracted | met |
+| Phase margin (phase_margin) | worst of 7 loads from 50 uA to 5 mA and of breaks at VOUT and FB | at least 45 | 56.3 | 60.2 | 50.8 | deg | extracted | met |
+| Ground current (ground_current) | 50 uA load | at most 80 | 77.9 | | | uA | extracted | met |
+| Ground current at full load (ground_current_full_load, stretch) | 5 mA load | at most 1250 | 1681 | 1734 | 1656 | uA | extracted | missed, gates nothing |
+| Shutdown current (shutdown_current) | EN low, 85 C and 1.98 V | at most 200 | 4.9 | 2.2 | 13.3 | nA | extracted | met |
+| Supply rejection at 10 kHz (psrr_10k) | 5 mA | at least 40 | 43.4 | 40.8 | 45.5 | dB | extracted | met |
+| Supply rejection at 10 kHz, slow and hot (psrr_10k_slow_hot) | ss and 85 C at 1.62 V, 5 mA | at least 40 | | 29.1 | | dB | extracted | missed, pending |
+| Supply rejection at 1 MHz (psrr_1m, stretch) | 5 mA | at least 20 | 4.2 | 2.2 | 6.0 | dB | extracted | missed, gates nothing |
+| Supply dip peak (dip_peak) | VIN dips to 1.1 V for 4 us with EN high, 1 mA | at most 1.32 | 1.411 | 1.368 | 1.419 | V | extracted | missed, pending |
+| lv device stress (lv_stress) | highest terminal-pair voltage of any sg13_lv device, 1.98 V | at most 1.32 | 1.038 | 1.092 | 0.978 | V | extracted | met |
+| Bias start-up (bias_startup) | to 90 % of nominal after EN and after a VIN ramp | at most 1 | 0.013 | 0.154 | 0.010 | us | extracted | met |
+
+The pending rows stand in the project's pending list with the three attempts made on each. The wake rows were taken at the corner's own supply, so ss_cold and ff_hot wake at 1.62 and 1.98 V.
+
+## Further figures
+
+These figures come from the datasheet runs of `make datasheet-runs`, outside CI, with the same netlists as the CI run (the extracted error amplifier and the other blocks on the schematic) and with no mismatch (`--samples 0`). No row judges them.
+
+| Figure | Conditions | tt | ss_cold | ff_hot | Unit |
+|---|---|---|---|---|---|
+| Dropout voltage | VIN less VOUT where VOUT is 2 % below its value at VIN = 1.62 V, 5 mA | 270 | 288 | 255 | mV |
+| VIN at dropout | same point | 1.444 | 1.462 | 1.429 | V |
+| VOUT at VIN = 1.62 V | 5 mA, VIN falling at 10 mV/us | 1.1983 | 1.1982 | 1.1984 | V |
+| Short-circuit input current | VOUT to VSS through 1 Ohm, from 2.8 to 3.8 us after EN | 18.8 | 12.5 | 25.5 | mA |
+| Current in the short | same | 14.3 | 9.5 | 19.3 | mA |
+| Output noise, 10 Hz to 100 kHz | 1 mA | 65.4 | 56.6 | 70.8 | uV rms |
+| Output noise density at 100 Hz | 1 mA | 1.94 | 1.66 | 2.11 | uV/sqrt(Hz) |
+| Output noise density at 10 kHz | 1 mA | 212 | 184 | 229 | nV/sqrt(Hz) |
+| Loop crossover, break at VOUT | 50 uA | 4.85 | 4.49 | 5.32 | MHz |
+| Loop crossover, break at VOUT | 5 mA | 36.0 | 28.5 | 43.0 | MHz |
+| Phase margin, break at VOUT | 5 mA | 71.8 | 78.8 | 63.8 | deg |
+| Gain margin, break at VOUT | 50 uA | 14.0 | 13.2 | 14.1 | dB |
+| Gain margin, break at VOUT | 5 mA | 10.0 | 14.7 | 7.1 | dB |
+
+The dropout bench (`benches/dropout.sp`) wakes the regulator at the corner's supply, moves VIN to 1.98 V and then lowers it to 1.2 V at 10 mV/us, so the output leaves regulation rather than recovering from dropout. The reference output at 1.62 V is read on the same ramp, and this cancels most of the small offset that the ramp itself causes. The figures are printed by `python3 scripts/measure.py dropout`.
+
+The regulator has no current limit of its own. With the output shorted, FB falls to VSS, the drive chain turns fully on and the pass device is limited only by the mirror that drives its gate. The drive chain draws about a third of the pass current on top, which is why the input current exceeds the current in the short. The short bench (`benches/short.sp`) runs in CI at every corner and prints `ishort_ma`, which no row judges. `signoff validate signoff/ldo.toml` and `signoff sim signoff/ldo.toml short --corner tt` both accept the figure without a row. Self-heating of the pass device is not modelled, so the figures hold only for a short that lasts microseconds.
+
+Ground current against load, from the ground runs below, in uA:
+
+| Load | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| 50 uA | 77.9 | 64.1 | 95.6 |
+| 200 uA | 125.8 | 114.4 | 141.8 |
+| 1 mA | 381.4 | 379.1 | 390.3 |
+| 2 mA | 702.8 | 711.3 | 703.9 |
+| 5 mA | 1681 | 1734 | 1656 |
+
+### Noise
+
+The noise figures are from ngspice `.noise` in `benches/noise.sp`, with VOUT as the output and VREF as the input source. ngspice devices make no noise in a transient, so no transient bench shows any. The bench's source resistors are marked noiseless, so the figures are the regulator's own noise without that of the reference or its 10 kOhm. `python3 scripts/measure.py noise` integrates the density from 10 Hz to 100 kHz as a power law between sweep points, as ngspice does. On the schematic at tt, ngspice's own total over the same band and the script both gave 66.3 uV.
+
+We checked first that the kit's rppd resistors make thermal noise in `.noise`. A lone 15 kOhm divider unit without current reads 15.753 nV/sqrt(Hz), and 4kTR of its measured 14.971 kOhm at 27 C is 15.753 nV/sqrt(Hz). With the 10 uA of the divider the same unit reads 82.5 nV/sqrt(Hz) at 10 Hz, so its flicker noise is modelled as well. The check is `benches/blocks/rppd_noise.sp`, run by `make blocks` (alone with `make blocks BLOCKS=rppd_noise`), which fails when the two thermal figures differ by more than 2 %.
+
+The noise is flicker noise up to about 100 kHz. In a one-off run of the noise deck on the schematic at tt, with ngspice's summary of contributions over 10 Hz to 100 kHz, the input pair (xmif, xmir) gave 33.8 uV rms each and the folding sinks (xmnf, xmnr) 29.2 uV rms each, both mostly flicker, and the mirror loads (xmld, xmlr) 13.0 uV rms each. Each divider unit gave 5.6 uV rms and the bench's load sink 0.15 uV rms.
+
+## Curves
+
+Each plot is generated by `scripts/datasheet_plots.py` (`make datasheet-plots`) from the runs of `make datasheet-runs` in `build/datasheet`, and names its runs in a footnote. The script checks every run with the bench's own measurement in `scripts/measure.py` before it draws, and reuses its functions for the loop gain and the supply rejection. The runs are on the extracted error amplifier with the other blocks on the schematic, and without mismatch.
+
+### Wake-up
+
+![Wake-up from EN at three corners](datasheet/wake.png)
+
+VOUT after the EN edge at 1 mA. Generated by scripts/datasheet_plots.py from `signoff sim signoff/ldo.toml wake -j 2 --samples 0 --corner tt,ss_cold,ff_hot --out build/datasheet/wake`.
+
+The output stays at 0 V for 0.25 to 0.9 us after the edge and then rises with the soft-start ramp. The slow-cold corner is the slowest, at 1.56 us to within 2 %.
+
+### Load step and release
+
+![Load step and release at three corners](datasheet/loadstep.png)
+
+VOUT for a load step from 50 uA to 5 mA and back, with 1 us edges. Generated by scripts/datasheet_plots.py from `signoff sim signoff/ldo.toml loadstep -j 2 --samples 0 --corner tt,ss_cold,ff_hot --out build/datasheet/loadstep`.
+
+The undershoot comes about 0.1 us into the rising edge. VOUT ripples during the release edge, and at ff_hot it dips to 1.175 V just after it. The peaks in the legend are those of the nominal runs, and the worst of 30 samples is in the table above.
+
+### Loop gain and phase
+
+![Loop gain and phase at 50 uA and 5 mA](datasheet/loop.png)
+
+Loop gain T with the break at VOUT at 50 uA and 5 mA, by Tian's method from the injected and returned signals in loop_vout_50u.txt and loop_vout_5m.txt. Generated by scripts/datasheet_plots.py from `signoff sim signoff/ldo.toml loop -j 2 --samples 0 --corner tt,ss_cold,ff_hot --out build/datasheet/loop`.
+
+The break at VOUT at 50 uA gives the worst phase margin of all loads and both breaks at every corner. The gain margin is -20 log10 |T| where the phase passes -180 deg (`gain_margin` in scripts/measure.py), and it is smallest at 5 mA and ff_hot, with 7.1 dB at about 80 MHz. The specification sets no gain margin, and no row holds it.
+
+### Supply rejection
+
+![Supply rejection against frequency](datasheet/psrr.png)
+
+Rejection 20 log10 |v(vin)/v(vout)| at 5 mA. Generated by scripts/datasheet_plots.py from `signoff sim benches/datasheet.toml rejection -j 2 --samples 0 --corner tt,ss_cold,ff_hot --out build/datasheet/psrr` and `signoff sim benches/datasheet.toml rejection -j 1 --samples 0 --corner ss_cold --at temp=85 --out build/datasheet/psrr_slow_hot`.
+
+The rejection falls at 20 dB a decade from the kHz range and lies between -3 and 0 dB from 1 to 30 MHz. The dashed curve is slow process at 85 C and 1.62 V, the case of the pending psrr_10k_slow_hot row, where the second stage runs short of headroom and the low-frequency rejection is only 30 dB. It reads -1.1 dB at 1 MHz, so ripple there is passed with a little gain. `rejection` is the psrr deck under a name of its own in `benches/datasheet.toml`, so that no row stops the runs.
+
+### Ground current against load
+
+![Ground current against load](datasheet/ground.png)
+
+Input current less load current, averaged from 6 to 8 us of each run, with EN rising at 0.2 us. Generated by scripts/datasheet_plots.py from `signoff sim benches/datasheet.toml ground -j 2 --samples 0 --corner tt,ss_cold,ff_hot --at iload=50u,200u,1m,2m,5m --out build/datasheet/ground`.
+
+`ground` is the iq deck under a name of its own, so that the ground current rows, which hold 50 uA and 5 mA alone, do not judge the loads in between. Above 1 mA the drive chain spends about a third of the load current.
+
+### Output against input
+
+![VOUT against VIN at 5 mA](datasheet/dropout.png)
+
+VOUT against VIN at 5 mA, with VIN falling from 1.98 to 1.2 V at 10 mV/us. Generated by scripts/datasheet_plots.py from `signoff sim benches/datasheet.toml dropout -j 2 --samples 0 --corner tt,ss_cold,ff_hot --out build/datasheet/dropout`.
+
+On the ramp VOUT moves by less than 1.6 mV from 1.98 to 1.62 V. Below the dropout point VOUT does not track VIN less the pass device's drop, but falls below 0.5 V once VIN is below 1.33 V at tt (1.39 V at ss_cold, 1.27 V at ff_hot) and ends at 0.09 to 0.24 V at VIN = 1.2 V. In this range the bias and the FVF buffer are starved, as in the supply-dip case.
+
+### Short-circuit current
+
+![Input current with VOUT shorted](datasheet/short.png)
+
+Input current with VOUT shorted to VSS through 1 Ohm after EN. Generated by scripts/datasheet_plots.py from `signoff sim signoff/ldo.toml short -j 2 --samples 0 --corner tt,ss_cold,ff_hot --out build/datasheet/short`.
+
+### Output noise
+
+![Output noise density at 1 mA](datasheet/noise.png)
+
+Output noise density at 1 mA with its integral over the shaded 10 Hz to 100 kHz in the legend. Generated by scripts/datasheet_plots.py from `signoff sim benches/datasheet.toml noise -j 2 --samples 0 --corner tt,ss_cold,ff_hot --out build/datasheet/noise`.
+
+## Conditions of use and known limits
+
+- VREF must be driven. A high-impedance VREF is pulled up by the input pair after EN, and VOUT runs towards VIN.
+- An EN-low pulse of any length restarts the soft start, so VOUT falls and ramps again.
+- A supply dip into dropout with EN high ends in an overshoot to 1.37 to 1.42 V when VIN returns (dip_peak above), which is pending.
+- The release peak holds 1.32 V for load edges of 1 us. A release in 100 ns peaked at 1.36 V at tt and at 1.50 V at ss with 85 C and 1.62 V in a review run outside CI, on the cells before xmpu was shortened and the boost threshold got its own reference.
+- A wake-up into a 5 mA load took 1.87 us at ss_cold and 1.14 us at tt (`signoff sim signoff/ldo.toml wake --corner ss_cold --at iload=5m`, outside CI).
+- The ground current at 50 uA is 92 to 96 uA at fast or bcs crossings at 85 C, as the Crossings note gives it. The specification holds it at typical only.
+- Supply rejection at ss, 85 C and 1.62 V is 29.1 dB at 10 kHz, below the 40 dB of the other corners.
+- There is no current limit beyond the drive chain's own, 12.5 to 25.5 mA from VIN into a 1 Ohm short.
+
+## Layout and area
+
+![Error amplifier layout](error_amp_layout.png)
+
+The error amplifier, with Cc and the FVF buffer, is drawn by the Magic script `layout/error_amp.tcl` from the kit's generators. Its bounding box is 14,909 um2 (`error_amp.area_um2` in `signoff run signoff/error_amp.toml`, which passes its DRC, LVS and own row). The picture is made by `scripts/layout_png.py`. The enable, bias, soft-start, pass device, divider and 50 pF output capacitor are not drawn yet, so the area of the whole macro is not known.
