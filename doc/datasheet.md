@@ -213,7 +213,7 @@ The charge per cycle on the model is within 0.1 % of the transistors'. The aslee
 - A wake-up into a 5 mA load took 1.87 us at ss_cold and 1.14 us at tt (`signoff sim signoff/ldo.toml wake --corner ss_cold --at iload=5m`, outside CI).
 - The ground current at 50 uA is 92 to 96 uA at fast or bcs crossings at 85 C, as the Crossings note gives it. The specification holds it at typical only.
 - Supply rejection at ss, 85 C and 1.62 V is 29.1 dB at 10 kHz, below the 40 dB of the other corners.
-- VOUT ripples by 23 to 35 mV peak to peak during a 1 us release edge from 5 mA, and is within 5 mV of its final value 0.1 to 0.2 us after the edge ends (the nominal loadstep runs of the curve above). The ripple comes while the overshoot boost acts, and its cause was not examined further.
+- VOUT ripples by 23 to 35 mV peak to peak during a 1 us release edge from 5 mA, and is within 5 mV of its final value 0.1 to 0.2 us after the edge ends (the nominal loadstep runs of the curve above). The ripple comes while the overshoot boost acts. N1 must rise by about 0.57 V during the edge at tt, and with the model's fitted tail of 3.85 uA and vlin of 78 mV the pair alone would need about 27 mV of error at FB for that slew, above the boost's threshold of about 20 mV. The boost then carries the rest in bursts, which a run of the model bench's transistor step at tt with OP and FB saved (outside CI, not kept) showed as OP swinging between 1.1 and 1.4 V while FB sat 19 to 31 mV above VREF.
 - There is no current limit beyond the drive chain's own, 12.5 to 25.5 mA from VIN into a 1 Ohm short.
 
 ## Layout and area
