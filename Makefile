@@ -11,7 +11,7 @@ BUDGET := build/budget
 BUDGET_CONFIG := benches/budget/budget.toml
 BUDGET_CORNERS := tt ss_cold ff_hot
 
-.PHONY: all demo test unit kit-rules signoff sim blocks crossings budget datasheet-runs datasheet-plots layout model model-records lock clean
+.PHONY: all demo test unit kit-rules signoff sim blocks crossings budget datasheet-runs datasheet-plots layout model model-check model-records lock clean
 
 all: test
 
@@ -75,7 +75,7 @@ datasheet-runs: layout model
 	signoff sim benches/datasheet.toml rejection -j 2 --samples 0 --corner tt,ss_cold,ff_hot --out build/datasheet/psrr
 	signoff sim benches/datasheet.toml rejection -j 1 --samples 0 --corner ss_cold --at temp=85 --out build/datasheet/psrr_slow_hot
 	signoff sim benches/datasheet.toml ground -j 2 --samples 0 --corner tt,ss_cold,ff_hot --at iload=50u,200u,1m,2m,5m --out build/datasheet/ground
-	signoff sim signoff/ldo.toml short -j 2 --samples 0 --corner tt,ss_cold,ff_hot --out build/datasheet/short
+	signoff sim benches/datasheet.toml short -j 2 --samples 0 --corner tt,ss_cold,ff_hot --out build/datasheet/short
 	signoff sim benches/datasheet.toml dropout -j 2 --samples 0 --corner tt,ss_cold,ff_hot --out build/datasheet/dropout
 	signoff sim benches/datasheet.toml noise -j 2 --samples 0 --corner tt,ss_cold,ff_hot --out build/datasheet/noise
 
@@ -94,6 +94,11 @@ layout:
 model:
 	mkdir -p build/model
 	openvaf model/ldo.va -o build/model/ldo.osdi > build/model/openvaf.log 2>&1 || { cat build/model/openvaf.log; exit 1; }
+
+# The mirror ratio that the model fits at tt against the design's N = 4
+model-check: layout model
+	signoff sim $(CONFIG) model --corner tt --out build/model_check
+	python3 scripts/model_check.py build/model_check/spec/model/tt/command.log
 
 # Long records on the model, fitted at tt, outside CI
 model-records: layout model

@@ -38,12 +38,12 @@ First review of the plan
    * - O4
      - FBC had no source.
      - minor
-     - The top level ties FBC to VOUT (see fvf_sense_point.md) and FB to the divider tap. The loop bench reaches them through ``ldo_core``.
+     - The top level ties FBC to VOUT (see the note FVF buffer senses VOUT, not the divider tap) and FB to the divider tap. The loop bench reaches them through ``ldo_core``.
      - cells/ldo.sp; loop bench
    * - L1
      - An ideal current sink pulls VOUT to about -8 V in shutdown.
      - blocker
-     - Every bench load is a kit NMOS sink mirrored from the bench current (failure_bench_load_sink.md).
+     - Every bench load is a kit NMOS sink mirrored from the bench current (the note Bench load sink copied the wrong current).
      - shutdown, wake and function benches, CI run
    * - L2
      - The NMOS FVF is cut off early in the wake ramp, and its inner node rises to VIN.
@@ -58,8 +58,8 @@ First review of the plan
    * - L4
      - A start-up time measured against the run's own final current passes a core that never starts.
      - minor
-     - t_bias_us is timed to 90 % of the nominal current, which is IBAMP averaged over the last microsecond of the same run. A nominal outside 0.4 to 2 uA gives no time, so a core left at leakage fails. A copy of the bias block without its start-up device was simulated outside CI and gave no start-up time at any corner (bias_startup_check.md).
-     - startup bench, every corner, CI run; the hand run is in bias_startup_check.md
+     - t_bias_us is timed to 90 % of the nominal current, which is IBAMP averaged over the last microsecond of the same run. A nominal outside 0.4 to 2 uA gives no time, so a core left at leakage fails. A copy of the bias block without its start-up device was simulated outside CI and gave no start-up time at any corner (the note Start-up bench without the start-up device).
+     - startup bench, every corner, CI run; the hand run is in the note Start-up bench without the start-up device
    * - B1
      - With N = 8 the pass-gate pole at ff_hot falls below what the output pole needs.
      - blocker
@@ -151,7 +151,7 @@ The changes of the first transistor-level cut (the buffer senses VOUT, the lv in
    * - C3
      - The release from 5 mA to 50 uA overshoots to 1.33 V at tt and 1.34 V at ss_cold.
      - minor
-     - No row holds it. It is stated in README.md beside the results and will go into the datasheet.
+     - No row holds it. It is stated in README.md beside the results and in the datasheet's conditions of use.
      - loadstep bench, overshoot_mv, CI run
    * - C4
      - At ff_hot and 50 uA the wake boost leaked 161 nA in regulation, which cut the low-frequency loop gain to 50.7 dB and moved VOUT by 6 mV over the supply range.
@@ -181,12 +181,12 @@ The first cut was reviewed at the edges of its range, and each case below was re
    * - D1
      - At ss, 85 C, 1.62 V and 5 mA the pass device ran in triode with GATE at 0.45 V, N2 at 1.11 V and N1 at 0.22 V, 37 mV above its cascode's source. psrr_10k_slow_hot read 22.5 dB, and psrr_10k at ss_cold 38.2 dB, where GATE sat at 0.42 V.
      - blocker
-     - The pass device is 900 um (gate diode 225 um, N = 4 kept), Cc is 2.2 pF, and a standing current into GATE restores the light-load margin that the smaller Cc costs. psrr_10k reads 40.8 dB at ss_cold in the CI run. At ss, 85 C and 1.62 V N1 still sits near 0.25 V, and psrr_10k_slow_hot reads 29.1 dB after three recorded attempts (failure_second_stage_resize.md).
+     - The pass device is 900 um (gate diode 225 um, N = 4 kept), Cc is 2.2 pF, and a standing current into GATE restores the light-load margin that the smaller Cc costs. psrr_10k reads 40.8 dB at ss_cold in the CI run. At ss, 85 C and 1.62 V N1 still sits near 0.25 V, and psrr_10k_slow_hot reads 29.1 dB after three recorded attempts (the note Second stage widened for headroom).
      - psrr_10k at every corner, CI run; project row psrr_10k_slow_hot, listed in signoff/pending
    * - D2, E3
      - Windup in dropout. A VIN ramp with EN high peaked at 1.341 V at ff_hot and a dip to 1.1 V peaked at 1.66 V at tt.
      - blocker
-     - An overshoot boost acts on N1. A second lv pair compares FB with VREF, and only its current above a 3 uA threshold is mirrored into N1, so it is off in regulation, dropout and undershoot. wake_peak reads at most 1.274 V in the CI run. dip_peak reads 1.37 to 1.42 V after three recorded attempts (failure_overshoot_boost.md), because the bias and the buffer are starved while VIN is 1.1 to 1.4 V.
+     - An overshoot boost acts on N1. A second lv pair compares FB with VREF, and only its current above a 3 uA threshold is mirrored into N1, so it is off in regulation, dropout and undershoot. wake_peak reads at most 1.274 V in the CI run. dip_peak reads 1.37 to 1.42 V after three recorded attempts (the note Overshoot boost, first versions), because the bias and the buffer are starved while VIN is 1.1 to 1.4 V.
      - wake_peak at every corner, CI run; project row dip_peak, listed in signoff/pending
    * - D3, E2
      - The release from 5 mA to 50 uA reached about 1.34 V at tt and 1.45 V at ss, 85 C, 1.62 V.
@@ -202,16 +202,16 @@ The first cut was reviewed at the edges of its range, and each case below was re
      - 1.70 mA of ground current at 5 mA and tt.
      - minor
      - The iq bench prints ignd_5m_ua, and a stretch row prints it at every corner against a quarter of the load. The repairs kept N = 4 and M = 4, because a larger N lowers the gate pole at 50 uA, so it is still 1.68 mA at tt.
-     - stretch row ground_current_full_load, CI run; crossings.md
+     - stretch row ground_current_full_load, CI run; the note Crossings
    * - E4
      - The start-up nominal was picked by temperature, so a working bias failed at ff with wcs resistors and a stalled one passed at ss with bcs.
      - major
      - The nominal is IBAMP over the last microsecond of the same run, held to 0.4 to 2 uA and required to be settled, in benches/startup.sp and benches/blocks/bias.sp, with unit tests for a known answer, a stall and a dead bias.
-     - bias_startup at every corner, CI run; every crossing, crossings.md
+     - bias_startup at every corner, CI run; every crossing, the note Crossings
    * - E1
      - A linear input stage reads the undershoot about 27 % low at ss_cold, where the 2.8 uA tail gives only 0.80 of itself at the trough error, and a tanh on the second stage cannot follow xmcs from 5 to 310 uA.
      - major
-     - The model's pair current is a tanh of the error bounded by the tail, fitted to a sweep of FB on the extracted amplifier with N1 held, and the common-source stage follows an EKV law fitted from half its lightest to 1.5 times its heaviest current. The model reads the undershoot 10.9, 8.1 and 13.1 % low at tt, ss_cold and ff_hot (doc/model.md), and its N1 swing is within 3 % of the transistors'.
+     - The model's pair current is a tanh of the error bounded by the tail, fitted to a sweep of FB on the extracted amplifier with N1 held, and the common-source stage follows an EKV law fitted from half its lightest to 1.5 times its heaviest current. The model reads the undershoot 10.6, 5.6 and 12.8 % low at tt, ss_cold and ff_hot (the note Behavioural model), and its N1 swing is within 3 % of the transistors'.
      - model bench at every corner, CI run
    * - E5
      - The wire loads on nets between blocks must stay when the amplifier is drawn.
@@ -276,10 +276,65 @@ The repairs above were reviewed by a reviewer who had no part in them, with simu
    * - F9
      - A release from 5 mA to 50 uA in 100 ns peaked at 1.36 V at tt and 1.50 V at ss with 85 C, on the reviewed cells.
      - minor
-     - No row asks for a faster edge than 1 us. The edge rate for which the release holds 1.32 V is a condition of use in README.md.
-     - none; a condition of use
+     - No row asks for a faster edge than 1 us. On the present cells a 100 ns edge pulls VOUT down by 0.94 V and the release peaks at 1.41 V at tt (1.04 V and 1.54 V at ss with 85 C and 1.62 V). Edges of 1 us or slower are a condition of use in README.md and the datasheet.
+     - loadstep_fast in benches/datasheet.toml at tt and at ss_cold with 85 C, outside CI
    * - F10
      - The comment on the boost said about 25 mV at FB at tt, where 20.8 mV was measured.
      - minor
      - The comment now gives 21 mV at tt and 17 mV at -40 C.
      - cells/error_amp.sp
+
+Review of the model, the faults and the datasheet
+-------------------------------------------------
+
+The model, its bench and tests, the planted circuit faults, the duty-cycle record and the datasheet were reviewed by a reviewer who had no part in them, who reran the model bench at the three corners, applied mutations to copies of the model and its scripts, and recomputed the record from its waveforms. The fixes below were made before the CI run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - G1
+     - Nothing in CI showed a planted circuit fault moving a figure of the model. The half-width pass device moved only the printed isp_ma.
+     - major
+     - The bench prints mirror_ratio, the fitted pass current over the gate-diode current at 5 mA, and ``make model-check`` holds it to the design's N = 4 within 12.5 % at tt. A second fault entry runs it on the same patch, where it reads 1.92.
+     - faults check, CI run; tests/test_model_check.py
+   * - G2
+     - An ngspice analysis that failed with "Timestep too small" or "aborted" and exit code 0 passed the bench's check, and a DC sweep cut short went into the fits.
+     - major
+     - The bench fails on those messages, and every DC sweep must run from its first to its last point.
+     - tests/test_model_bench.py
+   * - G3
+     - A model sitting at 0.90 V with a 110 mV undershoot against transistors with 121 mV passed the row at 9 %.
+     - major
+     - Both step runs must hold VOUT in the regulating window before the step.
+     - tests/test_model_bench.py
+   * - G4
+     - Mutations of the model's laws (kvin, lambda, the reverse slope, the gate diode) and of the bench (argument order, c1, cc, gout1, the N1 probe) passed the tests.
+     - major
+     - The tests run the compiled model at DC and hold its currents and voltages to the Python laws, check N1 against a driven VOUT in AC, and give every fitting step a known answer. Each of those mutations now fails a test.
+     - tests/test_model_bench.py
+   * - G5
+     - A factor of 2 in the record's overhead or delivered charge passed its tests.
+     - minor
+     - Both have known answers in the summary test.
+     - tests/test_records.py
+   * - G6
+     - en_width and goff kept their defaults, the fit window assumed 120 kOhm, and negative fits were clipped to zero.
+     - minor
+     - en_width comes from the EN sweep and goff from the shutdown point with N1 50 mV below VIN. The window uses the measured divider. The clipping stays, and the tests would catch a sign error behind it.
+     - tests/test_model_bench.py
+   * - G7
+     - The first lines of the pass device patch spoke of half the fingers, where the patch halves the width, the fingers and the junction areas.
+     - minor
+     - The patch's first lines say what it changes.
+     - tests/faults/pass_device_half_width.patch
+   * - G8
+     - Documents cited other notes by file name, gave figures from runs that were not kept, gave the 100 ns release figure of earlier cells, and said that CI runs the short bench, which signoff skips because no row uses it.
+     - minor
+     - Notes are cited by title. The unkept figures are removed. The 100 ns edge was rerun on the present cells with a committed deck. The short bench moved to the datasheet configuration.
+     - the datasheet; benches/datasheet.toml

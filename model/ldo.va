@@ -43,6 +43,7 @@ module ldo(VIN, VSS, EN, VREF, VOUT);
     parameter real isp = 4e-4 from (0:inf);
     parameter real vtp = 0.5;
     parameter real vsp = 0.07 from (0:inf);
+    parameter real bp = 2 from (1:4);               // exponent of the pass device law, 2 in the EKV form
     parameter real lambda = 0.1;
     parameter real vds_fit = 0.6;                   // VIN to VOUT where the pass device was fitted
 
@@ -58,11 +59,10 @@ module ldo(VIN, VSS, EN, VREF, VOUT);
     real on, tipped, vfb, vref_eff, error, iin, iboosted, vsg2, isink, vsg, vdg, iup, ipass, nslope;
 
     analog function real ekv;
-        input vov, slope;
-        real vov, slope, f;
+        input vov, slope, exponent;
+        real vov, slope, exponent;
         begin
-            f = ln(1 + exp(vov / slope));
-            ekv = f * f;
+            ekv = pow(ln(1 + exp(vov / slope)), exponent);
         end
     endfunction
 
@@ -72,7 +72,7 @@ module ldo(VIN, VSS, EN, VREF, VOUT);
         // ERROR
         vfb = ratio * V(VOUT, VSS);
         vref_eff = 0.5 * (V(VREF, VSS) + V(ramp, VSS)
-                   - sqrt(pow(V(VREF, VSS) - V(ramp, VSS), 2) + 1e-4));
+                   - sqrt(pow(V(VREF, VSS) - V(ramp, VSS), 2) + 1e-6));
         error = vfb - vref_eff - vos;
 
         // N1
@@ -86,18 +86,18 @@ module ldo(VIN, VSS, EN, VREF, VOUT);
 
         // SECOND STAGE INTO THE GATE
         vsg2 = V(VIN, n1);
-        isink = on * is2 * ekv(vsg2 - vt2, vs2);
+        isink = on * is2 * ekv(vsg2 - vt2, vs2, 2);
         I(gate, VSS) <+ isink;
 
         // GATE NODE
         vsg = V(VIN, gate);
-        iup = isd * ekv(vsg - vtd, vsd) + on * ipu;
+        iup = isd * ekv(vsg - vtd, vsd, 2) + on * ipu;
         I(VIN, gate) <+ iup + (1 - on) * goff * vsg + cg * ddt(vsg);
 
         // PASS DEVICE
         nslope = vsp / (2 * $vt);
         vdg = vsg - nslope * V(VIN, VOUT);
-        ipass = isp * (ekv(vsg - vtp, vsp) - ekv(vdg - vtp, vsp)) * (1 + lambda * (V(VIN, VOUT) - vds_fit));
+        ipass = isp * (ekv(vsg - vtp, vsp, bp) - ekv(vdg - vtp, vsp, bp)) * (1 + lambda * (V(VIN, VOUT) - vds_fit));
         I(VIN, VOUT) <+ ipass;
 
         // OUTPUT AND SUPPLY

@@ -17,7 +17,7 @@ RUNS = {
     "psrr": "signoff sim benches/datasheet.toml rejection -j 2 --samples 0 --corner tt,ss_cold,ff_hot --out build/datasheet/psrr",
     "psrr_slow_hot": "signoff sim benches/datasheet.toml rejection -j 1 --samples 0 --corner ss_cold --at temp=85 --out build/datasheet/psrr_slow_hot",
     "ground": "signoff sim benches/datasheet.toml ground -j 2 --samples 0 --corner tt,ss_cold,ff_hot --at iload=50u,200u,1m,2m,5m --out build/datasheet/ground",
-    "short": "signoff sim signoff/ldo.toml short -j 2 --samples 0 --corner tt,ss_cold,ff_hot --out build/datasheet/short",
+    "short": "signoff sim benches/datasheet.toml short -j 2 --samples 0 --corner tt,ss_cold,ff_hot --out build/datasheet/short",
     "dropout": "signoff sim benches/datasheet.toml dropout -j 2 --samples 0 --corner tt,ss_cold,ff_hot --out build/datasheet/dropout",
     "noise": "signoff sim benches/datasheet.toml noise -j 2 --samples 0 --corner tt,ss_cold,ff_hot --out build/datasheet/noise",
 }

@@ -20,13 +20,16 @@ VOUT_NOMINAL = 1.2
 LIGHT_LOAD = 50e-6
 HEAVY_LOAD = 5e-3
 FIT_MARGIN = (0.5, 1.5)        # the drive chain is fitted from half its lightest to 1.5 times its heaviest current
-PAIR_FIT_MAX = 0.02            # the overshoot boost is off below this error at FB
+PAIR_FIT_MAX = 0.015           # the overshoot boost starts near 20 mV of error at FB
 CAP_FREQUENCY = 1e6            # node capacitances are read here, near the loop crossover
 LAMBDA_STEP = 0.1              # second drain voltage of the pass device sweep, below VOUT
 N1_STEP = 0.1                  # second N1 level of the pair sweep
+SWITCH_STEP = 0.05             # N1 below VIN in shutdown, to read the conductance of its switch
+PASS_POWERS = np.linspace(1.5, 3.0, 31)
 ENABLE_STEP = 0.2e-6
 RAMP_RUN = 6e-6
 SIMULATION_TIMEOUT = 1800
+FAILURE_SIGNS = ("error", "aborted", "timestep too small", "singular matrix", "too many iterations", "no convergence")
 
 
 class ModelError(Exception):
@@ -35,17 +38,16 @@ class ModelError(Exception):
 
 # LAWS
 
-def ekv(overdrive, slope):
-    """EKV interpolation ln^2(1 + exp(overdrive/slope)), exact in weak and strong inversion."""
-    soft = np.logaddexp(0.0, np.asarray(overdrive, dtype=float) / slope)
-    return soft * soft
+def ekv(overdrive, slope, power=2.0):
+    """EKV interpolation ln(1 + exp(overdrive/slope)) to the power 2, or to a fitted power."""
+    return np.logaddexp(0.0, np.asarray(overdrive, dtype=float) / slope) ** power
 
 
-def pass_law(vsg, vsd, scale, threshold, slope, lam, vds_fit, thermal):
+def pass_law(vsg, vsd, scale, threshold, slope, lam, vds_fit, thermal, power=2.0):
     """Forward less reverse EKV current of the pass device, with its output conductance."""
     factor = slope / (2 * thermal)
-    forward = ekv(vsg - threshold, slope)
-    reverse = ekv(vsg - threshold - factor * vsd, slope)
+    forward = ekv(vsg - threshold, slope, power)
+    reverse = ekv(vsg - threshold - factor * vsd, slope, power)
     return scale * (forward - reverse) * (1 + lam * (vsd - vds_fit))
 
 
@@ -55,8 +57,12 @@ def thermal_voltage(celsius):
 
 # FITS
 
-def _refine(cost, ranges, rounds=4, points=25):
-    """Grid search that narrows around the best point, for smooth costs of two variables."""
+def _refine(cost, ranges, rounds=3, points=25, polish=200):
+    """Grid search that narrows around the best point, then a simplex polish of the two variables.
+
+    The grid finds the valley of a smooth cost and the simplex follows it where the two
+    variables trade against each other, as the threshold and slope of an EKV law do.
+    """
     (low_a, high_a), (low_b, high_b) = ranges
     best = None
     for _ in range(rounds):
@@ -72,7 +78,42 @@ def _refine(cost, ranges, rounds=4, points=25):
         step_a, step_b = (high_a - low_a) / (points - 1), (high_b - low_b) / (points - 1)
         low_a, high_a = best[1] - 2 * step_a, best[1] + 2 * step_a
         low_b, high_b = best[2] - 2 * step_b, best[2] + 2 * step_b
-    return best
+    return _simplex(cost, best, step_a, step_b, polish)
+
+
+def _simplex(cost, start, step_a, step_b, iterations):
+    """Nelder-Mead on a two-variable cost from a grid point, for a fixed number of steps."""
+    def evaluate(point):
+        value = cost(*point)
+        return (value[0] if np.isfinite(value[0]) else np.inf, value[1])
+
+    points = [np.array(start[1:3]), np.array(start[1:3]) + (step_a, 0), np.array(start[1:3]) + (0, step_b)]
+    values = [evaluate(point) for point in points]
+    for _ in range(iterations):
+        order = sorted(range(3), key=lambda index: values[index][0])
+        points, values = [points[index] for index in order], [values[index] for index in order]
+        centre = (points[0] + points[1]) / 2
+        reflected = centre + (centre - points[2])
+        reflected_value = evaluate(reflected)
+        if reflected_value[0] < values[0][0]:
+            expanded = centre + 2 * (centre - points[2])
+            expanded_value = evaluate(expanded)
+            points[2], values[2] = ((expanded, expanded_value) if expanded_value[0] < reflected_value[0]
+                                    else (reflected, reflected_value))
+        elif reflected_value[0] < values[1][0]:
+            points[2], values[2] = reflected, reflected_value
+        else:
+            contracted = centre + 0.5 * (points[2] - centre)
+            contracted_value = evaluate(contracted)
+            if contracted_value[0] < values[2][0]:
+                points[2], values[2] = contracted, contracted_value
+            else:
+                points = [points[0]] + [points[0] + 0.5 * (point - points[0]) for point in points[1:]]
+                values = [values[0]] + [evaluate(point) for point in points[1:]]
+    index = min(range(3), key=lambda item: values[item][0])
+    if values[index][0] >= start[0]:
+        return start
+    return (values[index][0], float(points[index][0]), float(points[index][1]), values[index][1])
 
 
 def _checked(x, y, name, least=6):
@@ -150,21 +191,29 @@ def fit_boost(error, current):
 
 
 def fit_pass(vsg, current, vsd, thermal):
-    """Fit the pass device's EKV law at one drain voltage. Returns (scale, threshold, slope, rms)."""
+    """Fit the pass device's EKV law at one drain voltage, with its power.
+
+    The short hv device departs from the square law, and the undershoot integrates the
+    difference between the load and the pass current, so a 1 % error in this law moves
+    the undershoot by several percent. Returns (scale, threshold, slope, power, rms).
+    """
     vsg, current = _checked(vsg, current, "pass device fit")
     if np.any(current <= 0):
         raise ModelError("pass device fit: the current must be positive")
-
-    def cost(threshold, slope):
-        shape = pass_law(vsg, vsd, 1.0, threshold, slope, 0.0, vsd, thermal)
-        if np.any(shape <= 0):
-            return (np.inf, None)
-        scale = math.exp(float(np.mean(np.log(current) - np.log(shape))))
-        return (float(np.sqrt(np.mean((scale * shape / current - 1) ** 2))), scale)
-
     span = float(vsg.max() - vsg.min())
-    error, threshold, slope, scale = _refine(cost, [(vsg.min() - span, vsg.max()), (0.01, 0.3)])
-    return scale, threshold, slope, error
+    best = None
+    for power in PASS_POWERS:
+        def cost(threshold, slope):
+            shape = pass_law(vsg, vsd, 1.0, threshold, slope, 0.0, vsd, thermal, power)
+            if np.any(shape <= 0):
+                return (np.inf, None)
+            scale = math.exp(float(np.mean(np.log(current) - np.log(shape))))
+            return (float(np.sqrt(np.mean((scale * shape / current - 1) ** 2))), scale)
+
+        error, threshold, slope, scale = _refine(cost, [(vsg.min() - span, vsg.max()), (0.01, 0.3)])
+        if best is None or error < best[4]:
+            best = (scale, threshold, slope, float(power), error)
+    return best
 
 
 def inverse(function, target, low, high):
@@ -247,7 +296,10 @@ alter vdrain dc=0
 alter vgate dc={vdd}
 alter vn1 dc={vdd}
 op
-wrdata shutdown.txt i(vsup) i(vn1) i(vgate)"""
+wrdata shutdown.txt i(vsup) i(vn1) i(vgate)
+alter vn1 dc={vdd - SWITCH_STEP}
+op
+wrdata switch.txt i(vn1)"""
 
 
 def second_control(vdd, vn1):
@@ -316,11 +368,12 @@ def simulate(folder, name, text):
         raise ModelError("ngspice is not installed") from None
     except subprocess.TimeoutExpired:
         raise ModelError(f"{name}: ngspice ran past {SIMULATION_TIMEOUT} s") from None
-    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
-    failed = [line for line in (done.stdout + done.stderr).splitlines()
-              if line.lower().startswith("error") and "osdi" not in line.lower()]
+    output = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(output)
+    failed = [line for line in output.splitlines() if any(sign in line.lower() for sign in FAILURE_SIGNS)]
     if done.returncode != 0 or failed:
-        raise ModelError(f"{name}: ngspice failed ({failed[0] if failed else 'exit ' + str(done.returncode)}), see {name}.log")
+        raise ModelError(f"{name}: ngspice failed ({failed[0].strip() if failed else 'exit ' + str(done.returncode)}), "
+                         f"see {name}.log")
 
 
 def table(folder, name, columns, minimum_rows=measure.MINIMUM_ROWS):
@@ -330,19 +383,35 @@ def table(folder, name, columns, minimum_rows=measure.MINIMUM_ROWS):
         raise ModelError(str(error)) from None
 
 
-def enable_trip(enable, eni, vdd):
+def sweep(folder, name, columns, first, last):
+    """A DC sweep's columns, refused unless the sweep ran from first to last."""
+    values = table(folder, name, ["v-sweep"] + columns)
+    swept = values[0]
+    if abs(swept[0] - first) > 1e-6 or abs(swept[-1] - last) > 1e-6:
+        raise ModelError(f"{name}: swept {swept[0]:.4g} to {swept[-1]:.4g} V, not {first:.4g} to {last:.4g} V")
+    return values
+
+
+def enable_law(enable, eni, vdd):
+    """Trip point and width of the enable, from ENI against EN: the tanh that the model uses."""
     try:
-        return measure.first_crossing(enable, eni, vdd / 2, direction="rise")
+        low = measure.first_crossing(enable, eni, 0.1 * vdd, direction="rise")
+        trip = measure.first_crossing(enable, eni, 0.5 * vdd, direction="rise")
+        high = measure.first_crossing(enable, eni, 0.9 * vdd, direction="rise")
     except measure.MeasureError as error:
         raise ModelError(f"enable sweep: ENI {error}") from None
+    return trip, max((high - low) / (2 * math.atanh(0.8)), 1e-3)
 
 
 def ramp_slope(time, ramp):
     """Final level of RAMP and its slope between 20 and 80 % of that level."""
-    top = measure.windowed_average(time, ramp, RAMP_RUN - 0.5e-6, RAMP_RUN)
-    if top < 0.3:
-        raise ModelError(f"RAMP ends at {top:.3g} V, so the soft start did not run")
-    rise = measure.first_crossing(time, ramp, 0.8 * top) - measure.first_crossing(time, ramp, 0.2 * top)
+    try:
+        top = measure.windowed_average(time, ramp, RAMP_RUN - 0.5e-6, RAMP_RUN)
+        if top < 0.3:
+            raise ModelError(f"RAMP ends at {top:.3g} V, so the soft start did not run")
+        rise = measure.first_crossing(time, ramp, 0.8 * top) - measure.first_crossing(time, ramp, 0.2 * top)
+    except measure.MeasureError as error:
+        raise ModelError(f"ramp: {error}") from None
     return top, 0.6 * top / rise
 
 
@@ -351,84 +420,111 @@ def capacitance(folder, name, column_name):
     return float(np.imag(current[0])) / (2 * math.pi * float(np.real(frequency[0])))
 
 
-def fit(folder, header, netlist, vdd, temp):
-    """Every parameter of the model, from block simulations at this corner."""
-    thermal = thermal_voltage(temp)
-    parameters = {}
-
-    # PASS DEVICE AND GATE NODE
-    simulate(folder, "blocks_gate", block_deck(header, netlist, vdd, vdd - 0.8, vdd, first_control(vdd)))
-    vgate, iup, ipass = table(folder, "gate_sweep", ["v-sweep", "i(vgate)", "i(vdrain)"])
-    (ipass_low,) = table(folder, "gate_sweep_low", ["i(vdrain)"])
-    vsg = vdd - vgate
-    vsd = vdd - VOUT_NOMINAL
-    light, heavy = LIGHT_LOAD + VOUT_NOMINAL / 120e3, HEAVY_LOAD + VOUT_NOMINAL / 120e3
-
+def pass_and_gate(vsg, iup, ipass, ipass_low, vsd, light, heavy, thermal):
+    """Pass device law with its output conductance, and the gate diode with the standing current."""
     x, y = in_range(vsg, ipass, FIT_MARGIN[0] * light, FIT_MARGIN[1] * heavy, "pass device sweep")
-    isp, vtp, vsp, pass_error = fit_pass(x, y, vsd, thermal)
-    heavy_vsg = inverse(lambda v: float(pass_law(v, vsd, isp, vtp, vsp, 0, vsd, thermal)), heavy, 0.0, vdd)
-    light_vsg = inverse(lambda v: float(pass_law(v, vsd, isp, vtp, vsp, 0, vsd, thermal)), light, 0.0, vdd)
+    isp, vtp, vsp, bp, pass_error = fit_pass(x, y, vsd, thermal)
+
+    def fitted_pass(vsg_, vsd_=vsd):
+        return float(pass_law(vsg_, vsd_, isp, vtp, vsp, 0, vsd, thermal, bp))
+
+    heavy_vsg = inverse(fitted_pass, heavy, 0.0, float(vsg.max()))
+    light_vsg = inverse(fitted_pass, light, 0.0, float(vsg.max()))
     index = int(np.argmin(np.abs(vsg - heavy_vsg)))
-    law_ratio = (pass_law(vsg[index], vsd + LAMBDA_STEP, 1, vtp, vsp, 0, vsd, thermal)
-                 / pass_law(vsg[index], vsd, 1, vtp, vsp, 0, vsd, thermal))
+    law_ratio = fitted_pass(vsg[index], vsd + LAMBDA_STEP) / fitted_pass(vsg[index])
     lam = float((ipass_low[index] / ipass[index] / law_ratio - 1) / LAMBDA_STEP)
 
-    iup_light = float(np.interp(light_vsg, vsg[::-1], iup[::-1]))
-    iup_heavy = float(np.interp(heavy_vsg, vsg[::-1], iup[::-1]))
+    order = np.argsort(vsg)
+    iup_light = float(np.interp(light_vsg, vsg[order], iup[order]))
+    iup_heavy = float(np.interp(heavy_vsg, vsg[order], iup[order]))
     x, y = in_range(vsg, iup, FIT_MARGIN[0] * iup_light, FIT_MARGIN[1] * iup_heavy, "gate sweep")
     isd, vtd, vsd_slope, ipu, gate_error = fit_ekv(x, y, offset=True)
+    mirror = fitted_pass(heavy_vsg) / float(isd * ekv(heavy_vsg - vtd, vsd_slope))
+    parameters = {"isp": isp, "vtp": vtp, "vsp": vsp, "bp": bp, "lambda": lam, "vds_fit": vsd,
+                  "isd": isd, "vtd": vtd, "vsd": vsd_slope, "ipu": ipu}
+    return parameters, (iup_light, iup_heavy), mirror, pass_error, gate_error, fitted_pass
 
-    (supply, up, drain, divider, tap) = table(folder, "quiescent",
-                                              ["i(vsup)", "i(vgate)", "i(vdrain)", "i(vout)", "v(tap)"], 1)
-    iq = float(-supply[0] - up[0] - drain[0])
-    enable, eni = table(folder, "enable_sweep", ["v-sweep", "v(xcore.eni)"])
-    time, ramp = table(folder, "ramp", ["time", "v(xcore.ramp)"])
-    ramp_top, ramp_rate = ramp_slope(time, ramp)
-    # In shutdown N1 and GATE sit at VIN, so what their sources deliver comes from VIN in the regulator.
-    off = -sum(table(folder, "shutdown", ["i(vsup)", "i(vn1)", "i(vgate)"], 1))
-    parameters.update(en_trip=enable_trip(enable, eni, vdd), ratio=float(tap[0]) / VOUT_NOMINAL,
-                      rdiv=VOUT_NOMINAL / float(-divider[0]), isp=isp, vtp=vtp, vsp=vsp, **{"lambda": lam},
-                      vds_fit=vsd, isd=isd, vtd=vtd, vsd=vsd_slope, ipu=ipu, iq=iq, ioff=float(off[0]),
-                      ramp_top=ramp_top, ramp_rate=ramp_rate)
 
-    # SECOND STAGE, INPUT PAIR AND NODE CAPACITANCES
-    middle = math.sqrt(light * heavy)
-    vgate_mid = vdd - inverse(lambda v: float(pass_law(v, vsd, isp, vtp, vsp, 0, vsd, thermal)), middle, 0.0, vdd)
-    iup_mid = float(isd * ekv(vdd - vgate_mid - vtd, vsd_slope) + ipu)
-    simulate(folder, "blocks_pair", block_deck(header, netlist, vdd, vgate_mid, vdd,
-                                               second_control(vdd, vdd / 2)))
-    vn1, held, supply = table(folder, "sink_sweep", ["v-sweep", "i(vgate)", "i(vsup)"])
+def drive_chain(vn1, held, supply, vdd, sink_range):
+    """EKV law of the second stage into GATE, and its own supply current per unit sink current."""
     off_index = int(np.argmax(vn1))
     isink = held[off_index] - held
-    vsg2 = vdd - vn1
-    x, y = in_range(vsg2, isink, FIT_MARGIN[0] * iup_light, FIT_MARGIN[1] * iup_heavy, "second stage sweep")
-    is2, vt2, vs2, _, sink_error = fit_ekv(x, y)
     own = -(supply - supply[off_index])
-    keep = (isink >= FIT_MARGIN[0] * iup_light) & (isink <= FIT_MARGIN[1] * iup_heavy)
+    x, y = in_range(vdd - vn1, isink, *sink_range, "second stage sweep")
+    is2, vt2, vs2, _, sink_error = fit_ekv(x, y)
+    keep = (isink >= sink_range[0]) & (isink <= sink_range[1])
     kvin = float(np.sum(own[keep] * isink[keep]) / np.sum(isink[keep] ** 2))
-    vn1_mid = vdd - inverse(lambda v: float(is2 * ekv(v - vt2, vs2)), iup_mid, 0.0, vdd)
+    return {"is2": is2, "vt2": vt2, "vs2": vs2, "kvin": kvin}, sink_error
 
-    # The pair is swept at N1 = VIN/2 and VIN/2 + N1_STEP; the sink sweep set vn1_mid afterwards.
-    vfb, pair = table(folder, "pair_sweep", ["v-sweep", "i(vn1)"])
-    (pair_high,) = table(folder, "pair_sweep_high", ["i(vn1)"])
-    error = vfb - 0.6
+
+def pair_parameters(error, pair, pair_high):
+    """Tanh of the pair bounded by the tail, the N1 output conductance and the boost above its threshold."""
     calm = error <= PAIR_FIT_MAX
     itail, vlin, vos, pair_error = fit_tanh(error[calm], pair[calm])
-    near = np.abs(error) < 0.01
+    near = np.abs(error - vos) < 0.01
+    # A small negative reading is sweep noise, and a negative conductance at N1 has no meaning here.
     gout1 = max(0.0, float(np.mean(pair[near] - pair_high[near]) / N1_STEP))
-    boost = pair - itail * np.tanh((error - vos) / vlin)
-    iboost, sboost, fboost = fit_boost(error - vos, boost)
+    iboost, sboost, fboost = fit_boost(error - vos, pair - itail * np.tanh((error - vos) / vlin))
+    return {"itail": itail, "vlin": vlin, "vos": vos, "gout1": gout1,
+            "iboost": iboost, "sboost": sboost, "fboost": fboost}, pair_error
 
+
+def node_capacitances(folder):
+    """Capacitances of the held nodes from their 1 MHz admittances. Cc is the transfer from VOUT to N1."""
     c_self = -capacitance(folder, "cap_n1", "i(vn1)")
     c_miller = capacitance(folder, "cap_miller", "i(vn1)")
     c_fbc = -capacitance(folder, "cap_miller", "i(vout)")
     c_gate = -capacitance(folder, "cap_gate", "i(vgate)")
     c_drain = -capacitance(folder, "cap_drain", "i(vdrain)")
-    parameters.update(itail=itail, vlin=vlin, vos=vos, gout1=gout1, vn1_fit=vdd / 2, iboost=iboost,
-                      sboost=sboost, fboost=fboost, is2=is2, vt2=vt2, vs2=vs2, kvin=kvin,
-                      c1=c_self - c_miller, cc=c_miller, cg=c_gate, cout=c_drain + c_fbc)
-    quality = {"pass": pass_error, "gate": gate_error, "sink": sink_error, "pair": pair_error}
-    return parameters, quality, vn1_mid
+    values = {"c1": c_self - c_miller, "cc": c_miller, "cg": c_gate, "cout": c_drain + c_fbc}
+    for name, value in values.items():
+        if value <= 0:
+            raise ModelError(f"{name} reads {value * 1e12:.3g} pF, so an admittance has the wrong sign")
+    return values
+
+
+def fit(folder, header, netlist, vdd, temp):
+    """Every parameter of the model, from block simulations at this corner."""
+    thermal = thermal_voltage(temp)
+    vsd = vdd - VOUT_NOMINAL
+
+    # PASS DEVICE, GATE NODE, ENABLE, SOFT START AND SUPPLY
+    simulate(folder, "blocks_gate", block_deck(header, netlist, vdd, vdd - 0.8, vdd, first_control(vdd)))
+    (supply, up, drain, divider, tap) = table(folder, "quiescent",
+                                              ["i(vsup)", "i(vgate)", "i(vdrain)", "i(vout)", "v(tap)"], 1)
+    rdiv = VOUT_NOMINAL / float(-divider[0])
+    light, heavy = LIGHT_LOAD + VOUT_NOMINAL / rdiv, HEAVY_LOAD + VOUT_NOMINAL / rdiv
+    vgate, iup, ipass = sweep(folder, "gate_sweep", ["i(vgate)", "i(vdrain)"], 0.2, round(vdd - 0.15, 3))
+    _, ipass_low = sweep(folder, "gate_sweep_low", ["i(vdrain)"], 0.2, round(vdd - 0.15, 3))
+    parameters, (iup_light, iup_heavy), mirror, pass_error, gate_error, fitted_pass = pass_and_gate(
+        vdd - vgate, iup, ipass, ipass_low, vsd, light, heavy, thermal)
+
+    enable, eni = sweep(folder, "enable_sweep", ["v(xcore.eni)"], 0.0, vdd)
+    en_trip, en_width = enable_law(enable, eni, vdd)
+    time, ramp = table(folder, "ramp", ["time", "v(xcore.ramp)"])
+    ramp_top, ramp_rate = ramp_slope(time, ramp)
+    # In shutdown N1 and GATE sit at VIN, so what their sources deliver comes from VIN in the regulator.
+    off = -sum(table(folder, "shutdown", ["i(vsup)", "i(vn1)", "i(vgate)"], 1))
+    (switch,) = table(folder, "switch", ["i(vn1)"], 1)
+    parameters.update(en_trip=en_trip, en_width=en_width, ratio=float(tap[0]) / VOUT_NOMINAL, rdiv=rdiv,
+                      iq=float(-supply[0] - up[0] - drain[0]), ioff=float(off[0]),
+                      goff=float(switch[0]) / SWITCH_STEP, ramp_top=ramp_top, ramp_rate=ramp_rate)
+
+    # SECOND STAGE, INPUT PAIR AND NODE CAPACITANCES
+    vgate_mid = vdd - inverse(fitted_pass, math.sqrt(light * heavy), 0.0, vdd)
+    simulate(folder, "blocks_pair", block_deck(header, netlist, vdd, vgate_mid, vdd,
+                                               second_control(vdd, vdd / 2)))
+    vn1, held, supply = sweep(folder, "sink_sweep", ["i(vgate)", "i(vsup)"], 0.1, vdd)
+    chain, sink_error = drive_chain(vn1, held, supply, vdd,
+                                    (FIT_MARGIN[0] * iup_light, FIT_MARGIN[1] * iup_heavy))
+    vfb, pair = sweep(folder, "pair_sweep", ["i(vn1)"], 0.4, 0.8)
+    _, pair_high = sweep(folder, "pair_sweep_high", ["i(vn1)"], 0.4, 0.8)
+    pair_fit, pair_error = pair_parameters(vfb - 0.6, pair, pair_high)
+    parameters.update(chain, **pair_fit, vn1_fit=vdd / 2, **node_capacitances(folder))
+    if parameters["goff"] <= 0:
+        raise ModelError("the shutdown switch on N1 conducts nothing")
+    quality = {"pass": pass_error, "gate": gate_error, "sink": sink_error, "pair": pair_error, "mirror": mirror}
+    return parameters, quality
 
 
 def model_card(parameters):
@@ -439,6 +535,33 @@ def model_card(parameters):
 def n1_swing(time, n1):
     """N1 settled before the step, less its lowest value during the step."""
     return measure.undershoot(time, n1, measure.LOADSTEP_STEP, measure.LOADSTEP_RELEASE)
+
+
+def step_results(time, vout, n1, name):
+    """Undershoot and N1 swing of one step run, refused unless the regulator holds VOUT before the step."""
+    try:
+        measure.check_settled(time, vout, measure.LOADSTEP_STEP - 0.5e-6, measure.LOADSTEP_STEP)
+        measure.check_regulating(measure.sample_at(time, vout, measure.LOADSTEP_STEP), "before the step")
+        return (measure.undershoot(time, vout, measure.LOADSTEP_STEP, measure.LOADSTEP_RELEASE),
+                n1_swing(time, n1))
+    except measure.MeasureError as error:
+        raise ModelError(f"{name}: {error}") from None
+
+
+def comparison(transistors, model, parameters, quality):
+    """The figures of the bench from the two step runs, each (undershoot, N1 swing), and the fit."""
+    (under_t, swing_t), (under_m, swing_m) = transistors, model
+    return [("undershoot_error_pct", undershoot_error_pct(under_m, under_t)),
+            ("undershoot_model_mv", under_m * 1e3), ("undershoot_transistors_mv", under_t * 1e3),
+            ("n1_swing_model_mv", swing_m * 1e3), ("n1_swing_transistors_mv", swing_t * 1e3),
+            ("itail_ua", parameters["itail"] * 1e6), ("vlin_mv", parameters["vlin"] * 1e3),
+            ("cc_pf", parameters["cc"] * 1e12), ("c1_pf", parameters["c1"] * 1e12),
+            ("cg_pf", parameters["cg"] * 1e12), ("is2_ua", parameters["is2"] * 1e6),
+            ("vt2_v", parameters["vt2"]), ("vs2_mv", parameters["vs2"] * 1e3),
+            ("ipu_ua", parameters["ipu"] * 1e6), ("isp_ma", parameters["isp"] * 1e3),
+            ("vtp_v", parameters["vtp"]), ("bp", parameters["bp"]), ("mirror_ratio", quality["mirror"]),
+            ("iboost_ua", parameters["iboost"] * 1e6), ("gout1_ns", parameters["gout1"] * 1e9),
+            ("sink_fit_error_pct", quality["sink"] * 100), ("pass_fit_error_pct", quality["pass"] * 100)]
 
 
 def run(folder):
@@ -453,7 +576,7 @@ def run(folder):
     except (KeyError, ValueError):
         raise ModelError("SIGNOFF_VDD and SIGNOFF_TEMP must hold the corner's supply and temperature") from None
 
-    parameters, quality, _ = fit(folder, header, netlist, vdd, temp)
+    parameters, quality = fit(folder, header, netlist, vdd, temp)
     card = folder / "model_card.sp"
     card.write_text(model_card(parameters))
 
@@ -464,24 +587,8 @@ def run(folder):
         simulate(folder, name, text)
         probe = "v(xdut.xcore.xamp.n1)" if transistors else "v(ndut#n1)"
         time, vout, n1 = table(folder, name, ["time", "v(vout)", probe])
-        try:
-            measure.check_settled(time, vout, measure.LOADSTEP_STEP - 0.5e-6, measure.LOADSTEP_STEP)
-            results[transistors] = (measure.undershoot(time, vout, measure.LOADSTEP_STEP, measure.LOADSTEP_RELEASE),
-                                    n1_swing(time, n1))
-        except measure.MeasureError as error:
-            raise ModelError(f"{name}: {error}") from None
-
-    (under_t, swing_t), (under_m, swing_m) = results[True], results[False]
-    return [("undershoot_error_pct", undershoot_error_pct(under_m, under_t)),
-            ("undershoot_model_mv", under_m * 1e3), ("undershoot_transistors_mv", under_t * 1e3),
-            ("n1_swing_model_mv", swing_m * 1e3), ("n1_swing_transistors_mv", swing_t * 1e3),
-            ("itail_ua", parameters["itail"] * 1e6), ("vlin_mv", parameters["vlin"] * 1e3),
-            ("cc_pf", parameters["cc"] * 1e12), ("c1_pf", parameters["c1"] * 1e12),
-            ("cg_pf", parameters["cg"] * 1e12), ("is2_ua", parameters["is2"] * 1e6),
-            ("vt2_v", parameters["vt2"]), ("vs2_mv", parameters["vs2"] * 1e3),
-            ("ipu_ua", parameters["ipu"] * 1e6), ("isp_ma", parameters["isp"] * 1e3),
-            ("vtp_v", parameters["vtp"]), ("iboost_ua", parameters["iboost"] * 1e6),
-            ("sink_fit_error_pct", quality["sink"] * 100), ("pass_fit_error_pct", quality["pass"] * 100)]
+        results[transistors] = step_results(time, vout, n1, name)
+    return comparison(results[True], results[False], parameters, quality)
 
 
 def main():

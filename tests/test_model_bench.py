@@ -46,7 +46,7 @@ def test_ekv_fit_refuses_a_current_that_is_not_positive():
 
 
 def test_tanh_fit_recovers_bound_scale_and_offset():
-    error = np.linspace(-0.2, 0.02, 111)
+    error = np.linspace(-0.2, 0.015, 108)
     current = 3.85e-6 * np.tanh((error - 0.003) / 0.078)
     bound, scale, offset, rms = model_bench.fit_tanh(error, current)
     assert bound == pytest.approx(3.85e-6, rel=0.02)
@@ -70,14 +70,17 @@ def test_boost_fit_recovers_height_width_and_threshold():
     assert threshold == pytest.approx(0.6, abs=0.01)
 
 
-def test_pass_fit_recovers_a_known_device():
+@pytest.mark.parametrize("power", [2.0, 2.2])
+def test_pass_fit_recovers_a_known_device(power):
     thermal = model_bench.thermal_voltage(27)
     vsg = np.linspace(0.6, 1.2, 40)
-    current = model_bench.pass_law(vsg, 0.6, 1.4e-4, 0.58, 0.071, 0, 0.6, thermal)
-    scale, threshold, slope, error = model_bench.fit_pass(vsg, current, 0.6, thermal)
-    assert scale == pytest.approx(1.4e-4, rel=0.03)
+    current = model_bench.pass_law(vsg, 0.6, 1.4e-4, 0.58, 0.071, 0, 0.6, thermal, power)
+    scale, threshold, slope, fitted_power, error = model_bench.fit_pass(vsg, current, 0.6, thermal)
+    assert fitted_power == pytest.approx(power, abs=0.05)
+    assert scale == pytest.approx(1.4e-4, rel=0.05)
     assert threshold == pytest.approx(0.58, abs=3e-3)
     assert slope == pytest.approx(0.071, rel=0.03)
+    assert error < 2e-3
 
 
 def test_pass_law_carries_nothing_without_drain_voltage():
@@ -176,12 +179,126 @@ def test_missing_or_garbled_tables_fail(tmp_path):
         model_bench.table(tmp_path, "pair_sweep", ["v-sweep", "i(vn1)"])
 
 
-def test_enable_trip_of_a_known_sweep():
-    enable = np.linspace(0, 1.8, 361)
-    eni = np.where(enable > 0.72, 1.8, 0.0)
-    assert model_bench.enable_trip(enable, eni, 1.8) == pytest.approx(0.72, abs=0.006)
+def test_enable_law_of_a_known_sweep():
+    enable = np.linspace(0, 1.8, 3601)
+    eni = 0.9 * (1 + np.tanh((enable - 0.72) / 0.02))
+    trip, width = model_bench.enable_law(enable, eni, 1.8)
+    assert trip == pytest.approx(0.72, abs=1e-3)
+    assert width == pytest.approx(0.02, rel=0.02)
     with pytest.raises(ModelError, match="ENI"):
-        model_bench.enable_trip(enable, np.zeros_like(enable), 1.8)
+        model_bench.enable_law(enable, np.zeros_like(enable), 1.8)
+
+
+def test_sweep_refuses_a_sweep_cut_short(tmp_path):
+    write_table(tmp_path / "pair_sweep.txt", {"v-sweep": np.linspace(0.4, 0.8, 201), "i(vn1)": np.zeros(201)})
+    swept, _ = model_bench.sweep(tmp_path, "pair_sweep", ["i(vn1)"], 0.4, 0.8)
+    assert swept[-1] == pytest.approx(0.8)
+    write_table(tmp_path / "pair_sweep.txt", {"v-sweep": np.linspace(0.4, 0.7, 151), "i(vn1)": np.zeros(151)})
+    with pytest.raises(ModelError, match="not 0.4 to 0.8"):
+        model_bench.sweep(tmp_path, "pair_sweep", ["i(vn1)"], 0.4, 0.8)
+
+
+def test_pair_parameters_recover_the_pair_conductance_and_boost():
+    error = np.linspace(-0.2, 0.2, 201)
+    shape = 3.85e-6 * np.tanh((error - 0.002) / 0.078) + model_bench.boost_law(error - 0.002, 39e-6, 0.088, 0.6)
+    fitted, _ = model_bench.pair_parameters(error, shape, shape - 2e-8 * model_bench.N1_STEP)
+    assert fitted["itail"] == pytest.approx(3.85e-6, rel=0.02)
+    assert fitted["vlin"] == pytest.approx(0.078, rel=0.03)
+    assert fitted["vos"] == pytest.approx(0.002, abs=5e-4)
+    assert fitted["gout1"] == pytest.approx(2e-8, rel=0.01)
+    assert fitted["iboost"] == pytest.approx(39e-6, rel=0.05)
+    assert fitted["fboost"] == pytest.approx(0.6, abs=0.02)
+
+
+def write_admittance(folder, name, **currents):
+    frequency = model_bench.CAP_FREQUENCY
+    names = " ".join(f"{column} {column}" for column in currents)
+    values = " ".join(f"{value.real} {value.imag}" for value in currents.values())
+    (folder / f"{name}.txt").write_text(f"frequency frequency {names}\n{frequency} 0 {values}\n")
+
+
+def test_node_capacitances_of_known_admittances(tmp_path):
+    omega = 2 * math.pi * model_bench.CAP_FREQUENCY
+    write_admittance(tmp_path, "cap_n1", **{"i(vn1)": -1j * omega * 2.3e-12})
+    write_admittance(tmp_path, "cap_miller", **{"i(vn1)": 1j * omega * 1.77e-12, "i(vout)": -1j * omega * 0.16e-12})
+    write_admittance(tmp_path, "cap_gate", **{"i(vgate)": -3e-3 - 1j * omega * 1.84e-12})
+    write_admittance(tmp_path, "cap_drain", **{"i(vdrain)": -1e-4 - 1j * omega * 0.4e-12})
+    values = model_bench.node_capacitances(tmp_path)
+    assert values["c1"] == pytest.approx(0.53e-12, rel=1e-6)
+    assert values["cc"] == pytest.approx(1.77e-12, rel=1e-6)
+    assert values["cg"] == pytest.approx(1.84e-12, rel=1e-6)
+    assert values["cout"] == pytest.approx(0.56e-12, rel=1e-6)
+    write_admittance(tmp_path, "cap_miller", **{"i(vn1)": -1j * omega * 1.77e-12, "i(vout)": -1j * omega * 0.16e-12})
+    with pytest.raises(ModelError, match="wrong sign"):
+        model_bench.node_capacitances(tmp_path)
+
+
+@pytest.mark.parametrize("ratio", [4.0, 2.0])
+def test_pass_and_gate_recover_the_mirror_ratio(ratio):
+    thermal = model_bench.thermal_voltage(27)
+    vsg = np.linspace(0.2, 1.6, 281)
+    ipass = model_bench.pass_law(vsg, 0.6, 1.4e-4, 0.58, 0.071, 0, 0.6, thermal, 2.2)
+    ipass_low = model_bench.pass_law(vsg, 0.7, 1.4e-4, 0.58, 0.071, 0.09, 0.6, thermal, 2.2)
+    diode = 1.4e-4 / ratio * model_bench.ekv(vsg - 0.58, 0.071, 2.2)
+    fitted, _, mirror, *_ = model_bench.pass_and_gate(vsg, diode + 19e-6, ipass, ipass_low, 0.6,
+                                                      60e-6, 5.01e-3, thermal)
+    assert mirror == pytest.approx(ratio, rel=0.05)
+    assert fitted["lambda"] == pytest.approx(0.09, rel=0.05)
+    assert fitted["ipu"] == pytest.approx(19e-6, rel=0.1)
+
+
+def test_drive_chain_recovers_the_stage_and_its_own_current():
+    vn1 = np.linspace(0.1, 1.8, 341)
+    isink = 18e-6 * model_bench.ekv(1.8 - vn1 - 0.606, 0.075)
+    held = 364e-6 - isink
+    supply = -(1.76e-3 + 0.26 * isink)
+    fitted, error = model_bench.drive_chain(vn1, held, supply, 1.8, (17e-6, 1.9e-3))
+    assert fitted["is2"] == pytest.approx(18e-6, rel=0.01)
+    assert fitted["vt2"] == pytest.approx(0.606, abs=1e-3)
+    assert fitted["kvin"] == pytest.approx(0.26, rel=1e-3)
+    assert error < 1e-3
+
+
+# STEP RUNS
+
+def step_waveform(level, dip, swing):
+    time = np.linspace(0, 14e-6, 1401)
+    inside = (time > 4e-6) & (time < 9e-6)
+    vout = level - np.where(inside, dip * np.exp(-np.maximum(time - 4.1e-6, 0) / 0.3e-6), 0)
+    n1 = 1.1 - np.where(inside, swing * np.minimum((time - 4e-6) / 1e-6, 1), 0)
+    return time, vout, n1
+
+
+def test_step_results_and_comparison_keep_model_and_transistors_apart():
+    transistors = model_bench.step_results(*step_waveform(1.2, 0.121, 0.57), "step_transistors")
+    model = model_bench.step_results(*step_waveform(1.2, 0.108, 0.55), "step_model")
+    assert transistors == pytest.approx((0.121, 0.57), rel=0.01)
+    parameters = {name: 1.0 for name in ("itail", "vlin", "cc", "c1", "cg", "is2", "vt2", "vs2", "ipu", "isp",
+                                         "vtp", "bp", "iboost", "gout1")}
+    figures = dict(model_bench.comparison(transistors, model, parameters,
+                                          {"sink": 0.004, "pass": 0.002, "mirror": 3.9}))
+    assert figures["undershoot_error_pct"] == pytest.approx(100 * 13 / 121, rel=0.01)
+    assert figures["undershoot_model_mv"] == pytest.approx(108, rel=0.01)
+    assert figures["undershoot_transistors_mv"] == pytest.approx(121, rel=0.01)
+    assert figures["n1_swing_model_mv"] == pytest.approx(550, rel=0.01)
+    assert figures["n1_swing_transistors_mv"] == pytest.approx(570, rel=0.01)
+    assert figures["mirror_ratio"] == 3.9
+
+
+def test_step_results_refuse_a_regulator_off_target():
+    with pytest.raises(ModelError, match="step_model"):
+        model_bench.step_results(*step_waveform(0.9, 0.11, 0.55), "step_model")
+
+
+def test_simulate_fails_on_a_failed_analysis_that_exits_cleanly(tmp_path, monkeypatch):
+    tools = tmp_path / "tools"
+    tools.mkdir()
+    fake = tools / "ngspice"
+    fake.write_text("#!/bin/sh\necho 'doAnalyses: TRAN:  Timestep too small'\necho 'tran simulation(s) aborted'\nexit 0\n")
+    fake.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tools}:{os.environ['PATH']}")
+    with pytest.raises(ModelError, match="Timestep too small"):
+        model_bench.simulate(tmp_path, "deck", "* deck\n.end\n")
 
 
 # DECKS
@@ -248,11 +365,19 @@ def compiled(tmp_path_factory):
     return folder
 
 
-def run_model(folder, enable, load, card=""):
+CARD = {"isp": 1.4e-4, "vtp": 0.58, "vsp": 0.071, "bp": 2.2, "lambda": 0.09, "vds_fit": 0.6,
+        "isd": 4.4e-5, "vtd": 0.587, "vsd": 0.077, "ipu": 19e-6, "is2": 18e-6, "vt2": 0.606, "vs2": 0.075,
+        "kvin": 0.26, "iq": 23e-6, "ioff": 1e-10, "rdiv": 120e3, "itail": 3.85e-6, "vlin": 0.078, "vos": 0.0,
+        "gout1": 0.0, "vn1_fit": 0.9}
+
+
+def run_model(folder, enable, load, vin=1.8, **changes):
+    card = " ".join(f"{name}={value:g}" for name, value in {**CARD, **changes}.items())
     deck = folder / "dc.sp"
     deck.write_text(f"""model at one load
+.option method=gear reltol=1e-4
 .model ldo_test ldo {card}
-vsup vin 0 1.8
+vsup vin 0 {vin}
 ven en 0 {enable}
 vref vref 0 0.6
 nreg vin 0 en vref vout ldo_test
@@ -260,7 +385,7 @@ rload vout 0 {1.2 / load:g}
 .control
 pre_osdi {folder / 'ldo.osdi'}
 op
-print v(vout) i(vsup)
+print v(vout) i(vsup) v(nreg#gate) v(nreg#n1)
 .endc
 .end
 """)
@@ -268,23 +393,70 @@ print v(vout) i(vsup)
     values = {}
     for line in done.stdout.splitlines():
         name, _, value = line.partition(" = ")
-        if name.strip() in ("v(vout)", "i(vsup)"):
-            values[name.strip()] = float(value)
-    assert len(values) == 2, done.stdout + done.stderr
-    return values["v(vout)"], -values["i(vsup)"]
+        values[name.strip()] = value
+    wanted = ("v(vout)", "i(vsup)", "v(nreg#gate)", "v(nreg#n1)")
+    assert all(name in values for name in wanted), done.stdout + done.stderr
+    return {name: float(values[name]) for name in wanted}
 
 
 def test_model_regulates_at_twice_the_reference_plus_its_offset(compiled):
-    vout, _ = run_model(compiled, 1.8, 1e-3, "vos=0.004")
-    assert vout == pytest.approx(2 * 0.604, abs=2e-3)
-    vout, _ = run_model(compiled, 1.8, 1e-3, "vos=-0.004")
-    assert vout == pytest.approx(2 * 0.596, abs=2e-3)
+    assert run_model(compiled, 1.8, 1e-3, vos=0.004)["v(vout)"] == pytest.approx(2 * 0.604, abs=1e-4)
+    assert run_model(compiled, 1.8, 1e-3, vos=-0.004)["v(vout)"] == pytest.approx(2 * 0.596, abs=1e-4)
 
 
-def test_model_draws_its_load_and_quiescent_current_and_sleeps(compiled):
-    vout, supply = run_model(compiled, 1.8, 1e-3, "iq=30e-6 kvin=0")
-    assert vout == pytest.approx(1.2, abs=3e-3)
-    sink = supply - 1e-3 - vout / 120e3 - 30e-6
-    assert 1e-3 / 4 * 0.5 < sink < 1e-3 / 4 * 2, "the gate diode current is about a quarter of the pass current"
-    vout, supply = run_model(compiled, 0.0, 1e-3, "ioff=5e-9")
-    assert vout < 0.01 and supply < 1e-7
+def test_model_pair_balances_its_output_conductance(compiled):
+    point = run_model(compiled, 1.8, 1e-3, gout1=1e-7, vn1_fit=0.3)
+    error = 0.5 * point["v(vout)"] - 0.6
+    assert CARD["itail"] * np.tanh(error / CARD["vlin"]) == pytest.approx(1e-7 * (point["v(nreg#n1)"] - 0.3), rel=1e-3)
+    assert error > 1e-3
+
+
+@pytest.mark.parametrize("vin", [1.8, 1.35])
+def test_model_currents_follow_the_fitted_laws(compiled, vin):
+    thermal = model_bench.thermal_voltage(27)
+    load = 1e-3
+    point = run_model(compiled, 1.8, load, vin=vin)
+    vout, vsg, vsg2 = point["v(vout)"], vin - point["v(nreg#gate)"], vin - point["v(nreg#n1)"]
+    ipass = model_bench.pass_law(vsg, vin - vout, CARD["isp"], CARD["vtp"], CARD["vsp"], CARD["lambda"],
+                                 CARD["vds_fit"], thermal, CARD["bp"])
+    assert ipass == pytest.approx(vout / (1.2 / load) + vout / CARD["rdiv"], rel=1e-3)
+    iup = CARD["isd"] * model_bench.ekv(vsg - CARD["vtd"], CARD["vsd"]) + CARD["ipu"]
+    isink = CARD["is2"] * model_bench.ekv(vsg2 - CARD["vt2"], CARD["vs2"])
+    assert iup == pytest.approx(isink, rel=1e-3)
+    supply = ipass + iup + CARD["iq"] + CARD["kvin"] * isink + CARD["ioff"]
+    assert -point["i(vsup)"] == pytest.approx(supply, rel=1e-3)
+
+
+def test_model_sleeps_with_its_leakage(compiled):
+    point = run_model(compiled, 0.0, 1e-3, ioff=5e-9)
+    assert point["v(vout)"] < 0.01
+    assert -point["i(vsup)"] == pytest.approx(5e-9, rel=0.05)
+
+
+def test_model_n1_follows_vout_through_cc_and_the_pair(compiled):
+    card = " ".join(f"{name}={value:g}" for name, value in {**CARD, "gout1": 1e-7, "c1": 0.53e-12,
+                                                              "cc": 1.77e-12}.items())
+    deck = compiled / "ac.sp"
+    deck.write_text(f"""model N1 against a driven VOUT
+.option method=gear reltol=1e-4
+.model ldo_test ldo {card}
+vsup vin 0 1.8
+ven en 0 1.8
+vref vref 0 0.6
+nreg vin 0 en vref vout ldo_test
+vout vout 0 dc 1.2 ac 1
+.control
+pre_osdi {compiled / 'ldo.osdi'}
+ac lin 1 1meg 1meg
+print real(v(nreg#n1)) imag(v(nreg#n1))
+.endc
+.end
+""")
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=compiled, capture_output=True, text=True)
+    values = dict(line.replace(" ", "").split("=") for line in done.stdout.splitlines() if line.startswith(("real(", "imag(")))
+    assert len(values) == 2, done.stdout + done.stderr
+    response = float(values["real(v(nreg#n1))"]) + 1j * float(values["imag(v(nreg#n1))"])
+    omega = 2 * math.pi * 1e6
+    transconductance = CARD["itail"] / CARD["vlin"] * 0.5
+    expected = (1j * omega * 1.77e-12 + transconductance) / (1j * omega * 2.3e-12 + 1e-7)
+    assert response == pytest.approx(expected, rel=0.01)

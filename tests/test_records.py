@@ -55,6 +55,8 @@ def test_summary_skips_the_first_cycle_and_picks_the_worst_in_either_order():
         assert figures["readout_trough_v"] == pytest.approx(1.08)
         assert figures["sleep_current_na"] == pytest.approx(3.0)
         assert figures["charge_spread_pct"] == pytest.approx(2 / 141 * 100)
+        assert figures["delivered_per_cycle_nc"] == pytest.approx(105.0)
+        assert figures["overhead_pct"] == pytest.approx((35 / 105 + 37 / 105) / 2 * 100)
 
 
 def test_a_regulator_that_never_woke_fails():

@@ -45,36 +45,37 @@ Every figure below comes from `signoff run signoff/ldo.toml` as `.ci/run` calls 
 | psrr_1m, 5 mA (stretch) | at least 20 dB | 4.2 | 2.2 | 6.0 | missed, gates nothing |
 | lv_stress, 1.98 V | at most 1.32 V | 1.038 | 1.092 | 0.978 | met |
 | bias_startup, after EN and after a VIN ramp | at most 1 us | 0.013 | 0.154 | 0.010 | met |
-| model_undershoot, load-step undershoot of the model against the transistors | at most 20 % | 10.9 | 8.1 | 13.1 | met |
+| model_undershoot, load-step undershoot of the model against the transistors | at most 20 % | 10.6 | 5.6 | 12.8 | met |
 | release_peak (project row, highest VOUT after the 5 mA to 50 uA release in 1 us, worst of 30 samples) | at most 1.32 V | 1.270 | 1.260 | 1.280 | met |
 | ground_current_full_load (project stretch row, 5 mA load) | at most 1250 uA | 1681 | 1734 | 1656 | missed, gates nothing |
 | wake_time_slow_cold_high_supply (project row, ss and -40 C at 1.98 V) | at most 2 us | | 1.23 | | met |
 | dip_peak (project row, VIN dips to 1.1 V for 4 us with EN high, 1 mA) | at most 1.32 V | 1.411 | 1.368 | 1.419 | missed, pending |
 | psrr_10k_slow_hot (project row, ss and 85 C at 1.62 V, 5 mA) | at least 40 dB | | 29.1 | | missed, pending |
 
-The datasheet in `doc/datasheet.md` gives these figures with their sources, and adds the curves, the dropout, short-circuit and noise figures and the conditions of use.
+The Bostrel LDO datasheet in `doc/` gives these figures with their sources, and adds the curves, the dropout, short-circuit and noise figures and the conditions of use.
 
-The drawn error amplifier has 14,909 um2 of bounding box (`error_amp.area_um2` in `signoff run signoff/error_amp.toml`, which passes its DRC, LVS and own row). Its layout is in `doc/error_amp_layout.png`, made by `scripts/layout_png.py`. The block benches were also run once at eight crossings of process, passives, temperature and supply outside CI (`make crossings`), and `doc/crossings.md` gives every figure.
+The drawn error amplifier has 14,909 um2 of bounding box (`error_amp.area_um2` in `signoff run signoff/error_amp.toml`, which passes its DRC, LVS and own row). Its layout is in `doc/error_amp_layout.png`, made by `scripts/layout_png.py`. The block benches were also run once at eight crossings of process, passives, temperature and supply outside CI (`make crossings`), and the note Crossings gives every figure.
 
 Conditions of use and known limits:
 - VREF must be driven. A high-impedance VREF is pulled up by the input pair after EN and VOUT runs towards VIN.
 - An EN-low pulse of any length restarts the soft start, so VOUT falls and ramps again.
 - A supply dip into dropout with EN high ends in an overshoot when VIN returns (dip_peak above), which is listed in `signoff/pending`.
-- The release peak holds 1.32 V for load edges of 1 us. A release in 100 ns peaked at 1.36 V at tt and 1.50 V at ss with 85 C and 1.62 V in a review run outside CI, on the cells before xmpu was shortened and the boost threshold got its own reference.
+- Load edges must be 1 us or slower. With 100 ns edges at tt the 5 mA step pulls VOUT down by 0.94 V and the release peaks at 1.41 V, and at ss with 85 C and 1.62 V by 1.04 V and at 1.54 V (`signoff sim benches/datasheet.toml loadstep_fast --corner tt` and `--corner ss_cold --at temp=85`, extracted amplifier, outside CI). The 50 pF cannot carry the step until the loop responds.
 - A wake-up into a 5 mA load took 1.87 us at ss_cold and 1.14 us at tt (`signoff sim signoff/ldo.toml wake --corner ss_cold --at iload=5m`, extracted amplifier, outside CI).
-- The ground current at 50 uA is 92 to 96 uA at fast or bcs crossings at 85 C (doc/crossings.md). The specification holds it at typical only.
+- The ground current at 50 uA is 92 to 96 uA at fast or bcs crossings at 85 C (the note Crossings). The specification holds it at typical only.
 
-Three planted faults are patches in `tests/faults/` that `signoff run` applies to a copy of the project. Each must turn a passing check into a failing one:
+Planted faults are patches in `tests/faults/` that `signoff run` applies to a copy of the project. Each must turn a passing check into a failing one:
 
 | Patch | Slip | Caught by | Figure on a patched copy |
 |---|---|---|---|
 | `swapped_input_gates.patch` | two input gates of the drawn pair swapped in `layout/error_amp.tcl` | LVS in `signoff/error_amp.toml` | |
-| `pass_device_half_width.patch` | the pass device typed with half its fingers, so N = 2 | ground_current at tt | 97.2 uA; the model bench fits isp = 0.075 mA against 0.139 mA |
-| `ramp_capacitor_size.patch` | the soft-start capacitor typed with twice its side | wake_time at ss_cold | 2.90 us |
+| `pass_device_half_width.patch` | the pass device entered at half its size, so N = 2 | ground_current at tt | 97.2 uA against 80 uA |
+| the same patch | the model bench follows the slip | `make model-check`, the fitted mirror ratio against N = 4 | 1.92 against 3.93 |
+| `ramp_capacitor_size.patch` | the soft-start capacitor typed with twice its side | wake_time at ss_cold | 2.90 us against 2 us |
 
-The figures on patched copies come from `signoff sim signoff/ldo.toml iq --corner tt`, `model --corner tt` and `wake --corner ss_cold` run in a copy with the patch applied, outside CI.
+The figures on patched copies come from `signoff sim signoff/ldo.toml iq --corner tt`, `make model-check` and `signoff sim signoff/ldo.toml wake --corner ss_cold` in a copy with the patch applied, outside CI.
 
-Open items, each with its reason, are in `signoff/pending`, which CI prints. Design notes and failures met along the way are in `doc/`, and the design review with its cases and the runs that cover them is in `doc/design_review.rst`.
+Open items, each with its reason, are in `signoff/pending`, which CI prints. Design notes and failures met along the way are in `doc/`, and the design review with its cases and the runs that cover them is in the Design review.
 
 ## Tools
 
@@ -86,16 +87,17 @@ The project needs ngspice 45, Magic, OpenVAF, the IHP SG13G2 kit under `$PDK_ROO
 make demo       # the whole regulator waking, stepping its load and sleeping at tt, with its figures
 make layout     # the error amplifier's GDS in build/layout from its Magic script
 make model      # the Verilog-A model, compiled by OpenVAF into build/model/ldo.osdi
+make model-check  # the model fitted at tt, with its mirror ratio held to the design's N = 4
 make kit-rules  # LU.b and the wide-line spacing rules on the error amplifier's GDS, by scripts/kit_rules.py
 make test       # unit tests of the scripts, make kit-rules, then signoff run on every configuration in signoff/
-make model-records  # the duty-cycle record on the model fitted at tt, written into doc/datasheet.md
+make model-records  # the duty-cycle record on the model fitted at tt, written into the datasheet in doc/
 ```
 
-The model bench (`model` in `signoff/ldo.toml`) fits every parameter of `model/ldo.va` from block runs at the corner on the extracted amplifier and compares the model's load-step undershoot with the transistors'. `doc/model.md` gives its equations, the fit and the agreement at each corner.
+The model bench (`model` in `signoff/ldo.toml`) fits every parameter of `model/ldo.va` from block runs at the corner on the extracted amplifier and compares the model's load-step undershoot with the transistors'. the note Behavioural model gives its equations, the fit and the agreement at each corner.
 
 `make kit-rules` measures LU.b and the wide-line spacing rules (M1.e, M1.f, M2.e to M5.f and TM2.bR) on the flattened error amplifier with the project's own script rather than the kit's deck. It prints the violation count of each rule with the location of every violation, and it fails on any violation and on a file it cannot measure. With the GDS that `make layout` builds now, `make kit-rules` counts 0 for every rule and puts the farthest N+ Activ 17.0 um from a substrate tie. The amplifier has no TopMetal2, so TM2.bR finds nothing to measure.
 
-`make sim BENCH=wake CORNER=ss_cold` runs one bench at one corner, and `make blocks` runs the block testbenches in `benches/blocks` at tt with plain ngspice. `make crossings` runs the block and short system testbenches at the crossings in `benches/crossings.toml`. `make datasheet-runs` makes every run behind the datasheet curves in `build/datasheet`, two simulations at a time, and `make datasheet-plots` draws them into `doc/datasheet`. `make budget` runs the output error budget outside CI (`benches/budget/budget.toml`, two simulations at a time, about 9 minutes), and `scripts/budget.py` prints its table, which `doc/error_budget.md` gives with the run behind every figure. A whole `.ci/run` took 17 minutes on 8 cores.
+`make sim BENCH=wake CORNER=ss_cold` runs one bench at one corner, and `make blocks` runs the block testbenches in `benches/blocks` at tt with plain ngspice. `make crossings` runs the block and short system testbenches at the crossings in `benches/crossings.toml`. `make datasheet-runs` makes every run behind the datasheet curves in `build/datasheet`, two simulations at a time, and `make datasheet-plots` draws them into `doc/datasheet`. `make budget` runs the output error budget outside CI (`benches/budget/budget.toml`, two simulations at a time, about 9 minutes), and `scripts/budget.py` prints its table, which the note Output voltage error budget gives with the run behind every figure. A whole `.ci/run` took 17 minutes on 8 cores.
 
 ## Layout of the repository
 

@@ -54,7 +54,7 @@ The same runs give these checks:
 | VOUT at the centre point without mismatch (V) | 1.19992 | 1.19991 | 1.19993 |
 | largest VOUT error of the sweep without mismatch (mV) | −0.64 | −1.45 | −0.52 |
 
-The amplifier offset is 1.4 mV above its planned 15 mV at ff_hot, and every other term is well inside its share. The systematic offset with load and line regulation takes at most 2.7 mV of the planned 9 mV, and temperature and process 0.3 mV of 4 mV. Because the amplifier offset dominates, a lower output error would need a smaller offset of the input pair and folding devices rather than better regulation.
+The amplifier offset is 1.3 to 1.4 mV above its planned 15 mV at every corner, and every other term is well inside its share. The systematic offset with load and line regulation takes at most 2.7 mV of the planned 9 mV, and temperature and process 0.3 mV of 4 mV. Because the amplifier offset dominates, a lower output error would need a smaller offset of the input pair and folding devices rather than better regulation.
 
 ## Against the specification
 
@@ -70,7 +70,7 @@ The RSS sum agrees with the measured accuracy within 0.6 mV, which is expected w
 
 ## Mismatch figures
 
-Every mismatch figure here and the sample spread of vout_accuracy come from 30 samples. Their 3 sigma figures therefore carry a standard error of about 13 %, so the 1.4 mV by which the amplifier offset exceeds its plan is within the uncertainty of the estimate. The seeds are fixed and the same draw is used at every corner, so the three columns are not independent estimates. This is why the divider term and the correlation are equal in every column.
+Every mismatch figure here and the sample spread of vout_accuracy come from 30 samples. Their 3 sigma figures therefore carry a standard error of about 13 %, so the 1.3 to 1.4 mV by which the amplifier offset exceeds its plan is within the uncertainty of the estimate. The seeds are fixed and the same draw is used at every corner, so the three columns are not independent estimates. This is why the divider term and the correlation are equal in every column.
 
 The VOUT 3 sigma of the samples (15.8 to 16.0 mV) is a little below the RSS of the two mismatch terms (16.5 to 16.7 mV), because the two happen to correlate by −0.24 in these 30 draws. For independent sources, 30 samples give a correlation with a standard error of about 0.19, so the draws are consistent with independent divider and amplifier mismatch.
 

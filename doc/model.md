@@ -8,7 +8,7 @@ The error at the input pair is
 
     error = ratio * V(VOUT) - min(V(VREF), V(ramp)) - vos
 
-where the soft minimum stands for the VREF and RAMP gates in parallel on one side of the pair. The pair and the folded cascode deliver into N1 a current bounded by the tail, with the overshoot boost above its threshold:
+where the soft minimum (rounded over about 1 mV) stands for the VREF and RAMP gates in parallel on one side of the pair. The pair and the folded cascode deliver into N1 a current bounded by the tail, with the overshoot boost above its threshold:
 
     i_n1 = itail * tanh(error / vlin) - gout1 * (V(n1) - vn1_fit) + i_boost(error)
     i_boost = iboost * relu((1 + tanh(error / sboost)) / 2 - fboost) / (1 - fboost)
@@ -22,9 +22,10 @@ The common-source stage and the NMOS mirror sink from GATE a current with an EKV
     i_sink = is2 * F(VIN - V(n1) - vt2, vs2),            F(x, s) = ln^2(1 + exp(x / s))
     cg * dV(VIN, gate)/dt = isd * F(VIN - V(gate) - vtd, vsd) + ipu - i_sink
 
-The pass device follows the EKV law forward less reverse, with its output conductance, and the output sees the divider:
+The pass device follows the EKV law forward less reverse, with a fitted power `bp` in place of the square and with its output conductance, and the output sees the divider:
 
-    i_pass = isp * [F(vsg - vtp, vsp) - F(vsg - vtp - n * vsd_pass, vsp)] * (1 + lambda * (vsd_pass - vds_fit)),   n = vsp / (2 UT)
+    i_pass = isp * [G(vsg - vtp) - G(vsg - vtp - n * vsd_pass)] * (1 + lambda * (vsd_pass - vds_fit))
+    G(x) = ln^bp(1 + exp(x / vsp)),   n = vsp / (2 UT)
     C_bench * dV(VOUT)/dt = i_pass - V(VOUT) / rdiv - cout * dV(VOUT)/dt - i_load
 
 The input current is `i_pass + isd * F(...) + ipu + on * (iq + kvin * i_sink) + ioff`, where `kvin` is the stage's own current per unit of sink current. EN sets `on = (1 + tanh((V(EN) - en_trip) / en_width)) / 2`, the shutdown switches pull N1 and GATE to VIN when `on` is low, and the ramp rises at `ramp_rate` to `ramp_top` while `on` is high.
@@ -35,42 +36,47 @@ Every parameter comes from block runs at the corner, made by `scripts/model_benc
 
 | Parameters | Block run | Fitted over |
 |---|---|---|
-| isp, vtp, vsp | GATE swept with the drain at 1.2 V | half the 50 uA to 1.5 times the 5 mA pass current, with the divider's 10 uA |
+| isp, vtp, vsp, bp | GATE swept with the drain at 1.2 V | half the 50 uA to 1.5 times the 5 mA pass current, with the measured divider current |
 | lambda | the same sweep with the drain at 1.1 V | the 5 mA point |
 | isd, vtd, vsd, ipu | the current into the held GATE, N1 at VIN | the gate current from the lightest to the heaviest load, same margins |
 | is2, vt2, vs2, kvin | N1 swept with GATE held at the pass current of about 0.55 mA | half the lightest to 1.5 times the heaviest sink current, which covers the 5 to 310 uA of xmcs |
-| itail, vlin, vos | FB swept from 0.4 to 0.8 V with N1 held at VIN/2 | errors up to +20 mV, below the boost |
+| itail, vlin, vos | FB swept from 0.4 to 0.8 V with N1 held at VIN/2 | errors up to +15 mV, below the boost |
 | gout1 | the FB sweep again with N1 0.1 V higher | errors within 10 mV |
 | iboost, sboost, fboost | what the tanh leaves of the same sweep | the whole sweep |
 | c1, cc, cg, cout | 1 MHz admittances at the held nodes | |
-| en_trip, ramp_rate, ramp_top, iq, ioff, ratio, rdiv | EN swept, a 6 us ramp from EN, the operating point and the shutdown point | |
+| en_trip, en_width | EN swept from 0 to VIN, ENI at 10, 50 and 90 % of VIN | |
+| ramp_rate, ramp_top | a 6 us ramp from EN | 20 to 80 % of the final level |
+| iq, ratio, rdiv | the operating point with N1 at VIN | |
+| ioff, goff | the shutdown point, and again with N1 50 mV below VIN | |
 
-The EKV fits are grid searches on the relative error, and the threshold and slope of each law are found together. The bench then runs `benches/loadstep.sp` twice, once on the transistors and once with the model in place of `xdut`, and prints the absolute relative error of the undershoot, both undershoots, the swing of N1 in both and the main parameters.
+The fits minimise the relative error on a narrowing grid of the threshold and slope, which a simplex then polishes, with the scale in closed form. The power of the pass law is searched from 1.5 to 3. It comes out at 2.15 to 2.2, and it brings the pass law from 1 % to under 0.4 % rms, which matters because the undershoot integrates the difference between the load and the pass current. The bench also prints `mirror_ratio`, the fitted pass current over the gate-diode current at 5 mA, which the design sets to N = 4. `make model-check` holds it to 4 within 12.5 % at tt, and a planted fault that halves the pass device must fail there. The bench then runs `benches/loadstep.sp` twice, once on the transistors and once with the model in place of `xdut`, and prints the absolute relative error of the undershoot, both undershoots, the swing of N1 in both and the main parameters.
 
 ## Agreement
 
-Figures from `signoff sim signoff/ldo.toml model --corner CORNER`, extracted error amplifier:
+Figures from `signoff run signoff/ldo.toml` as `.ci/run` calls it, extracted error amplifier:
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| undershoot_error_pct (limit 20 %) | 10.9 | 8.1 | 13.1 |
+| undershoot_error_pct (limit 20 %) | 10.6 | 5.6 | 12.8 |
 | undershoot, transistors (mV) | 121.3 | 125.2 | 114.0 |
-| undershoot, model (mV) | 108.1 | 115.0 | 99.1 |
+| undershoot, model (mV) | 108.4 | 118.2 | 99.3 |
 | N1 swing, transistors (mV) | 570 | 536 | 600 |
-| N1 swing, model (mV) | 556 | 521 | 586 |
-| itail (uA) | 3.85 | 2.57 | 5.43 |
-| vlin (mV) | 77.9 | 52.5 | 101.8 |
+| N1 swing, model (mV) | 555 | 520 | 585 |
+| itail (uA) | 3.85 | 2.58 | 5.42 |
+| vlin (mV) | 77.5 | 54.5 | 101.5 |
 | cc (pF) | 1.77 | 1.95 | 1.60 |
 | cg (pF) | 1.84 | 1.84 | 1.85 |
-| is2 (uA), vt2 (V) | 18.1, 0.606 | 12.1, 0.736 | 21.2, 0.473 |
-| isp (mA), vtp (V) | 0.139, 0.579 | 0.097, 0.704 | 0.178, 0.453 |
-| rms error of the sink and pass fits (%) | 0.39, 0.95 | 0.96, 0.97 | 0.40, 0.81 |
+| is2 (uA), vt2 (V) | 18.1, 0.606 | 13.5, 0.738 | 21.2, 0.473 |
+| isp (mA), vtp (V), bp | 0.079, 0.550, 2.20 | 0.059, 0.684, 2.15 | 0.107, 0.421, 2.20 |
+| mirror_ratio | 3.93 | 3.82 | 3.99 |
+| rms error of the sink and pass fits (%) | 0.39, 0.17 | 0.81, 0.39 | 0.40, 0.14 |
 
-The tanh saturates within the undershoot. At ss_cold the trough error at FB is about 60 mV against a vlin of 52 mV, so the pair gives about 0.83 of its tail where a linear stage would give 1.19.
+The tanh saturates within the undershoot. At ss_cold the trough error at FB is about 63 mV against a vlin of 54.5 mV, so the pair gives about 0.82 of its tail where a linear stage would give 1.15.
 
 ## Limits
 
-- The model reads the undershoot 8 to 13 % low at every corner. It leaves out the N2 mirror pole and treats the FVF buffer as a follower whose transfer is the measured Miller capacitance.
+- The model reads the undershoot 6 to 13 % low at every corner. It leaves out the N2 mirror pole and treats the FVF buffer as a follower whose transfer is the measured Miller capacitance.
 - The wake boost (xmk1 to xmk3) is not modelled, so N1 falls from VIN on the tail current alone and the model wakes later than the transistors (1.07 against 0.74 us in the duty-cycle record at tt).
 - The pass device's triode region comes from the EKV reverse term with the fitted slope, and was not fitted at low drain voltage, so dropout figures should come from the transistors.
 - There is no mismatch and no noise in the model. The shutdown current is the leakage of the DC shutdown point.
+- The model needs `reltol=1e-4`, which every configuration sets. At ngspice's default of 1e-3 its operating point stopped with the pass current 0.5 % short of the load in a unit test, and at 1e-4 the error was below 0.01 %.
