@@ -200,6 +200,13 @@ def _log_interpolate(freq, quantity, at):
     return float(np.interp(math.log10(at), np.log10(freq), quantity))
 
 
+def _check_frequencies(freq, values):
+    if len(freq) < 2 or len(freq) != len(values):
+        raise MeasureError("too few points")
+    if np.any(freq <= 0) or np.any(np.diff(freq) <= 0):
+        raise MeasureError("frequencies must be positive and rising")
+
+
 def rejection_curve(v_in, v_out):
     """Supply rejection 20 log10 |v_in / v_out| at every frequency of the sweep."""
     with np.errstate(divide="ignore", invalid="ignore"):
@@ -255,10 +262,7 @@ def phase_margin(freq, loop_gain):
     """
     freq = np.asarray(freq, dtype=float)
     loop_gain = np.asarray(loop_gain, dtype=complex)
-    if len(freq) < 2 or len(freq) != len(loop_gain):
-        raise MeasureError("too few points")
-    if np.any(freq <= 0) or np.any(np.diff(freq) <= 0):
-        raise MeasureError("frequencies must be positive and rising")
+    _check_frequencies(freq, loop_gain)
     gain_db, phase = gain_and_phase(loop_gain)
     if not -135 < phase[0] < 90:
         raise MeasureError(f"phase {phase[0]:.0f} deg at {freq[0]:g} Hz: not a negative feedback loop")
@@ -285,10 +289,7 @@ def gain_margin(freq, loop_gain):
     whose phase never reaches -180 within the sweep has no margin to give and fails.
     """
     freq = np.asarray(freq, dtype=float)
-    if len(freq) < 2 or len(freq) != len(loop_gain):
-        raise MeasureError("too few points")
-    if np.any(freq <= 0) or np.any(np.diff(freq) <= 0):
-        raise MeasureError("frequencies must be positive and rising")
+    _check_frequencies(freq, loop_gain)
     gain_db, phase = gain_and_phase(loop_gain)
     below = phase <= -180
     crossings = np.nonzero(below[:-1] != below[1:])[0]
@@ -309,10 +310,7 @@ def integrated_noise(freq, density, start, stop):
     """
     freq = np.asarray(freq, dtype=float)
     density = np.asarray(density, dtype=float)
-    if len(freq) < 2 or len(freq) != len(density):
-        raise MeasureError("too few points")
-    if np.any(freq <= 0) or np.any(np.diff(freq) <= 0):
-        raise MeasureError("frequencies must be positive and rising")
+    _check_frequencies(freq, density)
     if not np.all(np.isfinite(density)) or np.any(density <= 0):
         raise MeasureError("noise density is zero, negative or not finite")
     if stop <= start:
@@ -378,14 +376,19 @@ DC_HALVES = (4.0e-6, 4.5e-6, 5.0e-6)
 DC_DRIFT = 1e-3
 
 
-def bench_dc(folder):
-    time, vout = load(folder, "dc.txt", ["time", "v(vout)"])
+def settled_vout(time, vout):
+    """VOUT over the last half microsecond, refused if it still drifts against the half before."""
     first, middle, last = DC_HALVES
     value = windowed_average(time, vout, middle, last)
     drift = value - windowed_average(time, vout, first, middle)
     if abs(drift) > DC_DRIFT:
         raise MeasureError(f"VOUT drifts by {drift * 1e3:.2f} mV over the last 1 us, so it has not settled")
-    return [("vout", value)]
+    return value
+
+
+def bench_dc(folder):
+    time, vout = load(folder, "dc.txt", ["time", "v(vout)"])
+    return [("vout", settled_vout(time, vout))]
 
 
 BUDGET_NOMINAL_RATIO = 0.5
@@ -401,12 +404,9 @@ def bench_budget(folder):
     so with VREF at 0.6 V they add up to VOUT - 1.2 V to first order.
     """
     time, vout, feedback, reference = load(folder, "budget.txt", ["time", "v(vout)", "v(xdut.fb)", "v(vref)"])
-    first, middle, last = DC_HALVES
-    value = windowed_average(time, vout, middle, last)
-    drift = value - windowed_average(time, vout, first, middle)
-    if abs(drift) > DC_DRIFT:
-        raise MeasureError(f"VOUT drifts by {drift * 1e3:.2f} mV over the last 1 us, so it has not settled")
+    value = settled_vout(time, vout)
     check_regulating(value, "at the end of the run")
+    _, middle, last = DC_HALVES
     tap = windowed_average(time, feedback, middle, last)
     ratio = tap / value
     input_error = tap - windowed_average(time, reference, middle, last)
@@ -667,6 +667,14 @@ BENCHES = {
 }
 
 
+def check_finite(figures):
+    """The printed figures, refused if any is not a number."""
+    for name, value in figures:
+        if not math.isfinite(value):
+            raise MeasureError(f"{name} is {value}")
+    return figures
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if not 1 <= len(argv) <= 2 or argv[0] not in BENCHES:
@@ -677,10 +685,7 @@ def main(argv=None):
         print("error: no run folder given and SIGNOFF_DIR is not set", file=sys.stderr)
         return 2
     try:
-        figures = BENCHES[argv[0]](Path(folder))
-        for name, value in figures:
-            if not math.isfinite(value):
-                raise MeasureError(f"{name} is {value}")
+        figures = check_finite(BENCHES[argv[0]](Path(folder)))
     except MeasureError as error:
         print(f"error: {argv[0]}: {error}", file=sys.stderr)
         return 1

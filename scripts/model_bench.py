@@ -27,6 +27,12 @@ N1_STEP = 0.1                  # second N1 level of the pair sweep
 SWITCH_STEP = 0.05             # N1 below VIN in shutdown, to read the conductance of its switch
 PASS_POWERS = np.linspace(1.5, 3.0, 31)
 ENABLE_STEP = 0.2e-6
+SWEEP_STEP = 0.005
+GATE_SWEEP_START = 0.2         # the gate sweep stops GATE_SWEEP_HEADROOM below VIN
+GATE_SWEEP_HEADROOM = 0.15
+SINK_SWEEP_START = 0.1         # N1 is swept from here to VIN
+PAIR_SWEEP = (0.4, 0.8)
+PAIR_SWEEP_STEP = 0.002
 RAMP_RUN = 6e-6
 SIMULATION_TIMEOUT = 1800
 FAILURE_SIGNS = ("error", "aborted", "timestep too small", "singular matrix", "too many iterations", "no convergence")
@@ -116,6 +122,18 @@ def _simplex(cost, start, step_a, step_b, iterations):
     return (values[index][0], float(points[index][0]), float(points[index][1]), values[index][1])
 
 
+def _log_scale(shape, current):
+    """The scale of a positive shape that best fits current on relative error, with that rms error."""
+    scale = math.exp(float(np.mean(np.log(current) - np.log(shape))))
+    return float(np.sqrt(np.mean((scale * shape / current - 1) ** 2))), scale
+
+
+def _linear_scale(shape, current):
+    """The least-squares scale of a shape to current, with the rms error left."""
+    scale = float(shape @ current / (shape @ shape))
+    return float(np.sqrt(np.mean((scale * shape - current) ** 2))), scale
+
+
 def _checked(x, y, name, least=6):
     x, y = np.asarray(x, dtype=float), np.asarray(y, dtype=float)
     if x.shape != y.shape or len(x) < least:
@@ -143,9 +161,8 @@ def fit_ekv(voltage, current, offset=False):
                 return (np.inf, None)
             model = basis @ coefficients
             return (float(np.sqrt(np.mean((model - 1) ** 2))), tuple(coefficients))
-        scale = math.exp(float(np.mean(np.log(current) - np.log(shape))))
-        relative = scale * shape / current - 1
-        return (float(np.sqrt(np.mean(relative ** 2))), (scale, 0.0))
+        rms, scale = _log_scale(shape, current)
+        return (rms, (scale, 0.0))
 
     span = float(voltage.max() - voltage.min())
     error, threshold, slope, (scale, constant) = _refine(
@@ -158,9 +175,7 @@ def fit_tanh(error, current):
     error, current = _checked(error, current, "tanh fit")
 
     def cost(offset, scale):
-        shape = np.tanh((error - offset) / scale)
-        bound = float(shape @ current / (shape @ shape))
-        return (float(np.sqrt(np.mean((bound * shape - current) ** 2))), bound)
+        return _linear_scale(np.tanh((error - offset) / scale), current)
 
     width = float(np.max(np.abs(error)))
     rms, offset, scale, bound = _refine(cost, [(-0.1 * width, 0.1 * width), (0.002, width)])
@@ -183,8 +198,7 @@ def fit_boost(error, current):
         shape = boost_law(error, 1.0, width, threshold)
         if not np.any(shape > 0):
             return (np.inf, None)
-        height = float(shape @ current / (shape @ shape))
-        return (float(np.sqrt(np.mean((height * shape - current) ** 2))), height)
+        return _linear_scale(shape, current)
 
     _, width, threshold, height = _refine(cost, [(0.005, 0.3), (0.5, 0.95)])
     return max(height, 0.0), width, threshold
@@ -207,8 +221,7 @@ def fit_pass(vsg, current, vsd, thermal):
             shape = pass_law(vsg, vsd, 1.0, threshold, slope, 0.0, vsd, thermal, power)
             if np.any(shape <= 0):
                 return (np.inf, None)
-            scale = math.exp(float(np.mean(np.log(current) - np.log(shape))))
-            return (float(np.sqrt(np.mean((scale * shape / current - 1) ** 2))), scale)
+            return _log_scale(shape, current)
 
         error, threshold, slope, scale = _refine(cost, [(vsg.min() - span, vsg.max()), (0.01, 0.3)])
         if best is None or error < best[4]:
@@ -278,15 +291,16 @@ set wr_vecnames
 
 def first_control(vdd):
     low = VOUT_NOMINAL - LAMBDA_STEP
+    gate = f"dc vgate {GATE_SWEEP_START} {gate_sweep_stop(vdd)} {SWEEP_STEP}"
     return f"""op
 wrdata quiescent.txt i(vsup) i(vgate) i(vdrain) i(vout) v(tap)
-dc vgate 0.2 {vdd - 0.15:.3f} 0.005
+{gate}
 wrdata gate_sweep.txt i(vgate) i(vdrain)
 alter vdrain dc={low}
-dc vgate 0.2 {vdd - 0.15:.3f} 0.005
+{gate}
 wrdata gate_sweep_low.txt i(vdrain)
 alter vdrain dc={VOUT_NOMINAL}
-dc ven 0 {vdd} 0.005
+dc ven 0 {vdd} {SWEEP_STEP}
 wrdata enable_sweep.txt v(xcore.eni)
 tran 5n {RAMP_RUN}
 wrdata ramp.txt v(xcore.ramp)
@@ -302,14 +316,19 @@ op
 wrdata switch.txt i(vn1)"""
 
 
+def gate_sweep_stop(vdd):
+    return round(vdd - GATE_SWEEP_HEADROOM, 3)
+
+
 def second_control(vdd, vn1):
-    return f"""dc vn1 0.1 {vdd} 0.005
+    pair = f"dc vfb {PAIR_SWEEP[0]} {PAIR_SWEEP[1]} {PAIR_SWEEP_STEP}"
+    return f"""dc vn1 {SINK_SWEEP_START} {vdd} {SWEEP_STEP}
 wrdata sink_sweep.txt i(vgate) i(vsup)
 alter vn1 dc={vn1}
-dc vfb 0.4 0.8 0.002
+{pair}
 wrdata pair_sweep.txt i(vn1)
 alter vn1 dc={vn1 + N1_STEP:.4f}
-dc vfb 0.4 0.8 0.002
+{pair}
 wrdata pair_sweep_high.txt i(vn1)
 alter vn1 dc={vn1}
 {admittances()}"""
@@ -494,8 +513,9 @@ def fit(folder, header, netlist, vdd, temp):
                                               ["i(vsup)", "i(vgate)", "i(vdrain)", "i(vout)", "v(tap)"], 1)
     rdiv = VOUT_NOMINAL / float(-divider[0])
     light, heavy = LIGHT_LOAD + VOUT_NOMINAL / rdiv, HEAVY_LOAD + VOUT_NOMINAL / rdiv
-    vgate, iup, ipass = sweep(folder, "gate_sweep", ["i(vgate)", "i(vdrain)"], 0.2, round(vdd - 0.15, 3))
-    _, ipass_low = sweep(folder, "gate_sweep_low", ["i(vdrain)"], 0.2, round(vdd - 0.15, 3))
+    gate_range = (GATE_SWEEP_START, gate_sweep_stop(vdd))
+    vgate, iup, ipass = sweep(folder, "gate_sweep", ["i(vgate)", "i(vdrain)"], *gate_range)
+    _, ipass_low = sweep(folder, "gate_sweep_low", ["i(vdrain)"], *gate_range)
     parameters, (iup_light, iup_heavy), mirror, pass_error, gate_error, fitted_pass = pass_and_gate(
         vdd - vgate, iup, ipass, ipass_low, vsd, light, heavy, thermal)
 
@@ -514,11 +534,11 @@ def fit(folder, header, netlist, vdd, temp):
     vgate_mid = vdd - inverse(fitted_pass, math.sqrt(light * heavy), 0.0, vdd)
     simulate(folder, "blocks_pair", block_deck(header, netlist, vdd, vgate_mid, vdd,
                                                second_control(vdd, vdd / 2)))
-    vn1, held, supply = sweep(folder, "sink_sweep", ["i(vgate)", "i(vsup)"], 0.1, vdd)
+    vn1, held, supply = sweep(folder, "sink_sweep", ["i(vgate)", "i(vsup)"], SINK_SWEEP_START, vdd)
     chain, sink_error = drive_chain(vn1, held, supply, vdd,
                                     (FIT_MARGIN[0] * iup_light, FIT_MARGIN[1] * iup_heavy))
-    vfb, pair = sweep(folder, "pair_sweep", ["i(vn1)"], 0.4, 0.8)
-    _, pair_high = sweep(folder, "pair_sweep_high", ["i(vn1)"], 0.4, 0.8)
+    vfb, pair = sweep(folder, "pair_sweep", ["i(vn1)"], *PAIR_SWEEP)
+    _, pair_high = sweep(folder, "pair_sweep_high", ["i(vn1)"], *PAIR_SWEEP)
     pair_fit, pair_error = pair_parameters(vfb - 0.6, pair, pair_high)
     parameters.update(chain, **pair_fit, vn1_fit=vdd / 2, **node_capacitances(folder))
     if parameters["goff"] <= 0:
@@ -597,11 +617,8 @@ def main():
         print("error: model: SIGNOFF_DIR must name the run folder", file=sys.stderr)
         return 2
     try:
-        figures = run(Path(folder))
-        for name, value in figures:
-            if not math.isfinite(value):
-                raise ModelError(f"{name} is {value}")
-    except ModelError as error:
+        figures = measure.check_finite(run(Path(folder)))
+    except (ModelError, measure.MeasureError) as error:
         print(f"error: model: {error}", file=sys.stderr)
         return 1
     for name, value in figures:
