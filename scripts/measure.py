@@ -620,7 +620,7 @@ SUFFIX = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12}
 
 
 def bench_loop(folder):
-    """pm_deg and crossover_mhz for every load and break in the folder, by load, then break name.
+    """pm_deg, gm_db and crossover_mhz for every load and break in the folder, by load, then break name.
 
     The loop deck writes, for each break and load, loop_<break>_<load>.txt (for
     example loop_vout_50u.txt) with the complex columns vinj and vret (v(INJ) and
@@ -641,11 +641,12 @@ def bench_loop(folder):
         (vout,) = load(folder, f"loop_op_{load_name}.txt", ["vout_op"], minimum_rows=1)
         check_regulating(float(vout[0]), f"at the operating point for {load_name}A")
         freq, v_inj, v_ret, i_probe = load(folder, file_name, ["frequency", "vinj", "vret", "iprobe"])
+        loop_gain = tian_loop_gain(v_inj, v_ret, i_probe)
         try:
-            crossover, margin = phase_margin(freq, tian_loop_gain(v_inj, v_ret, i_probe))
+            crossover, margin = phase_margin(freq, loop_gain)
+            figures += [("pm_deg", margin), ("gm_db", gain_margin(freq, loop_gain)), ("crossover_mhz", crossover / 1e6)]
         except MeasureError as error:
             raise MeasureError(f"{file_name}: {error}") from None
-        figures += [("pm_deg", margin), ("crossover_mhz", crossover / 1e6)]
     return figures
 
 

@@ -727,25 +727,60 @@ def test_loadstep_bench_fails_without_its_file(tmp_path):
 
 
 def write_loop_case(folder, loads, vout_op=1.2):
+    """Loop runs whose transconductor has two poles, so each loop passes -180 deg below 1 GHz.
+
+    Returns the phase and gain margins of each break and load, from the loop gain itself.
+    """
     freq = np.logspace(2, 9, 141)
     s = 2j * np.pi * freq
     margins = {}
     for index, load in enumerate(loads):
         write_wrdata(folder / f"loop_op_{load}.txt", {"vout_op": [vout_op]})
-        for point, pole in (("vout", 2e6 * (index + 1)), ("fb", 5e6)):
-            gm = 1e-3 / (1 + s / (2 * np.pi * pole))
+        for point, pole in (("vout", 10e6 * (index + 1)), ("fb", 25e6)):
+            gm = 5e-3 / ((1 + s / (2 * np.pi * pole)) * (1 + s / (2 * np.pi * 8 * pole)))
             v_inj, v_ret, i_probe = transconductor_runs(freq, gm, 1e-9 + s * 1e-13, 1e-7 + s * 2e-11)
             write_wrdata(folder / f"loop_{point}_{load}.txt", {"frequency": freq, "vinj": v_inj, "vret": v_ret, "iprobe": i_probe})
-            margins[point, load] = measure.phase_margin(freq, gm / (1e-9 + 1e-7 + s * 2.01e-11))[1]
+            loop = gm / (1.01e-7 + s * 2.01e-11)
+            margins[point, load] = measure.phase_margin(freq, loop)[1], measure.gain_margin(freq, loop)
     return margins
 
 
 def test_loop_bench_prints_every_load_and_break(tmp_path):
     margins = write_loop_case(tmp_path, ["5m", "50u", "500u"])
     result = measure.bench_loop(tmp_path)
-    expected = [margins[point, load] for load in ("50u", "500u", "5m") for point in ("fb", "vout")]
-    assert [value for name, value in result if name == "pm_deg"] == pytest.approx(expected, abs=1e-6)
-    assert len(set(round(value, 3) for value in expected)) == 4
+    order = [(point, load) for load in ("50u", "500u", "5m") for point in ("fb", "vout")]
+    phase = [margins[key][0] for key in order]
+    gain = [margins[key][1] for key in order]
+    assert [value for name, value in result if name == "pm_deg"] == pytest.approx(phase, abs=1e-6)
+    assert [value for name, value in result if name == "gm_db"] == pytest.approx(gain, abs=1e-6)
+    assert len(set(round(value, 3) for value in phase)) == 4
+    assert len(set(round(value, 3) for value in gain)) == 4
+
+
+def test_loop_bench_gain_margin_of_a_known_loop(tmp_path):
+    # Poles at 0.8 kHz, 10 MHz and 80 MHz and a gain of 5e4: the phase passes -180 deg near 28 MHz,
+    # where |T| is about 0.45, so the margin is near 7 dB. The reference is found on a fine grid.
+    write_loop_case(tmp_path, ["50u"])
+    result = [value for name, value in measure.bench_loop(tmp_path) if name == "gm_db"]
+    freq = np.logspace(6, 9, 300001)
+    s = 2j * np.pi * freq
+    loop = 5e-3 / ((1 + s / (2 * np.pi * 10e6)) * (1 + s / (2 * np.pi * 80e6))) / (1.01e-7 + s * 2.01e-11)
+    phase = np.degrees(np.unwrap(np.angle(loop)))
+    index = np.nonzero(phase <= -180)[0][0]
+    expected = -20 * np.log10(np.abs(loop[index]))
+    assert 5 < expected < 9
+    assert result[1] == pytest.approx(expected, abs=0.1)
+
+
+def test_loop_bench_fails_where_the_phase_never_reaches_minus_180(tmp_path):
+    write_loop_case(tmp_path, ["50u"])
+    freq = np.logspace(2, 7, 101)
+    s = 2j * np.pi * freq
+    gm = 1e-5 / (1 + s / (2 * np.pi * 5e6))
+    v_inj, v_ret, i_probe = transconductor_runs(freq, gm, 1e-9 + s * 1e-13, 1e-7 + s * 2e-11)
+    write_wrdata(tmp_path / "loop_vout_50u.txt", {"frequency": freq, "vinj": v_inj, "vret": v_ret, "iprobe": i_probe})
+    with pytest.raises(MeasureError, match="loop_vout_50u.txt: the phase never passes -180"):
+        measure.bench_loop(tmp_path)
 
 
 def test_loop_bench_checks_the_operating_point(tmp_path):
@@ -916,7 +951,7 @@ def test_command_line_prints_figures(tmp_path):
     write_loop_case(tmp_path, ["1m"])
     result = run_cli("loop", folder=tmp_path)
     assert result.returncode == 0, result.stderr
-    assert [name for name, _ in figures(result.stdout)] == ["pm_deg", "crossover_mhz"] * 2
+    assert [name for name, _ in figures(result.stdout)] == ["pm_deg", "gm_db", "crossover_mhz"] * 2
 
 
 def test_command_line_fails_loudly(tmp_path):
