@@ -25,6 +25,9 @@ ibo 0 drain dc 0 ac 0
 vbf fb tap dc 0 ac 0
 ibf 0 tap dc 0 ac 0
 
+* The operating point fails at tt unless it starts from the regulated output.
+.nodeset v(vout)=1.2
+
 .control
 set wr_singlescale
 set wr_vecnames

@@ -20,19 +20,29 @@ xmld D1 D1 VIN VIN sg13_hv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u 
 xmlr N1 D1 VIN VIN sg13_hv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u            ; matches xmld, long for gain
 
 * SECOND STAGE
-xmcs N2 N1 VIN VIN sg13_hv_pmos w=60u l=1u as=20.4p ad=20.4p ps=120.7u pd=120.7u           ; about 9 uA at 50 uA load with the GATE standing current, 320 uA at 5 mA
-xmnd N2 N2 VSS VSS sg13_hv_nmos w=20u l=0.5u as=6.8p ad=6.8p ps=40.68u pd=40.68u           ; mirror input
-xmno GATE N2 VSS VSS sg13_hv_nmos w=80u l=0.5u ng=4 as=21.2p ad=15.2p ps=122.1u pd=81.52u   ; M = 4, so little gate load on N2 at light load
-xmdl GATE GATE VIN VIN sg13_hv_pmos w=225u l=0.45u ng=15 as=45p ad=45p ps=241u pd=241u      ; pass device mirrors it, N = 4
-xmpu GATE IBIAS VIN VIN sg13_hv_pmos w=13u l=0.5u ng=2 as=2.76p ad=2.21p ps=19.3u pd=14.1u      ; about 20 uA that xmno must sink, for drive-chain gm at light load; short, because gate area on IBIAS slows the wake
+xmcs N2 N1 VIN VIN sg13_hv_pmos w=40u l=1u ng=4 as=9.12p ad=7.6p ps=48.68u pd=40.76u         ; about 7 uA at 50 uA load, 90 uA at 5 mA; narrow, so its gm does not push the heavy-load crossover into the gate pole
+xmnd N2 N2 VSS VSS sg13_hv_nmos w=6u l=0.5u as=2.04p ad=2.04p ps=12.68u pd=12.68u             ; mirror input, small, so the N2 pole stays high at 2 uA
+xmno GATE N2 VSS VSS sg13_hv_nmos w=24u l=0.5u ng=4 as=6.36p ad=4.56p ps=37.4u pd=24.76u      ; M = 4 from four xmnd units
+xmns N2 BN VSS VSS sg13_hv_nmos w=8u l=2u ng=2 as=2.04p ad=1.52p ps=13.4u pd=8.76u            ; 2 uA standing sink, which xmcs supplies on top of its mirror share, for chain gm at light load
+
+* GATE DIODE
+* The pass device mirrors xmdl (N = 14) and, up to the current that xmcap allows, xmdb as well.
+* At light load both conduct and N is 3.2, which keeps the gate pole high. Above about 80 uA
+* xmdb stops adding current, so the ground current at 5 mA is set by xmdl alone.
+xmdl GATE GATE VIN VIN sg13_hv_pmos w=64u l=0.45u ng=4 as=15.04p ad=12.16p ps=81.36u pd=64.76u  ; N = 14, sets the ground current at full load
+xmdb GATE GATE NB VIN sg13_hv_pmos w=217u l=0.45u ng=14 as=38.75p ad=42.8p ps=254.3u pd=260.3u  ; with xmdl, N = 3.2 at light load
+xmcap NB IBIAS VIN VIN sg13_hv_pmos w=65u l=0.5u ng=5 as=13.78p ad=14.82p ps=74.04u pd=80.06u    ; caps xmdb near 80 uA at tt; wide, so it adds little resistance below that
+xmpu GATE IBIAS VIN VIN sg13_hv_pmos w=5.5u l=0.5u as=1.87p ad=1.87p ps=12.0u pd=12.0u          ; about 8 uA that xmno must sink, for drive-chain gm at light load; short, because gate area on IBIAS slows the wake
 
 * FVF BUFFER
-xmfy Y IBIAS VIN VIN sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u            ; 1 uA follower current
-xmfx X IBIAS VIN VIN sg13_hv_pmos w=12u l=2u as=4.08p ad=4.08p ps=24.68u pd=24.68u         ; 3 uA more for the shunt device
-xmty Y N1 VIN VIN sg13_hv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u             ; load-tracking part, 1/120 of xmcs
-xmtx X N1 VIN VIN sg13_hv_pmos w=1.9u l=1u as=0.646p ad=0.646p ps=4.48u pd=4.48u           ; load-tracking part, 1/32 of xmcs
+* The follower carries more current than the shunt device, so the buffer's own loop is damped
+* (follower pole gm of xmf1 over X well above gm of xmf2 over Y). xmty adds half of the
+* second-stage current to the follower, so the buffer stays ahead of the inner crossover at heavy load.
+xmfy Y IBIAS VIN VIN sg13_hv_pmos w=8u l=2u ng=2 as=1.76p ad=1.52p ps=10.76u pd=8.76u     ; 2 uA follower current
+xmfx X IBIAS VIN VIN sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u            ; 1 uA more for the shunt device
+xmty Y N1 VIN VIN sg13_hv_pmos w=20u l=1u ng=2 as=4.2p ad=3.8p ps=20.68u pd=20.76u          ; load-tracking part, half of xmcs
 xmf1 Y FBC X VSS sg13_hv_nmos w=40u l=1u as=13.6p ad=13.6p ps=80.68u pd=80.68u             ; deep weak inversion keeps X high
-xmf2 X Y VSS VSS sg13_hv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u                ; strong inversion lifts Y above X
+xmf2 X Y VSS VSS sg13_hv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u                ; strong inversion lifts Y above X, and its low gm damps the buffer loop
 xcc1 N1 X cap_cmim w=19.1u l=19.1u                                                          ; 2.2 pF in four units, sets the crossover with gm of xmif
 xcc2 N1 X cap_cmim w=19.1u l=19.1u                                                          ; the generator draws at most 30 um a side
 xcc3 N1 X cap_cmim w=19.1u l=19.1u
@@ -61,6 +71,19 @@ xom OP OZ VSS VSS sg13_hv_nmos w=10u l=1u ng=5 as=2.04p ad=1.36p ps=14.04u pd=9.
 xokeep OP IBIAS VIN VIN sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u               ; 0.25 uA holds OP at VIN, because the diode alone settles too slowly after a VIN ramp
 xopd OP OP VIN VIN sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u                 ; output mirror input
 xopm N1 OP VIN VIN sg13_hv_pmos w=8u l=0.5u ng=4 as=1.7p ad=1.36p ps=11.7u pd=9.36u              ; four xopd units; eight set up a limit cycle in the dip recovery
+
+* BIAS GOOD
+* With EN high while VIN ramps, the buffer and the first stage have no bias until about 1.45 V,
+* so X floats up with N1. When the bias starts, X falls by about 1 V and drags N1 down through Cc,
+* which turns the drive chain fully on. BGB holds N1 and Y at VIN until BN shows the bias running,
+* as in shutdown. The N1 hold is weak, so the wake boost still pulls N1 down early after EN.
+xbgu BG ENB VIN VIN sg13_hv_pmos w=0.5u l=64u as=0.17p ad=0.17p ps=1.68u pd=1.68u            ; about 50 nA pull-up while enabled
+xbgd BG BN VSS VSS sg13_hv_nmos w=16u l=0.5u ng=2 as=3.52p ad=3.04p ps=20.76u pd=17.52u    ; strong, so BG falls early in the rise of BN
+xbgs BG ENB VSS VSS sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u            ; BG low in shutdown, where the shutdown switches hold N1 and Y
+xbip BGB BG VIN VIN sg13_hv_pmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xbin BGB BG VSS VSS sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xhn1 N1 BGB VIN VIN sg13_hv_pmos w=0.5u l=16u as=0.17p ad=0.17p ps=1.68u pd=1.68u            ; weak, the wake boost overrides it after EN
+xhy Y BGB VIN VIN sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u            ; xmf2 then holds X at VSS
 
 * SHUTDOWN
 xsn1 N1 ENI VIN VIN sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u          ; second stage off

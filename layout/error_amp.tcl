@@ -9,8 +9,10 @@ set gds_file build/layout/error_amp.gds
 # places the lv pair block NAME in the N row.
 #   name      type          W     L     nf  even   gate   odd
 set p_row {
-    xmdl      sg13_hv_pmos  15    0.45  15  GATE   GATE   VIN
-    xmpu      sg13_hv_pmos  6.5   0.5   2   VIN    IBIAS  GATE
+    xmdl      sg13_hv_pmos  16    0.45  4   VIN    GATE   GATE
+    xmdb      sg13_hv_pmos  15.5  0.45  14  NB     GATE   GATE
+    xmcap     sg13_hv_pmos  13    0.5   5   VIN    IBIAS  NB
+    xmpu      sg13_hv_pmos  5.5   0.5   1   VIN    IBIAS  GATE
     gap 1
     dummy_p1  sg13_hv_pmos  4     2     1   VIN    VIN    VIN
     xotr      sg13_hv_pmos  4     2     1   OD     IBIAS  VIN
@@ -29,6 +31,9 @@ set p_row {
     xsn1      sg13_hv_pmos  1     0.45  1   N1     ENI    VIN
     xmk3      sg13_hv_pmos  1     0.45  1   BK     FBC    BK2
     xmk1      sg13_hv_pmos  4     2     1   N1     N2     BK
+    xbgu      sg13_hv_pmos  0.5   64    1   VIN    ENB    BG
+    xbip      sg13_hv_pmos  0.5   0.45  1   VIN    BG     BGB
+    xhn1      sg13_hv_pmos  0.5   16    1   VIN    BGB    N1
     gap 1
     dummy_p3  sg13_hv_pmos  2     2     1   VIN    VIN    VIN
     xmld_a    sg13_hv_pmos  2     2     2   VIN    D1     D1
@@ -37,13 +42,13 @@ set p_row {
     xmld_b    sg13_hv_pmos  2     2     2   VIN    D1     D1
     dummy_p4  sg13_hv_pmos  2     2     1   VIN    VIN    VIN
     gap 1
-    xmcs      sg13_hv_pmos  10    1     6   VIN    N1     N2
+    xmcs      sg13_hv_pmos  10    1     4   VIN    N1     N2
     gap 1
-    xmfx      sg13_hv_pmos  4     2     3   X      IBIAS  VIN
-    xmtx      sg13_hv_pmos  1.9   1     1   X      N1     VIN
-    xmty      sg13_hv_pmos  0.5   1     1   VIN    N1     Y
-    xmfy      sg13_hv_pmos  4     2     1   VIN    IBIAS  Y
+    xmfx      sg13_hv_pmos  4     2     1   X      IBIAS  VIN
+    xmty      sg13_hv_pmos  10    1     2   VIN    N1     Y
+    xmfy      sg13_hv_pmos  4     2     2   VIN    IBIAS  Y
     xsy       sg13_hv_pmos  1     0.45  1   VIN    ENI    Y
+    xhy       sg13_hv_pmos  1     0.45  1   VIN    BGB    Y
 }
 set n_row {
     pair boost
@@ -74,9 +79,13 @@ set n_row {
     tie
     xmk2      sg13_hv_nmos  1     0.45  1   BK2    ENI    VSS
     xsn2      sg13_hv_nmos  1     0.45  1   N2     ENB    VSS
-    xmnd      sg13_hv_nmos  20    0.5   1   N2     N2     VSS
+    xmnd      sg13_hv_nmos  6     0.5   1   N2     N2     VSS
+    xmno      sg13_hv_nmos  6     0.5   4   VSS    N2     GATE
+    xmns      sg13_hv_nmos  4     2     2   VSS    BN     N2
     tie
-    xmno      sg13_hv_nmos  20    0.5   4   VSS    N2     GATE
+    xbgd      sg13_hv_nmos  8     0.5   2   VSS    BN     BG
+    xbgs      sg13_hv_nmos  0.5   0.45  1   BG     ENB    VSS
+    xbin      sg13_hv_nmos  0.5   0.45  1   BGB    BG     VSS
     tie
     dummy_n5  sg13_hv_nmos  2.5   1     1   VSS    VSS    VSS
     xmcf_a    sg13_hv_nmos  2.5   1     2   FF     BNC    D1

@@ -20,6 +20,8 @@ module ldo(VIN, VSS, EN, VREF, VOUT);
     parameter real ratio = 0.5 from (0:1);          // divider tap
     parameter real c1 = 0.5e-12 from [0:inf);       // N1 to ground, Cc excluded
     parameter real cc = 2.2e-12 from [0:inf);       // Cc through the buffer from VOUT
+    parameter real xs = 0 from [0:inf);             // buffer output shift, referred to VOUT, per e-fold of its follower current
+    parameter real ix = 1e-4 from (0:inf);          // sink current that doubles the follower current
 
     // OVERSHOOT BOOST
     parameter real iboost = 0 from [0:inf);         // mirrored current with the boost pair fully tipped
@@ -32,10 +34,12 @@ module ldo(VIN, VSS, EN, VREF, VOUT);
     parameter real vs2 = 0.07 from (0:inf);
     parameter real kvin = 0.26 from [0:inf);        // own current of the stage per unit sink current
 
-    // GATE NODE, EKV diode and standing current
+    // GATE NODE, EKV diode, its capped second part and the standing current
     parameter real isd = 1e-4 from (0:inf);
     parameter real vtd = 0.5;
     parameter real vsd = 0.07 from (0:inf);
+    parameter real rb = 0 from [0:inf);            // second diode over the first below its cap
+    parameter real icap = 1e-4 from (0:inf);       // current cap of the second diode
     parameter real ipu = 20e-6 from [0:inf);
     parameter real cg = 4e-12 from [0:inf);
 
@@ -56,7 +60,7 @@ module ldo(VIN, VSS, EN, VREF, VOUT);
     parameter real ramp_top = 1.05;
     parameter real goff = 1e-4 from (0:inf);        // shutdown switches
 
-    real on, tipped, vfb, vref_eff, error, iin, iboosted, vsg2, isink, vsg, vdg, iup, ipass, nslope;
+    real on, tipped, vfb, vref_eff, error, iin, iboosted, vsg2, isink, vsg, vdg, idiode, iup, ipass, nslope;
 
     analog function real ekv;
         input vov, slope, exponent;
@@ -75,6 +79,11 @@ module ldo(VIN, VSS, EN, VREF, VOUT);
                    - sqrt(pow(V(VREF, VSS) - V(ramp, VSS), 2) + 1e-6));
         error = vfb - vref_eff - vos;
 
+        // SECOND STAGE INTO THE GATE
+        vsg2 = V(VIN, n1);
+        isink = on * is2 * ekv(vsg2 - vt2, vs2, 2);
+        I(gate, VSS) <+ isink;
+
         // N1
         iin = itail * tanh(error / vlin) - gout1 * (V(n1, VSS) - vn1_fit);
         tipped = 0.5 * (1 + tanh(error / sboost)) - fboost;
@@ -82,16 +91,12 @@ module ldo(VIN, VSS, EN, VREF, VOUT);
         I(n1, VSS) <+ -on * (iin + iboosted);
         I(n1, VSS) <+ -(1 - on) * goff * V(VIN, n1);
         I(n1, VSS) <+ c1 * ddt(V(n1, VSS));
-        I(n1, VSS) <+ cc * ddt(V(n1, VSS) - V(VOUT, VSS));
-
-        // SECOND STAGE INTO THE GATE
-        vsg2 = V(VIN, n1);
-        isink = on * is2 * ekv(vsg2 - vt2, vs2, 2);
-        I(gate, VSS) <+ isink;
+        I(n1, VSS) <+ cc * ddt(V(n1, VSS) - V(VOUT, VSS) + xs * ln(1 + isink / ix));
 
         // GATE NODE
         vsg = V(VIN, gate);
-        iup = isd * ekv(vsg - vtd, vsd, 2) + on * ipu;
+        idiode = isd * ekv(vsg - vtd, vsd, 2);
+        iup = idiode + rb * idiode / pow(1 + pow(rb * idiode / icap, 4), 0.25) + on * ipu;
         I(VIN, gate) <+ iup + (1 - on) * goff * vsg + cg * ddt(vsg);
 
         // PASS DEVICE

@@ -143,31 +143,116 @@ def _checked(x, y, name, least=6):
     return x, y
 
 
-def fit_ekv(voltage, current, offset=False):
-    """Fit current = scale * ekv(voltage - threshold, slope) [+ constant] on relative error.
+def fit_ekv(voltage, current):
+    """Fit current = scale * ekv(voltage - threshold, slope) on relative error.
 
-    Returns (scale, threshold, slope, constant, rms relative error).
+    Returns (scale, threshold, slope, rms relative error).
     """
     voltage, current = _checked(voltage, current, "EKV fit")
     if np.any(current <= 0):
         raise ModelError("EKV fit: the current must be positive")
 
     def cost(threshold, slope):
-        shape = ekv(voltage - threshold, slope)
-        if offset:
-            basis = np.column_stack((shape, np.ones_like(shape))) / current[:, None]
-            coefficients, *_ = np.linalg.lstsq(basis, np.ones_like(current), rcond=None)
-            if coefficients[0] <= 0 or coefficients[1] < 0:
-                return (np.inf, None)
-            model = basis @ coefficients
-            return (float(np.sqrt(np.mean((model - 1) ** 2))), tuple(coefficients))
-        rms, scale = _log_scale(shape, current)
-        return (rms, (scale, 0.0))
+        return _log_scale(ekv(voltage - threshold, slope), current)
 
     span = float(voltage.max() - voltage.min())
-    error, threshold, slope, (scale, constant) = _refine(
+    error, threshold, slope, scale = _refine(cost, [(voltage.min() - span, voltage.max()), (0.01, 0.3)])
+    return scale, threshold, slope, error
+
+
+def capped(current, cap):
+    """Smooth minimum of a current and its cap, as the model's second gate diode."""
+    ratio = np.asarray(current, dtype=float) / cap
+    with np.errstate(over="ignore", divide="ignore"):
+        return np.where(ratio > 1, cap * (1 + ratio ** -4.0) ** -0.25, ratio * cap * (1 + ratio ** 4.0) ** -0.25)
+
+
+def fit_capped_diode(voltage, current, knees=40, polish=20):
+    """Fit current = a F + b capped(F, Fk) + constant, F = ekv(voltage - threshold, slope), on relative error.
+
+    The gate node is fed by a diode and by a second diode of the same law whose current is capped.
+    For a threshold, slope and knee Fk the law is linear in a, b and the constant, so these come
+    from least squares, the knee from a scan over the range of F that a golden section then
+    narrows, and the threshold and slope from the narrowing grid.
+    Returns (scale a, threshold, slope, ratio b / a, cap b Fk, constant, rms relative error).
+    """
+    voltage, current = _checked(voltage, current, "capped diode fit")
+    if np.any(current <= 0):
+        raise ModelError("capped diode fit: the current must be positive")
+
+    def at_knee(shape, knee):
+        basis = np.column_stack((shape, capped(shape, knee), np.ones_like(shape))) / current[:, None]
+        coefficients, *_ = np.linalg.lstsq(basis, np.ones_like(current), rcond=None)
+        if coefficients[0] <= 0 or coefficients[1] < 0 or coefficients[2] < 0:
+            return (np.inf, None)
+        return (float(np.sqrt(np.mean((basis @ coefficients - 1) ** 2))), (*coefficients, knee))
+
+    def cost(threshold, slope):
+        shape = ekv(voltage - threshold, slope)
+        grid = np.log(np.geomspace(shape.min(), shape.max(), knees))
+        values = [at_knee(shape, math.exp(point)) for point in grid]
+        index = min(range(knees), key=lambda item: values[item][0])
+        if not np.isfinite(values[index][0]):
+            return (np.inf, None)
+        low, high = grid[max(index - 1, 0)], grid[min(index + 1, knees - 1)]
+        best = values[index]
+        golden = (math.sqrt(5) - 1) / 2
+        for _ in range(polish):
+            left, right = high - golden * (high - low), low + golden * (high - low)
+            value_left, value_right = at_knee(shape, math.exp(left)), at_knee(shape, math.exp(right))
+            for value in (value_left, value_right):
+                if value[0] < best[0]:
+                    best = value
+            if value_left[0] < value_right[0]:
+                high = right
+            else:
+                low = left
+        return best
+
+    span = float(voltage.max() - voltage.min())
+    error, threshold, slope, (scale, second, constant, knee) = _refine(
         cost, [(voltage.min() - span, voltage.max()), (0.01, 0.3)])
-    return scale, threshold, slope, constant, error
+    return scale, threshold, slope, second / scale, second * knee, constant, error
+
+
+def fit_buffer_shift(isink, x, points=200, polish=30):
+    """Fit x = x0 - shift * ln(1 + isink / knee) on the buffer output against the sink current.
+
+    For a knee the law is linear in x0 and the shift, so the knee comes from a scan over
+    the sink range that a golden section narrows. Returns (shift, knee, rms in volts).
+    """
+    isink, x = _checked(isink, x, "buffer shift fit")
+    if np.any(isink < 0):
+        raise ModelError("buffer shift fit: the sink current must not be negative")
+    top = float(isink.max())
+    if top <= 0:
+        raise ModelError("buffer shift fit: the second stage sinks nothing")
+
+    def at_knee(log_knee):
+        basis = np.column_stack((np.ones_like(x), -np.log1p(isink / math.exp(log_knee))))
+        coefficients, *_ = np.linalg.lstsq(basis, x, rcond=None)
+        return float(np.sqrt(np.mean((basis @ coefficients - x) ** 2))), float(coefficients[1])
+
+    grid = np.log(np.geomspace(top * 1e-4, top * 1e2, points))
+    values = [at_knee(point) for point in grid]
+    index = min(range(points), key=lambda item: values[item][0])
+    low, high = grid[max(index - 1, 0)], grid[min(index + 1, points - 1)]
+    best = (values[index][0], grid[index], values[index][1])
+    golden = (math.sqrt(5) - 1) / 2
+    for _ in range(polish):
+        left, right = high - golden * (high - low), low + golden * (high - low)
+        value_left, value_right = at_knee(left), at_knee(right)
+        for point, value in ((left, value_left), (right, value_right)):
+            if value[0] < best[0]:
+                best = (value[0], point, value[1])
+        if value_left[0] < value_right[0]:
+            high = right
+        else:
+            low = left
+    rms, log_knee, shift = best
+    if shift < 0:
+        raise ModelError("buffer shift fit: the buffer output rises with the sink current")
+    return shift, math.exp(log_knee), rms
 
 
 def fit_tanh(error, current):
@@ -323,7 +408,7 @@ def gate_sweep_stop(vdd):
 def second_control(vdd, vn1):
     pair = f"dc vfb {PAIR_SWEEP[0]} {PAIR_SWEEP[1]} {PAIR_SWEEP_STEP}"
     return f"""dc vn1 {SINK_SWEEP_START} {vdd} {SWEEP_STEP}
-wrdata sink_sweep.txt i(vgate) i(vsup)
+wrdata sink_sweep.txt i(vgate) i(vsup) v(xcore.xamp.x)
 alter vn1 dc={vn1}
 {pair}
 wrdata pair_sweep.txt i(vn1)
@@ -334,7 +419,7 @@ alter vn1 dc={vn1}
 {admittances()}"""
 
 
-ADMITTANCES = (("vn1", "cap_n1", "i(vn1)"), ("vout", "cap_miller", "i(vn1) i(vout)"),
+ADMITTANCES = (("vn1", "cap_n1", "i(vn1)"), ("vout", "cap_miller", "i(vn1) i(vout) v(xcore.xamp.x)"),
                ("vgate", "cap_gate", "i(vgate)"), ("vdrain", "cap_drain", "i(vdrain)"))
 
 
@@ -440,7 +525,11 @@ def capacitance(folder, name, column_name):
 
 
 def pass_and_gate(vsg, iup, ipass, ipass_low, vsd, light, heavy, thermal):
-    """Pass device law with its output conductance, and the gate diode with the standing current."""
+    """Pass device law with its output conductance, and the gate diodes with the standing current.
+
+    The mirror ratio is the pass current over the gate diodes' at the heavy load, where the
+    second diode is near its cap.
+    """
     x, y = in_range(vsg, ipass, FIT_MARGIN[0] * light, FIT_MARGIN[1] * heavy, "pass device sweep")
     isp, vtp, vsp, bp, pass_error = fit_pass(x, y, vsd, thermal)
 
@@ -457,23 +546,31 @@ def pass_and_gate(vsg, iup, ipass, ipass_low, vsd, light, heavy, thermal):
     iup_light = float(np.interp(light_vsg, vsg[order], iup[order]))
     iup_heavy = float(np.interp(heavy_vsg, vsg[order], iup[order]))
     x, y = in_range(vsg, iup, FIT_MARGIN[0] * iup_light, FIT_MARGIN[1] * iup_heavy, "gate sweep")
-    isd, vtd, vsd_slope, ipu, gate_error = fit_ekv(x, y, offset=True)
-    mirror = fitted_pass(heavy_vsg) / float(isd * ekv(heavy_vsg - vtd, vsd_slope))
+    isd, vtd, vsd_slope, rb, icap, ipu, gate_error = fit_capped_diode(x, y)
+    diode = float(isd * ekv(heavy_vsg - vtd, vsd_slope))
+    mirror = fitted_pass(heavy_vsg) / (diode + float(capped(rb * diode, icap)))
     parameters = {"isp": isp, "vtp": vtp, "vsp": vsp, "bp": bp, "lambda": lam, "vds_fit": vsd,
-                  "isd": isd, "vtd": vtd, "vsd": vsd_slope, "ipu": ipu}
+                  "isd": isd, "vtd": vtd, "vsd": vsd_slope, "rb": rb, "icap": icap, "ipu": ipu}
     return parameters, (iup_light, iup_heavy), mirror, pass_error, gate_error, fitted_pass
 
 
-def drive_chain(vn1, held, supply, vdd, sink_range):
-    """EKV law of the second stage into GATE, and its own supply current per unit sink current."""
+def drive_chain(vn1, held, supply, buffer, buffer_gain, vdd, sink_range):
+    """EKV law of the second stage into GATE, its own supply current per unit sink current, and the
+    shift of the buffer output as the stage's tracking copy raises the follower current.
+
+    The shift is referred to VOUT through the buffer's gain, because the model drives Cc from VOUT.
+    """
     off_index = int(np.argmax(vn1))
     isink = held[off_index] - held
     own = -(supply - supply[off_index])
     x, y = in_range(vdd - vn1, isink, *sink_range, "second stage sweep")
-    is2, vt2, vs2, _, sink_error = fit_ekv(x, y)
+    is2, vt2, vs2, sink_error = fit_ekv(x, y)
     keep = (isink >= sink_range[0]) & (isink <= sink_range[1])
     kvin = float(np.sum(own[keep] * isink[keep]) / np.sum(isink[keep] ** 2))
-    return {"is2": is2, "vt2": vt2, "vs2": vs2, "kvin": kvin}, sink_error
+    if not 0.2 < buffer_gain < 1.2:
+        raise ModelError(f"the buffer gain reads {buffer_gain:.3g}, so the buffer is not following VOUT")
+    shift, knee, _ = fit_buffer_shift(np.maximum(isink[keep], 0.0), buffer[keep])
+    return {"is2": is2, "vt2": vt2, "vs2": vs2, "kvin": kvin, "xs": shift / buffer_gain, "ix": knee}, sink_error
 
 
 def pair_parameters(error, pair, pair_high):
@@ -488,14 +585,30 @@ def pair_parameters(error, pair, pair_high):
             "iboost": iboost, "sboost": sboost, "fboost": fboost}, pair_error
 
 
-def node_capacitances(folder):
-    """Capacitances of the held nodes from their 1 MHz admittances. Cc is the transfer from VOUT to N1."""
+def buffer_tracking(chain, vdd, vn1, step=1e-4):
+    """How far the model's buffer output follows N1 at the held point, from the fitted stage and shift.
+
+    The model drives Cc with VOUT less xs ln(1 + isink / ix), and isink falls as N1 rises, so the
+    buffer output rises with N1 and the result is positive.
+    """
+    def shift(level):
+        isink = chain["is2"] * float(ekv(vdd - level - chain["vt2"], chain["vs2"]))
+        return chain["xs"] * math.log1p(isink / chain["ix"])
+    return (shift(vn1 - step) - shift(vn1 + step)) / (2 * step)
+
+
+def node_capacitances(folder, tracking=0.0):
+    """Capacitances of the held nodes from their 1 MHz admittances. Cc is the transfer from VOUT to N1.
+
+    The buffer output moves with N1 by the fraction tracking of Cc's swing, through the copy of the
+    second-stage current in its follower, so N1 alone sees c1 plus (1 - tracking) of Cc.
+    """
     c_self = -capacitance(folder, "cap_n1", "i(vn1)")
     c_miller = capacitance(folder, "cap_miller", "i(vn1)")
     c_fbc = -capacitance(folder, "cap_miller", "i(vout)")
     c_gate = -capacitance(folder, "cap_gate", "i(vgate)")
     c_drain = -capacitance(folder, "cap_drain", "i(vdrain)")
-    values = {"c1": c_self - c_miller, "cc": c_miller, "cg": c_gate, "cout": c_drain + c_fbc}
+    values = {"c1": c_self - c_miller * (1 - tracking), "cc": c_miller, "cg": c_gate, "cout": c_drain + c_fbc}
     for name, value in values.items():
         if value <= 0:
             raise ModelError(f"{name} reads {value * 1e12:.3g} pF, so an admittance has the wrong sign")
@@ -534,13 +647,16 @@ def fit(folder, header, netlist, vdd, temp):
     vgate_mid = vdd - inverse(fitted_pass, math.sqrt(light * heavy), 0.0, vdd)
     simulate(folder, "blocks_pair", block_deck(header, netlist, vdd, vgate_mid, vdd,
                                                second_control(vdd, vdd / 2)))
-    vn1, held, supply = sweep(folder, "sink_sweep", ["i(vgate)", "i(vsup)"], SINK_SWEEP_START, vdd)
-    chain, sink_error = drive_chain(vn1, held, supply, vdd,
+    vn1, held, supply, buffer = sweep(folder, "sink_sweep", ["i(vgate)", "i(vsup)", "v(xcore.xamp.x)"],
+                                      SINK_SWEEP_START, vdd)
+    (buffer_ac,) = table(folder, "cap_miller", ["v(xcore.xamp.x)"], minimum_rows=1)
+    chain, sink_error = drive_chain(vn1, held, supply, buffer, float(np.real(buffer_ac[0])), vdd,
                                     (FIT_MARGIN[0] * iup_light, FIT_MARGIN[1] * iup_heavy))
     vfb, pair = sweep(folder, "pair_sweep", ["i(vn1)"], *PAIR_SWEEP)
     _, pair_high = sweep(folder, "pair_sweep_high", ["i(vn1)"], *PAIR_SWEEP)
     pair_fit, pair_error = pair_parameters(vfb - 0.6, pair, pair_high)
-    parameters.update(chain, **pair_fit, vn1_fit=vdd / 2, **node_capacitances(folder))
+    parameters.update(chain, **pair_fit, vn1_fit=vdd / 2,
+                      **node_capacitances(folder, buffer_tracking(chain, vdd, vdd / 2)))
     if parameters["goff"] <= 0:
         raise ModelError("the shutdown switch on N1 conducts nothing")
     quality = {"pass": pass_error, "gate": gate_error, "sink": sink_error, "pair": pair_error, "mirror": mirror}

@@ -4,7 +4,7 @@ import math
 import sys
 from pathlib import Path
 
-DESIGN_MIRROR_RATIO = 4.0      # pass device 900 um over the 225 um gate diode, both 0.45 um long
+DESIGN_MIRROR_RATIO = 11.0     # pass device 900 um over the 64 um gate diode and the capped 186 um one, at 5 mA
 TOLERANCE = 0.125
 
 
@@ -30,7 +30,7 @@ def figures(path):
 
 
 def check_mirror(found):
-    """The pass device to gate diode ratio that the model fitted must be the design's N."""
+    """The pass device to gate diode ratio at 5 mA that the model fitted must be the design's."""
     ratio = found.get("mirror_ratio")
     if ratio is None or not math.isfinite(ratio):
         raise CheckError("the model bench printed no mirror ratio")

@@ -24,20 +24,46 @@ def row_limit(name):
 def test_ekv_fit_recovers_a_known_law():
     vsg = np.linspace(0.55, 1.45, 60)
     current = 18e-6 * model_bench.ekv(vsg - 0.61, 0.075)
-    scale, threshold, slope, constant, error = model_bench.fit_ekv(vsg, current)
+    scale, threshold, slope, error = model_bench.fit_ekv(vsg, current)
     assert scale == pytest.approx(18e-6, rel=0.02)
     assert threshold == pytest.approx(0.61, abs=2e-3)
     assert slope == pytest.approx(0.075, rel=0.02)
-    assert constant == 0.0 and error < 1e-3
+    assert error < 1e-3
 
 
-def test_ekv_fit_with_a_standing_current():
-    vsg = np.linspace(0.4, 1.2, 60)
-    current = 44e-6 * model_bench.ekv(vsg - 0.59, 0.077) + 19e-6
-    scale, threshold, slope, constant, _ = model_bench.fit_ekv(vsg, current, offset=True)
-    assert constant == pytest.approx(19e-6, rel=0.03)
-    assert scale == pytest.approx(44e-6, rel=0.05)
+def capped_gate(vsg, scale=11e-6, ratio=2.9, cap=80e-6, standing=10e-6):
+    diode = scale * model_bench.ekv(vsg - 0.59, 0.077)
+    return diode + model_bench.capped(ratio * diode, cap) + standing
+
+
+@pytest.mark.parametrize("ratio, cap", [(2.9, 80e-6), (1.2, 200e-6)])
+def test_capped_diode_fit_recovers_both_diodes_the_cap_and_the_standing_current(ratio, cap):
+    vsg = np.linspace(0.4, 1.3, 181)
+    current = capped_gate(vsg, ratio=ratio, cap=cap)
+    scale, threshold, slope, fitted_ratio, fitted_cap, constant, error = model_bench.fit_capped_diode(vsg, current)
+    assert scale == pytest.approx(11e-6, rel=0.05)
     assert threshold == pytest.approx(0.59, abs=5e-3)
+    assert fitted_ratio == pytest.approx(ratio, rel=0.05)
+    assert fitted_cap == pytest.approx(cap, rel=0.05)
+    assert constant == pytest.approx(10e-6, rel=0.05)
+    assert error < 2e-3
+
+
+def test_capped_diode_fit_of_a_plain_diode_finds_no_useful_second_part():
+    vsg = np.linspace(0.4, 1.3, 181)
+    current = 44e-6 * model_bench.ekv(vsg - 0.59, 0.077) + 19e-6
+    scale, threshold, slope, ratio, cap, constant, error = model_bench.fit_capped_diode(vsg, current)
+    diode = scale * model_bench.ekv(vsg - threshold, slope)
+    total = diode + model_bench.capped(ratio * diode, cap) + constant
+    assert total == pytest.approx(current, rel=3e-3)
+    assert constant == pytest.approx(19e-6, rel=0.05)
+
+
+def test_capped_diode_fit_refuses_bad_currents():
+    with pytest.raises(ModelError, match="positive"):
+        model_bench.fit_capped_diode(np.linspace(0.5, 1, 10), np.linspace(-1e-6, 1e-4, 10))
+    with pytest.raises(ModelError, match="fewer than"):
+        model_bench.fit_capped_diode(np.linspace(0.5, 1, 4), np.linspace(1e-6, 1e-4, 4))
 
 
 def test_ekv_fit_refuses_a_current_that_is_not_positive():
@@ -233,30 +259,88 @@ def test_node_capacitances_of_known_admittances(tmp_path):
         model_bench.node_capacitances(tmp_path)
 
 
-@pytest.mark.parametrize("ratio", [4.0, 2.0])
+@pytest.mark.parametrize("ratio", [14.06, 7.03])
 def test_pass_and_gate_recover_the_mirror_ratio(ratio):
+    # The pass device over the gate diodes at 5 mA: a first diode of 1/ratio and a second one
+    # 2.9 times the first, capped at 80 uA.
     thermal = model_bench.thermal_voltage(27)
     vsg = np.linspace(0.2, 1.6, 281)
     ipass = model_bench.pass_law(vsg, 0.6, 1.4e-4, 0.58, 0.071, 0, 0.6, thermal, 2.2)
     ipass_low = model_bench.pass_law(vsg, 0.7, 1.4e-4, 0.58, 0.071, 0.09, 0.6, thermal, 2.2)
     diode = 1.4e-4 / ratio * model_bench.ekv(vsg - 0.58, 0.071, 2.2)
-    fitted, _, mirror, *_ = model_bench.pass_and_gate(vsg, diode + 19e-6, ipass, ipass_low, 0.6,
-                                                      60e-6, 5.01e-3, thermal)
-    assert mirror == pytest.approx(ratio, rel=0.05)
+    diodes = diode + model_bench.capped(2.9 * diode, 80e-6)
+    fitted, _, mirror, *_ = model_bench.pass_and_gate(vsg, diodes + 10e-6, ipass, ipass_low, 0.6, 60e-6, 5.01e-3, thermal)
+    heavy = np.argmin(np.abs(ipass - 5.01e-3))
+    assert mirror == pytest.approx(ipass[heavy] / diodes[heavy], rel=0.03)
+    assert mirror < 0.9 * ratio
+
+
+def test_pass_and_gate_recover_the_gate_diodes():
+    thermal = model_bench.thermal_voltage(27)
+    vsg = np.linspace(0.2, 1.6, 281)
+    ipass = model_bench.pass_law(vsg, 0.6, 1.4e-4, 0.58, 0.071, 0, 0.6, thermal, 2.2)
+    ipass_low = model_bench.pass_law(vsg, 0.7, 1.4e-4, 0.58, 0.071, 0.09, 0.6, thermal, 2.2)
+    diode = 1.2e-5 * model_bench.ekv(vsg - 0.58, 0.071)
+    gate = diode + model_bench.capped(2.9 * diode, 80e-6) + 10e-6
+    fitted, *_ = model_bench.pass_and_gate(vsg, gate, ipass, ipass_low, 0.6, 60e-6, 5.01e-3, thermal)
     assert fitted["lambda"] == pytest.approx(0.09, rel=0.05)
-    assert fitted["ipu"] == pytest.approx(19e-6, rel=0.1)
+    assert fitted["ipu"] == pytest.approx(10e-6, rel=0.1)
+    assert fitted["icap"] == pytest.approx(80e-6, rel=0.1)
+    assert fitted["rb"] == pytest.approx(2.9, rel=0.1)
 
 
-def test_drive_chain_recovers_the_stage_and_its_own_current():
+def chain_sweep():
     vn1 = np.linspace(0.1, 1.8, 341)
     isink = 18e-6 * model_bench.ekv(1.8 - vn1 - 0.606, 0.075)
     held = 364e-6 - isink
     supply = -(1.76e-3 + 0.26 * isink)
-    fitted, error = model_bench.drive_chain(vn1, held, supply, 1.8, (17e-6, 1.9e-3))
+    buffer = 0.52 - 0.034 * np.log1p(isink / 40e-6)
+    return vn1, held, supply, buffer
+
+
+def test_drive_chain_recovers_the_stage_and_its_own_current():
+    vn1, held, supply, buffer = chain_sweep()
+    fitted, error = model_bench.drive_chain(vn1, held, supply, buffer, 0.76, 1.8, (17e-6, 1.9e-3))
     assert fitted["is2"] == pytest.approx(18e-6, rel=0.01)
     assert fitted["vt2"] == pytest.approx(0.606, abs=1e-3)
     assert fitted["kvin"] == pytest.approx(0.26, rel=1e-3)
     assert error < 1e-3
+
+
+@pytest.mark.parametrize("gain", [0.76, 0.5])
+def test_drive_chain_refers_the_buffer_shift_to_vout(gain):
+    vn1, held, supply, buffer = chain_sweep()
+    fitted, _ = model_bench.drive_chain(vn1, held, supply, buffer, gain, 1.8, (17e-6, 1.9e-3))
+    assert fitted["xs"] == pytest.approx(0.034 / gain, rel=0.02)
+    assert fitted["ix"] == pytest.approx(40e-6, rel=0.05)
+
+
+def test_buffer_tracking_is_the_slope_of_the_shift_against_n1():
+    # Well above threshold isink = k (vdd - vn1 - vt2)^2 with k = is2 / vs2^2, so the slope is xs 2 sqrt(k isink) / (isink + ix).
+    chain = {"is2": 4e-10, "vt2": 0.3, "vs2": 0.002, "xs": 0.03, "ix": 40e-6}
+    isink = 1e-4 * 0.6 ** 2
+    expected = 0.03 * 2 * math.sqrt(isink * 1e-4) / (isink + 40e-6)
+    assert model_bench.buffer_tracking(chain, 1.8, 0.9) == pytest.approx(expected, rel=1e-3)
+    assert model_bench.buffer_tracking({**chain, "xs": 0.0}, 1.8, 0.9) == 0.0
+
+
+def test_node_capacitances_take_the_tracking_out_of_n1(tmp_path):
+    omega = 2 * math.pi * model_bench.CAP_FREQUENCY
+    write_admittance(tmp_path, "cap_n1", **{"i(vn1)": -1j * omega * 2.3e-12})
+    write_admittance(tmp_path, "cap_miller", **{"i(vn1)": 1j * omega * 1.77e-12, "i(vout)": -1j * omega * 0.16e-12})
+    write_admittance(tmp_path, "cap_gate", **{"i(vgate)": -1j * omega * 1.84e-12})
+    write_admittance(tmp_path, "cap_drain", **{"i(vdrain)": -1j * omega * 0.4e-12})
+    values = model_bench.node_capacitances(tmp_path, tracking=0.25)
+    assert values["c1"] == pytest.approx(2.3e-12 - 0.75 * 1.77e-12, rel=1e-6)
+    assert values["cc"] == pytest.approx(1.77e-12, rel=1e-6)
+
+
+def test_drive_chain_refuses_a_buffer_out_of_range():
+    vn1, held, supply, buffer = chain_sweep()
+    with pytest.raises(ModelError, match="not following VOUT"):
+        model_bench.drive_chain(vn1, held, supply, buffer, 0.02, 1.8, (17e-6, 1.9e-3))
+    with pytest.raises(ModelError, match="rises with the sink current"):
+        model_bench.drive_chain(vn1, held, supply, 1.04 - buffer, 0.76, 1.8, (17e-6, 1.9e-3))
 
 
 # STEP RUNS
@@ -366,7 +450,7 @@ def compiled(tmp_path_factory):
 
 
 CARD = {"isp": 1.4e-4, "vtp": 0.58, "vsp": 0.071, "bp": 2.2, "lambda": 0.09, "vds_fit": 0.6,
-        "isd": 4.4e-5, "vtd": 0.587, "vsd": 0.077, "ipu": 19e-6, "is2": 18e-6, "vt2": 0.606, "vs2": 0.075,
+        "isd": 1.2e-5, "vtd": 0.587, "vsd": 0.077, "rb": 2.9, "icap": 80e-6, "ipu": 10e-6, "is2": 18e-6, "vt2": 0.606, "vs2": 0.075,
         "kvin": 0.26, "iq": 23e-6, "ioff": 1e-10, "rdiv": 120e3, "itail": 3.85e-6, "vlin": 0.078, "vos": 0.0,
         "gout1": 0.0, "vn1_fit": 0.9}
 
@@ -420,7 +504,8 @@ def test_model_currents_follow_the_fitted_laws(compiled, vin):
     ipass = model_bench.pass_law(vsg, vin - vout, CARD["isp"], CARD["vtp"], CARD["vsp"], CARD["lambda"],
                                  CARD["vds_fit"], thermal, CARD["bp"])
     assert ipass == pytest.approx(vout / (1.2 / load) + vout / CARD["rdiv"], rel=1e-3)
-    iup = CARD["isd"] * model_bench.ekv(vsg - CARD["vtd"], CARD["vsd"]) + CARD["ipu"]
+    diode = CARD["isd"] * model_bench.ekv(vsg - CARD["vtd"], CARD["vsd"])
+    iup = diode + model_bench.capped(CARD["rb"] * diode, CARD["icap"]) + CARD["ipu"]
     isink = CARD["is2"] * model_bench.ekv(vsg2 - CARD["vt2"], CARD["vs2"])
     assert iup == pytest.approx(isink, rel=1e-3)
     supply = ipass + iup + CARD["iq"] + CARD["kvin"] * isink + CARD["ioff"]

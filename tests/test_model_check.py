@@ -13,12 +13,12 @@ def write_log(path, ratio):
     return path
 
 
-@pytest.mark.parametrize("ratio", [3.92, 3.55, 4.45])
+@pytest.mark.parametrize("ratio", [11.0, 9.7, 12.3])
 def test_a_ratio_near_the_design_passes(tmp_path, ratio):
     assert model_check.check_mirror(model_check.figures(write_log(tmp_path / "command.log", ratio))) == ratio
 
 
-@pytest.mark.parametrize("ratio", [1.96, 3.45, 4.55, 8.0])
+@pytest.mark.parametrize("ratio", [5.5, 9.5, 12.5, 22.0])
 def test_a_ratio_off_the_design_fails_on_either_side(tmp_path, ratio):
     with pytest.raises(CheckError, match="mirror ratio"):
         model_check.check_mirror(model_check.figures(write_log(tmp_path / "command.log", ratio)))
@@ -36,9 +36,9 @@ def test_missing_garbled_or_incomplete_logs_fail(tmp_path):
 
 
 def test_command_prints_the_ratio_or_fails(tmp_path):
-    done = subprocess.run([sys.executable, str(SCRIPT), str(write_log(tmp_path / "good.log", 3.92))],
+    done = subprocess.run([sys.executable, str(SCRIPT), str(write_log(tmp_path / "good.log", 11.0))],
                           capture_output=True, text=True)
-    assert done.returncode == 0 and done.stdout == "mirror_ratio = 3.92\n"
+    assert done.returncode == 0 and done.stdout == "mirror_ratio = 11\n"
     done = subprocess.run([sys.executable, str(SCRIPT), str(write_log(tmp_path / "bad.log", 1.96))],
                           capture_output=True, text=True)
     assert done.returncode == 1 and "mirror ratio is 1.96" in done.stderr
