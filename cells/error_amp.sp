@@ -1,4 +1,4 @@
-.subckt error_amp VIN VSS VREF RAMP FB FBC IBIAS ENI ENB GATE
+.subckt error_amp VIN VSS VREF RAMP FB FBC IBIAS ENI ENB GATE N1
 
 * BIAS DISTRIBUTION
 xmpb IBIAS IBIAS VIN VIN sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u        ; 1 uA reference, 0.5 uA/sq

@@ -8,7 +8,7 @@ xcore VIN VSS EN VREF VOUT VOUT FB FB ldo_core
 xen VIN VSS EN ENI ENB enable
 xbias VIN VSS ENI ENB IBAMP IBSS bias
 xss VIN VSS IBSS ENB VREF RAMP soft_start
-xamp VIN VSS VREF RAMP FB VOUT IBAMP ENI ENB GATE error_amp
+xamp VIN VSS VREF RAMP FB VOUT IBAMP ENI ENB GATE N1 error_amp
 xpass VIN GATE DRAIN ENI pass_device
 xdiv VOUT TAP VSS divider
 

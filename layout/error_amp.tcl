@@ -114,7 +114,7 @@ set boost_gates {{0 0 OT} {1 2 FB} {3 4 VREF} {5 6 VREF} {7 8 FB} {9 9 OT}}
 set n_first {X}
 
 # PORTS
-set ports {VIN VSS VREF RAMP FB FBC IBIAS ENI ENB GATE}
+set ports {VIN VSS VREF RAMP FB FBC IBIAS ENI ENB GATE N1}
 
 # GEOMETRY
 # Finger pitch is L + 0.38 and every offset below is the generators' own.

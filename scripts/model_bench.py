@@ -278,7 +278,7 @@ vfb fb 0 dc 0.6 ac 0
 vout vout 0 dc {VOUT_NOMINAL} ac 0
 vdrain drain 0 dc {VOUT_NOMINAL} ac 0
 vgate xcore.gate 0 dc {vgate} ac 0
-vn1 xcore.xamp.n1 0 dc {vn1} ac 0
+vn1 xcore.n1 0 dc {vn1} ac 0
 
 .control
 set wr_singlescale
@@ -368,7 +368,7 @@ def regulator_deck(bench, transistors, header, netlist, card, where=LOADSTEP_DEC
 def step_deck(bench, transistors, header, netlist, card):
     """The load step bench itself, with the transistors or the model as its regulator."""
     text = regulator_deck(bench, transistors, header, netlist, card)
-    probe = "v(xdut.xcore.xamp.n1)" if transistors else "v(ndut#n1)"
+    probe = "v(xdut.xcore.n1)" if transistors else "v(ndut#n1)"
     name = "step_transistors" if transistors else "step_model"
     text = replace_once(text, ".save v(vout)", f".save v(vout) {probe}")
     text = replace_once(text, "wrdata loadstep.txt v(vout)", f"wrdata {name}.txt v(vout) {probe}")
@@ -605,7 +605,7 @@ def run(folder):
     for transistors in (True, False):
         name, text = step_deck(bench, transistors, header, netlist, card)
         simulate(folder, name, text)
-        probe = "v(xdut.xcore.xamp.n1)" if transistors else "v(ndut#n1)"
+        probe = "v(xdut.xcore.n1)" if transistors else "v(ndut#n1)"
         time, vout, n1 = table(folder, name, ["time", "v(vout)", probe])
         results[transistors] = step_results(time, vout, n1, name)
     return comparison(results[True], results[False], parameters, quality)

@@ -308,7 +308,7 @@ def test_step_decks_keep_the_loadstep_bench_and_swap_only_the_regulator():
     name, transistors = model_bench.step_deck(bench, True, "/h/header.spice", "/h/cells.spice", "/h/card.sp")
     assert name == "step_transistors"
     assert ".include /h/cells.spice" in transistors and "xdut vin 0 en vref vout ldo" in transistors
-    assert "v(xdut.xcore.xamp.n1)" in transistors
+    assert "v(xdut.xcore.n1)" in transistors
     name, model = model_bench.step_deck(bench, False, "/h/header.spice", "/h/cells.spice", "/h/card.sp")
     assert name == "step_model"
     assert ".include /h/card.sp" in model and "cells.spice" not in model

@@ -19,7 +19,7 @@ veni eni 0 {vdd}
 venb enb 0 0
 
 * LOOP
-xamp vin 0 vref vin fb vout ibias eni enb gate error_amp
+xamp vin 0 vref vin fb vout ibias eni enb gate n1 error_amp
 xpass vin gate vout eni pass_device
 xdiv vout fb 0 divider
 rload vout 0 1.2k
@@ -39,6 +39,6 @@ meas dc slope_at_nominal find slope when v(vout)=1.2
 
 * OPERATING POINT
 op
-print v(vout) v(xamp.n1) v(gate) v(xamp.x) v(xamp.y) v(xamp.tail) v(xamp.ff) v(xamp.fr)
+print v(vout) v(n1) v(gate) v(xamp.x) v(xamp.y) v(xamp.tail) v(xamp.ff) v(xamp.fr)
 .endc
 .end
