@@ -6,7 +6,7 @@ xcore VIN VSS EN VREF VOUT VOUT FB FB ldo_core
 
 * BLOCKS
 xen VIN VSS EN ENI ENB enable
-xbias VIN VSS ENI ENB IBAMP IBSS bias
+xbias VIN VSS ENI ENB IBAMP IBSS IBLIM bias
 xss VIN VSS IBSS ENB VREF RAMP soft_start
 xamp VIN VSS VREF RAMP FB VOUT IBAMP ENI ENB GATE N1 error_amp
 xpass VIN GATE DRAIN ENI pass_device
@@ -18,6 +18,7 @@ cw_fb FB VSS 10f
 cw_ramp RAMP VSS 10f
 cw_ibamp IBAMP VSS 10f
 cw_ibss IBSS VSS 10f
+cw_iblim IBLIM VSS 20f
 cw_eni ENI VSS 20f
 cw_enb ENB VSS 20f
 
