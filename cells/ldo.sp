@@ -10,6 +10,7 @@ xbias VIN VSS ENI ENB IBAMP IBSS IBLIM bias
 xss VIN VSS IBSS ENB VREF RAMP soft_start
 xamp VIN VSS VREF RAMP FB VOUT IBAMP ENI ENB GATE N1 error_amp
 xpass VIN GATE DRAIN ENI pass_device
+xlim VIN VSS VREF GATE DRAIN IBLIM ENI ENB N1 current_limit
 xdiv VOUT TAP VSS divider
 
 * WIRE LOADS
@@ -19,6 +20,7 @@ cw_ramp RAMP VSS 10f
 cw_ibamp IBAMP VSS 10f
 cw_ibss IBSS VSS 10f
 cw_iblim IBLIM VSS 20f
+cw_n1 N1 VSS 10f
 cw_eni ENI VSS 20f
 cw_enb ENB VSS 20f
 
