@@ -578,6 +578,7 @@ def bench_dropout(folder):
 
 SHORT_WINDOW = (3e-6, 4e-6)     # EN rises at 0.2 us, see benches/short.sp
 SHORT_DRIFT = 0.02          # largest change of the input current between the halves of the window
+SHORT_RIPPLE = 0.05         # largest peak-to-peak current in the short, as a fraction of its average
 SHORT_VOUT = 0.5            # a short that leaves VOUT above this is no short
 SHORT_SHARE = 0.5           # the drive chain draws about a third of the pass current on top
 
@@ -597,9 +598,47 @@ def bench_short(folder):
     held = windowed_average(time, vout, start, stop)
     if held > SHORT_VOUT:
         raise MeasureError(f"VOUT is {held:.3g} V, so the output is not shorted")
-    if windowed_average(time, shorted, start, stop) < SHORT_SHARE * drawn:
+    carried = windowed_average(time, shorted, start, stop)
+    if carried < SHORT_SHARE * drawn:
         raise MeasureError(f"less than {SHORT_SHARE:.0%} of the input current flows in the short")
-    return [("ishort_ma", drawn * 1e3)]
+    swing = spread(time, shorted, start, stop)
+    if swing > SHORT_RIPPLE * carried:
+        raise MeasureError(f"the current in the short swings by {swing * 1e3:.3g} mA, so the limit loop has not settled")
+    return [("ishort_ma", drawn * 1e3), ("short_ma", carried * 1e3)]
+
+
+LIMIT_REFERENCE = (5e-6, 6e-6)  # the load holds 5 mA, and its ramp starts at the end, see benches/limit.sp
+LIMIT_HOLD = (38e-6, 40e-6)     # the load asks for 20 mA, well past the limit
+LIMIT_START_LOAD = 5e-3
+LIMIT_FALL = 0.05           # the knee is where VOUT has fallen this fraction below its value before the ramp
+LIMIT_RIPPLE = 0.05         # largest peak-to-peak load current in the hold, as a fraction of its average
+
+
+def knee_point(time, vout, load_current, start, reference, fall=LIMIT_FALL):
+    """Load current and time where VOUT first falls by fall below reference after start."""
+    level = (1 - fall) * reference
+    try:
+        crossing = first_crossing(time, vout, level, start=start, direction="fall")
+    except MeasureError:
+        raise MeasureError(f"VOUT never falls {fall:.0%} below {reference:.4g} V, so the ramp ends below the limit") from None
+    return sample_at(time, load_current, crossing), crossing
+
+
+def bench_limit(folder):
+    time, vout, load_current = load(folder, "limit.txt", ["time", "v(vout)", "i(vload)"])
+    check_settled(time, vout, *LIMIT_REFERENCE)
+    reference = windowed_average(time, vout, *LIMIT_REFERENCE)
+    check_regulating(reference, "before the load ramp")
+    delivered = windowed_average(time, load_current, *LIMIT_REFERENCE)
+    if abs(delivered - LIMIT_START_LOAD) > IQ_LOAD_TOLERANCE * LIMIT_START_LOAD:
+        raise MeasureError(f"the load carries {delivered * 1e3:.4g} mA before the ramp, not 5 mA")
+    knee, _ = knee_point(time, vout, load_current, LIMIT_REFERENCE[1], reference)
+    limited = windowed_average(time, load_current, *LIMIT_HOLD)
+    swing = spread(time, load_current, *LIMIT_HOLD)
+    if swing > LIMIT_RIPPLE * limited:
+        raise MeasureError(f"the limited current swings by {swing * 1e3:.3g} mA, so the limit loop has not settled")
+    return [("knee_ma", knee * 1e3), ("limited_ma", limited * 1e3),
+            ("vout_limited", windowed_average(time, vout, *LIMIT_HOLD))]
 
 
 NOISE_BAND = (10.0, 100e3)
@@ -663,6 +702,7 @@ BENCHES = {
     "loop": bench_loop,
     "dropout": bench_dropout,
     "short": bench_short,
+    "limit": bench_limit,
     "noise": bench_noise,
 }
 

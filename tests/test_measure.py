@@ -847,10 +847,23 @@ def write_short(folder, drawn=18.8e-3, share=0.76, vout=None, tau=0.2e-6, edge=0
                                         "i(vsup)": supply, "i(vshort)": shorted})
 
 
-@pytest.mark.parametrize("drawn", [18.8e-3, 9.4e-3])
-def test_short_bench(tmp_path, drawn):
-    write_short(tmp_path, drawn)
-    assert measure.bench_short(tmp_path) == [("ishort_ma", pytest.approx(drawn * 1e3, rel=1e-5))]
+@pytest.mark.parametrize("drawn, share", [(18.8e-3, 0.76), (9.4e-3, 0.6)])
+def test_short_bench(tmp_path, drawn, share):
+    write_short(tmp_path, drawn, share)
+    assert measure.bench_short(tmp_path) == [("ishort_ma", pytest.approx(drawn * 1e3, rel=1e-5)),
+                                             ("short_ma", pytest.approx(share * drawn * 1e3, rel=1e-5))]
+
+
+def test_short_bench_fails_on_a_limit_cycle(tmp_path):
+    # 0.5 mA of ripple at 2 MHz on 14 mA averages out in each half of the window, but swings by 1 mA.
+    write_short(tmp_path)
+    data = measure.read_wrdata(tmp_path / "short.txt")
+    time = data["time"]
+    cycle = 0.5e-3 * np.sin(2 * np.pi * time / 0.5e-6) * (time > 2e-6)
+    write_wrdata(tmp_path / "short.txt", {"time": time, "v(ensrc)": data["v(ensrc)"], "v(vout)": data["v(vout)"],
+                                          "i(vsup)": data["i(vsup)"] - cycle, "i(vshort)": data["i(vshort)"] + cycle})
+    with pytest.raises(MeasureError, match="limit loop has not settled"):
+        measure.bench_short(tmp_path)
 
 
 def test_short_bench_fails_when_unsettled_or_not_shorted(tmp_path):
@@ -874,6 +887,109 @@ def test_short_bench_fails_on_reversed_current_or_missing_file(tmp_path):
     write_short(tmp_path, drawn=-18.8e-3, share=-0.76)
     with pytest.raises(MeasureError, match="nothing is drawn"):
         measure.bench_short(tmp_path)
+
+
+LIMIT_SLOPE = 300.0         # V/A of VOUT fall once the load passes the limit
+
+
+def limit_run(time, knee=10e-3, droop=0.0, dip=None, ripple=0.0, start=5e-3):
+    """The limit deck's run: 5 mA from the wake, ramped to 20 mA from 6 to 36 us.
+
+    VOUT droops by droop V/A with the load, falls LIMIT_SLOPE V/A faster past the knee
+    and stops at 0.25 V. The load carries its ramp up to 1.15 times the knee.
+    """
+    asked = np.interp(time, [0, 6e-6, 36e-6, 40e-6], [start, start, 20e-3, 20e-3])
+    delivered = np.minimum(asked, 1.15 * knee) * (1 + ripple * np.sin(2 * np.pi * time / 0.2e-6) * (time > 37e-6))
+    vout = step_response(time, 0.3e-6, 0.1e-6) - droop * (asked - start) - LIMIT_SLOPE * np.clip(asked - knee, 0, None)
+    if dip is not None:
+        at, depth = dip
+        vout = vout - depth * np.exp(-((time - at) / 0.2e-6) ** 2)
+    return delivered, np.maximum(vout, 0.25)
+
+
+def write_limit(folder, **options):
+    time = np.linspace(0, 40e-6, 8001)
+    delivered, vout = limit_run(time, **options)
+    write_wrdata(folder / "limit.txt", {"time": time, "v(vout)": vout, "i(vload)": delivered, "i(vsup)": -(delivered + 80e-6)})
+
+
+@pytest.mark.parametrize("knee", [8e-3, 12e-3])
+def test_limit_bench(tmp_path, knee):
+    # VOUT reaches 1.14 V 60 mV / 300 V/A = 0.2 mA past the knee, and the hold carries 1.15 times the knee.
+    write_limit(tmp_path, knee=knee)
+    assert measure.bench_limit(tmp_path) == [("knee_ma", pytest.approx(knee * 1e3 + 0.2, abs=2e-3)),
+                                             ("limited_ma", pytest.approx(1.15 * knee * 1e3, rel=1e-6)),
+                                             ("vout_limited", pytest.approx(0.25, abs=1e-9))]
+
+
+def test_limit_bench_counts_the_droop_before_the_knee():
+    # With 2 V/A of droop VOUT meets 1.14 V where 2 (x - 5 mA) + 300 (x - 10 mA) = 0.06 V.
+    time = np.linspace(0, 40e-6, 8001)
+    delivered, vout = limit_run(time, knee=10e-3, droop=2.0)
+    knee, crossing = measure.knee_point(time, vout, delivered, 6e-6, 1.2)
+    assert knee == pytest.approx((0.06 + 2 * 5e-3 + 300 * 10e-3) / 302, abs=2e-6)
+    assert crossing == pytest.approx(6e-6 + (knee - 5e-3) / 15e-3 * 30e-6, abs=1e-9)
+
+
+# A 100 mV dip at 14 us falls through 1.14 V 0.2 us sqrt(ln(100 / 60)) earlier, at 8.93 mA on the
+# 0.5 mA/us ramp, before the knee at 12 mA. One at 3 us lies in the wake, and one of 40 mV stays above 1.14 V.
+DIP_CROSSING = 14e-6 - 0.2e-6 * math.sqrt(math.log(0.1 / 0.06))
+
+
+@pytest.mark.parametrize("dip, knee", [((14e-6, 0.1), 5e-3 + (DIP_CROSSING - 6e-6) * 500.0),
+                                       ((3e-6, 0.1), 12.2e-3), ((14e-6, 0.04), 12.2e-3)])
+def test_limit_bench_takes_the_first_fall_after_the_ramp_starts(tmp_path, dip, knee):
+    write_limit(tmp_path, knee=12e-3, dip=dip)
+    assert dict(measure.bench_limit(tmp_path))["knee_ma"] == pytest.approx(knee * 1e3, abs=2e-3)
+
+
+def test_limit_bench_fails_without_a_knee(tmp_path):
+    write_limit(tmp_path, knee=30e-3)
+    with pytest.raises(MeasureError, match="ramp ends below the limit"):
+        measure.bench_limit(tmp_path)
+
+
+def test_limit_bench_fails_on_a_limit_cycle(tmp_path):
+    write_limit(tmp_path, ripple=0.1)
+    with pytest.raises(MeasureError, match="limit loop has not settled"):
+        measure.bench_limit(tmp_path)
+
+
+def test_limit_bench_fails_on_a_wrong_start_or_a_dead_regulator(tmp_path):
+    write_limit(tmp_path, start=1e-3)
+    with pytest.raises(MeasureError, match="not 5 mA"):
+        measure.bench_limit(tmp_path)
+    time = np.linspace(0, 40e-6, 8001)
+    write_wrdata(tmp_path / "limit.txt", {"time": time, "v(vout)": 0 * time, "i(vload)": 0 * time, "i(vsup)": 0 * time})
+    with pytest.raises(MeasureError, match="not regulating"):
+        measure.bench_limit(tmp_path)
+    vout = 1.2 + 0.01 * np.sin(2 * np.pi * time / 0.3e-6)
+    write_wrdata(tmp_path / "limit.txt", {"time": time, "v(vout)": vout, "i(vload)": 0 * time + 5e-3, "i(vsup)": 0 * time})
+    with pytest.raises(MeasureError, match="has not settled"):
+        measure.bench_limit(tmp_path)
+
+
+def test_limit_bench_fails_on_a_missing_file_column_or_value(tmp_path):
+    with pytest.raises(MeasureError, match="limit.txt: no such file"):
+        measure.bench_limit(tmp_path)
+    time = np.linspace(0, 40e-6, 8001)
+    write_wrdata(tmp_path / "limit.txt", {"time": time, "v(vout)": 1.2 + 0 * time})
+    with pytest.raises(MeasureError, match="no column i\\(vload\\)"):
+        measure.bench_limit(tmp_path)
+    write_limit(tmp_path)
+    lines = (tmp_path / "limit.txt").read_text().splitlines()
+    lines[4000] = lines[4000].replace("e-0", "x-0", 1)
+    (tmp_path / "limit.txt").write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasureError, match="limit.txt:4001: a value is not a number"):
+        measure.bench_limit(tmp_path)
+
+
+def test_limit_bench_stops_the_run_early_in_the_hold(tmp_path):
+    time = np.linspace(0, 37e-6, 7401)
+    delivered, vout = limit_run(time)
+    write_wrdata(tmp_path / "limit.txt", {"time": time, "v(vout)": vout, "i(vload)": delivered, "i(vsup)": -delivered})
+    with pytest.raises(MeasureError, match="outside the run"):
+        measure.bench_limit(tmp_path)
 
 
 def write_noise(folder, vout_op=1.2, white=200e-9, flicker=2e-6):
