@@ -12,7 +12,7 @@ xmr RD GATE VIN VIN sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68
 * DRAIN HOLD
 * HG sits one Vsg below VOUT and RD one Vsg above HG, so the replica sees the pass device's
 * drain voltage. In a short HG reaches VSS and RD stops near 0.8 V, which costs 2 to 3 %.
-xmv HG HG VOUT VOUT sg13_hv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u        ; about 0.06 uA, near the current density of xmc at the limit
+xmv HG HG VOUT VOUT sg13_hv_pmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u        ; about 0.06 uA at 0.5 uA a square, the density of xmc at the limit; 1 um left RD 150 mV high
 xns HG NH VSS VSS sg13_hv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u          ; a quarter of the SENSE-side pair current, so the hold has no branch of its own
 xmc SENSE HG RD RD sg13_hv_pmos w=40u l=1u as=13.6p ad=13.6p ps=80.68u pd=80.68u         ; wide, and bulk on source as xmv; 8 um with bulk on VIN left the replica in triode in the short
 
