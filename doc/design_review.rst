@@ -338,3 +338,28 @@ The model, its bench and tests, the planted circuit faults, the duty-cycle recor
      - minor
      - Notes are cited by title. The unkept figures are removed. The 100 ns edge was rerun on the present cells with a committed deck. The short bench moved to the datasheet configuration.
      - the datasheet; benches/datasheet.toml
+
+Review of the specification as built and third round: current limit
+--------------------------------------------------------------------
+
+Two cases of the later reviews concern the current limit. The limit rows are not locked yet, so the benches below sit in the datasheet configuration and are run by hand.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - K2
+     - VOUT shorted draws 12.5 to 25.5 mA from VIN at the three corners, because nothing limits the pass current.
+     - major
+     - The current limit pulls N1 towards VIN once a replica of the pass device, held at its drain voltage, carries more than VREF over 22 kOhm of rppd. The short now carries 9.5 to 12.7 mA and draws 12.5 to 16.7 mA from VIN (the note Current limit).
+     - short and limit in benches/datasheet.toml at the three corners, outside CI; tests/test_measure.py
+   * - H2
+     - A clamp from the beta multiplier's current spreads by 1.84 over corners and cannot fit a 7.5 mA knee at ss_cold and a 15 mA short at ff_hot.
+     - major
+     - The threshold is VREF across rppd, which spreads mainly with the sheet resistance. The knee reads 8.4 to 10.6 mA, and at ss_cold it is the drive chain's own.
+     - limit in benches/datasheet.toml; benches/blocks/current_limit.sp for the loop gain in the short

@@ -2,7 +2,7 @@
 
 Bostrel is a capacitor-less low-dropout regulator hard macro for IHP SG13G2. It takes 1.62 to 1.98 V, delivers 1.20 V for 50 uA to 5 mA with only 50 pF on chip, wakes from enable in under 2 us and draws a few nA in shutdown. It is meant for the 1.2 V analog domain of a duty-cycled sensor chip that sleeps between readouts.
 
-The error amplifier is a PMOS-input folded cascode followed by a common-source PMOS whose current an NMOS mirror delivers to the gate of an sg13_hv pass device. A small cap_cmim capacitor Cc is fed from VOUT through a flipped-voltage-follower (FVF) buffer into the first-stage output N1, with no nulling resistor. The buffer removes the right-half-plane zero, and because Cc touches neither the pass gate nor the output, the pass-gate pole stays high. A standing current into the pass gate keeps the drive chain fast at light load, and an overshoot boost pulls N1 towards VIN when FB rises more than about 20 mV above VREF, which unwinds the amplifier after dropout and on a load release. A self-biased beta-multiplier feeds every block, and a soft-start ramp charged by the bias current enters the amplifier beside the reference.
+The error amplifier is a PMOS-input folded cascode followed by a common-source PMOS whose current an NMOS mirror delivers to the gate of an sg13_hv pass device. A small cap_cmim capacitor Cc is fed from VOUT through a flipped-voltage-follower (FVF) buffer into the first-stage output N1, with no nulling resistor. The buffer removes the right-half-plane zero, and because Cc touches neither the pass gate nor the output, the pass-gate pole stays high. A standing current into the pass gate keeps the drive chain fast at light load, and an overshoot boost pulls N1 towards VIN when FB rises more than about 20 mV above VREF, which unwinds the amplifier after dropout and on a load release. A current limit senses the pass current in a small replica of the pass device and pulls N1 towards VIN above about 10 mA, so a 1 Ohm short carries at most 12.7 mA. A self-biased beta-multiplier feeds every block, and a soft-start ramp charged by the bias current enters the amplifier beside the reference.
 
 ```
              VIN ──────────────┬──────────────────────────────┐
@@ -62,6 +62,7 @@ Conditions of use and known limits:
 - A supply dip into dropout with EN high ends in an overshoot when VIN returns (dip_peak above), which is listed in `signoff/pending`.
 - Load edges must be 1 us or slower. With 100 ns edges at tt the 5 mA step pulls VOUT down by 0.94 V and the release peaks at 1.41 V, and at ss with 85 C and 1.62 V by 1.04 V and at 1.54 V (`signoff sim benches/datasheet.toml loadstep_fast --corner tt` and `--corner ss_cold --at temp=85`, extracted amplifier, outside CI). The 50 pF cannot carry the step until the loop responds.
 - A wake-up into a 5 mA load took 1.87 us at ss_cold and 1.14 us at tt (`signoff sim signoff/ldo.toml wake --corner ss_cold --at iload=5m`, extracted amplifier, outside CI).
+- A 1 Ohm short on VOUT carries 9.5 to 12.7 mA and draws 12.5 to 16.7 mA from VIN at the three corners. At ss_cold the drive chain runs out before the current limit acts, so the knee there, 8.4 mA, is the drive chain's own (`signoff sim benches/datasheet.toml short` and `limit` at each corner, outside CI). Self-heating of the pass device is not modelled.
 - The ground current at 50 uA is 92 to 96 uA at fast or bcs crossings at 85 C (the note Crossings). The specification holds it at typical only.
 
 Planted faults are patches in `tests/faults/` that `signoff run` applies to a copy of the project. Each must turn a passing check into a failing one:

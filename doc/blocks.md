@@ -5,13 +5,14 @@ Each leaf block is one hand-written subcircuit in `cells/`. The top level `ldo` 
 | Cell | Ports | Content |
 |---|---|---|
 | enable | VIN VSS EN ENI ENB | ratioed input inverter with hysteresis, three restoring stages and two drivers, sg13_hv |
-| bias | VIN VSS ENI ENB IBAMP IBSS | K = 4 beta multiplier with five rppd units, precharged start-up, cascoded 1 uA outputs, sg13_hv |
+| bias | VIN VSS ENI ENB IBAMP IBSS IBLIM | K = 4 beta multiplier with five rppd units, precharged start-up, cascoded 1 uA outputs, sg13_hv |
 | soft_start | VIN VSS IBIAS ENB VREF RAMP | 0.70 pF cap_cmim charged by a copy of IBIAS, clamped one lv Vsg above VREF, discharged in shutdown |
-| error_amp | VIN VSS VREF RAMP FB FBC IBIAS ENI ENB GATE | lv PMOS-input folded cascode, PMOS common-source stage into an NMOS mirror (M = 4), gate diode mirrored by the pass device (N = 4) with a 20 uA standing current into GATE, FVF buffer and 2.2 pF Cc (four units) into N1, wake boost, overshoot boost, shutdown switches |
+| error_amp | VIN VSS VREF RAMP FB FBC IBIAS ENI ENB GATE N1 | lv PMOS-input folded cascode, PMOS common-source stage into an NMOS mirror (M = 4), gate diode mirrored by the pass device (N = 4) with a 20 uA standing current into GATE, FVF buffer and 2.2 pF Cc (four units) into N1, wake boost, overshoot boost, shutdown switches |
 | pass_device | VIN GATE VOUT ENI | 900 um sg13_hv pass PMOS and the gate pull-up used in shutdown |
+| current_limit | VIN VSS VREF GATE VOUT IBIAS ENI ENB N1 | 2 um replica of the pass device with its drain held at VOUT, 22 kOhm rppd against VREF in an hv PMOS pair, 10 uA into N1, sg13_hv (see current_limit.md) |
 | divider | VOUT FB VSS | two strings of four equal 15 kOhm rppd units, 10 uA at 1.2 V, and a 0.3 pF feed-forward cap_cmim from VOUT to FB |
 
-Against the plan, error_amp has an ENI port, because N1, Y and the bias gates are pulled to VIN in shutdown, and soft_start has a VREF port for its clamp. FBC is tied to VOUT, as explained in fvf_sense_point.md.
+Against the plan, error_amp has an ENI port, because N1, Y and the bias gates are pulled to VIN in shutdown, and soft_start has a VREF port for its clamp. FBC is tied to VOUT, as explained in fvf_sense_point.md. N1 is a port of error_amp, so that the current limit can pull it towards VIN, and `ldo_core` connects the limit's VOUT to DRAIN, the pass device's drain.
 
 ## sg13_lv devices
 

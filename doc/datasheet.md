@@ -85,8 +85,9 @@ These figures come from the datasheet runs of `make datasheet-runs`, outside CI,
 | Dropout voltage | VIN less VOUT where VOUT is 2 % below its value at VIN = 1.62 V, 5 mA | 270 | 288 | 255 | mV |
 | VIN at dropout | same point | 1.444 | 1.462 | 1.429 | V |
 | VOUT at VIN = 1.62 V | 5 mA, VIN falling at 10 mV/us | 1.1983 | 1.1982 | 1.1984 | V |
-| Short-circuit input current | VOUT to VSS through 1 Ohm, from 2.8 to 3.8 us after EN | 18.8 | 12.5 | 25.5 | mA |
-| Current in the short | same | 14.3 | 9.5 | 19.3 | mA |
+| Short-circuit input current | VOUT to VSS through 1 Ohm, from 2.8 to 3.8 us after EN | 15.6 | 12.5 | 16.7 | mA |
+| Current in the short | same | 11.8 | 9.5 | 12.7 | mA |
+| Current-limit knee | load at which VOUT has fallen 5 %, load ramped from 5 to 20 mA in 30 us | 10.3 | 8.4 | 10.6 | mA |
 | Output noise, 10 Hz to 100 kHz | 1 mA | 65.4 | 56.6 | 70.8 | uV rms |
 | Output noise density at 100 Hz | 1 mA | 1.94 | 1.66 | 2.11 | uV/sqrt(Hz) |
 | Output noise density at 10 kHz | 1 mA | 212 | 184 | 229 | nV/sqrt(Hz) |
@@ -98,9 +99,9 @@ These figures come from the datasheet runs of `make datasheet-runs`, outside CI,
 
 The dropout bench (`benches/dropout.sp`) wakes the regulator at the corner's supply, moves VIN to 1.98 V and then lowers it to 1.2 V at 10 mV/us, so the output leaves regulation rather than recovering from dropout. The reference output at 1.62 V is read on the same ramp, and this cancels most of the small offset that the ramp itself causes. The figures are printed by `python3 scripts/measure.py dropout`.
 
-The regulator has no current limit of its own. With the output shorted, FB falls to VSS, the drive chain turns fully on and the pass device is limited only by the mirror that drives its gate. The drive chain draws about a third of the pass current on top, which is why the input current exceeds the current in the short. The short bench (`benches/short.sp`) prints `ishort_ma` at each corner and gates nothing. It sits in `benches/datasheet.toml` with the other datasheet benches, because signoff runs only the benches that a row uses, so CI does not run it. Self-heating of the pass device is not modelled, so the figures hold only for a short that lasts microseconds.
+With the output shorted, FB falls to VSS and the drive chain turns fully on, until the current limit pulls N1 up at about 10 mA. At ss_cold the drive chain runs out first, at 9.5 mA. The drive chain draws about a third of the pass current on top, which is why the input current exceeds the current in the short. The short bench (`benches/short.sp`) prints `ishort_ma` and `short_ma` at each corner, and the limit bench (`benches/limit.sp`) prints `knee_ma`. Neither gates anything. The rows on them are not locked yet. The knee and short figures are from `signoff sim benches/datasheet.toml limit -j 2 --samples 0 --corner tt,ss_cold,ff_hot` and the short run below. It sits in `benches/datasheet.toml` with the other datasheet benches, because signoff runs only the benches that a row uses, so CI does not run it. Self-heating of the pass device is not modelled, so the figures hold only for a short that lasts microseconds.
 
-Ground current against load, from the ground runs below, in uA:
+Ground current against load, from the ground runs below, in uA. These runs predate the current limit, which adds 1.5 uA at light load (79.5 uA at 50 uA and tt, `signoff sim signoff/ldo.toml iq --samples 0 --corner tt`).
 
 | Load | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -214,7 +215,7 @@ The charge per cycle on the model is within 0.3 % of the transistors'. The aslee
 - The ground current at 50 uA is 92 to 96 uA at fast or bcs crossings at 85 C, as the Crossings note gives it. The specification holds it at typical only.
 - Supply rejection at ss, 85 C and 1.62 V is 29.1 dB at 10 kHz, below the 40 dB of the other corners.
 - VOUT ripples by 23 to 35 mV peak to peak during a 1 us release edge from 5 mA, and is within 5 mV of its final value 0.1 to 0.2 us after the edge ends (the nominal loadstep runs of the curve above). The ripple comes while the overshoot boost acts. N1 must rise by about 0.57 V during the edge at tt, and with the model's fitted tail of 3.85 uA and vlin of 78 mV the pair alone would need about 27 mV of error at FB for that slew, above the boost's threshold of about 20 mV. The boost then carries the rest, and it turns on and off as the error crosses its threshold.
-- There is no current limit beyond the drive chain's own, 12.5 to 25.5 mA from VIN into a 1 Ohm short.
+- A 1 Ohm short carries 9.5 to 12.7 mA and draws 12.5 to 16.7 mA from VIN. The limit was not run with mismatch, and self-heating of the pass device is not modelled.
 
 ## Layout and area
 

@@ -1,0 +1,83 @@
+# Current limit
+
+The current limit senses the pass current in a small copy of the pass device and, above a threshold set by VREF across rppd, pulls N1 towards VIN. A higher N1 turns the common-source stage down, GATE rises and the pass current falls. The block is `current_limit` in `cells/current_limit.sp`, placed in `ldo_core` beside the error amplifier.
+
+| Port | Direction | Description |
+|---|---|---|
+| VIN | supply | input supply, source of the replica |
+| VSS | ground | |
+| VREF | input | 0.6 V reference, seen only by a gate |
+| GATE | input | pass device gate, seen only by the replica gate |
+| VOUT | input | pass device drain (DRAIN in `ldo_core`), the voltage the replica drain follows |
+| IBIAS | input | 1 uA bias sink, IBLIM of the bias block |
+| ENI, ENB | input | enables |
+| N1 | output | first-stage output of the error amplifier, pulled towards VIN |
+
+## How it works
+
+The replica xmr is a 2 um by 0.45 um sg13_hv PMOS with its gate on GATE and its source on VIN, a fifth of one 10 um pass finger. With both drains at the same voltage the pass device carries 418 to 425 times its current over the corners and at slow and hot (DC runs of the pass device and replica, outside the project's benches). A 1 um replica spread 7 % at the crossings, so 2 um was kept. At 5 mA it carries 12 uA.
+
+The drain hold keeps the replica in step with the pass device. xmv is diode-connected from VOUT and sinks a small current, so HG sits one Vsg below VOUT. xmc has its gate on HG and its source on the replica drain RD, so RD sits one Vsg above HG and hence near VOUT. Both have their bulk on their own source, so the body effect does not separate them, and xmv runs at about the current density that xmc has at the limit. At the knee RD is within 30 mV of VOUT. In a short HG cannot go below VSS, and RD stops at 0.76 to 0.92 V. The pass device then sees that much more drain voltage than the replica, which adds 2 to 3 % to the short-circuit current.
+
+The replica current flows through two 11.2 kOhm rppd units to VSS, and a PMOS pair compares SENSE with VREF. Only the VREF side feeds the output. Its current is mirrored eight times in NMOS and five times in PMOS into N1, so the full tail of 0.25 uA gives 10 uA, more than the 4 uA that the first stage can pull N1 down with. The SENSE side feeds an NMOS diode, and a quarter of its current biases xmv, so the drain hold needs no branch of its own.
+
+The limit settles where its output matches the first stage's pull-down, with SENSE within 10 mV of VREF in a short. With K the replica ratio and R the sense resistor, the current into a short is about K VREF / R, a little more for the drain voltage the replica lacks. It can be retuned by the number of rppd units or the width of xmr, and neither depends on the drive chain's sizes. Because the threshold is VREF over rppd, it spreads mainly with the sheet resistance (plus or minus 10 % between wcs and bcs) and the pair's weak-inversion slope.
+
+## Sizing
+
+- Light load. The ground current row at 50 uA had 2.1 uA to spare, so the block takes 1 uA for the IBIAS diode, 0.25 uA of tail, 0.06 uA for the hold and 0.17 uA in the replica at 50 uA load. The ground current at 50 uA rose from 77.9 to 79.5 uA at tt, which leaves 0.5 uA to the 80 uA limit.
+- Loop. The limit loop runs from the replica through SENSE, the pair and the two mirrors into N1, then through the second stage and the gate mirror back to GATE. N1 is its dominant pole. The mirrors are small, so their poles stay far above the crossover.
+- Off below 5 mA. At 5 mA SENSE is 0.25 to 0.29 V, more than 0.3 V below VREF, and the output is a few nA. During the wake into 5 mA at ss_cold at most 2 nA reach N1.
+- N1 wire. The limit sits beside the amplifier, so N1 carries a 10 fF wire load. An estimate of 50 fF, for a limit placed at the pass device, added 3 mV of load-step undershoot at tt.
+
+## Results
+
+The error amplifier is the extracted layout, the other blocks are on the schematic, with no mismatch.
+
+| Figure | tt | ss_cold | ff_hot | Unit |
+|---|---|---|---|---|
+| knee_ma, load at which VOUT has fallen 5 % on a slow ramp | 10.27 | 8.39 | 10.62 | mA |
+| limited_ma, load held with VOUT low at the end of the ramp | 11.77 | 9.40 | 12.58 | mA |
+| short_ma, current in a 1 Ohm short | 11.83 | 9.45 | 12.66 | mA |
+| ishort_ma, input current with the output shorted | 15.61 | 12.53 | 16.66 | mA |
+
+The knee and short figures come from `signoff sim benches/datasheet.toml limit -j 2 --samples 0 --corner tt,ss_cold,ff_hot --out build/sim/f_limit` and `signoff sim benches/datasheet.toml short -j 2 --samples 0 --corner tt,ss_cold,ff_hot --out build/sim/f_short`. Both benches fail a run whose current still swings by more than 5 % at the end, and none did.
+
+At ss_cold the drive chain runs out before the limit acts. There SENSE reaches only 0.52 V in the short, N1 sits at VSS, and the knee of 8.39 mA is that of the drive chain. With the output device xmo disconnected the limit bench reads the same 8.39 mA at ss_cold, and 12.58 and 17.34 mA at tt and ff_hot (a copy of the cell, not kept). If a stronger drive chain lets the limit act at ss_cold, the short there would come near 10.6 mA, from SENSE rising to about 0.58 V.
+
+The block testbench (`benches/blocks/current_limit.sp`, the amplifier on its schematic, bias replaced by ideal 1 uA sinks) breaks the limit loop at the replica gate in the short. It runs at tt in `make blocks`. The ss_cold and ff_hot columns are the same deck with the corner's models, temperature and supply, run outside CI:
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| loop gain at 1 kHz, short | 23.4 dB | -18.7 dB | 54.4 dB |
+| crossover, short | 0.78 MHz | none | 1.38 MHz |
+| phase margin, short | 109 deg | | 99 deg |
+| gain margin, short | 23.3 dB | | 23.7 dB |
+| loop gain at 1 kHz, at the knee | -2.8 dB | -29.4 dB | -4.4 dB |
+| pass current settles within 5 % after a short from 5 mA | 0.19 us | 0.23 us | 0.14 us |
+| limit current from VIN, 50 uA load | 1.43 uA | 1.42 uA | 1.43 uA |
+| limit current from VOUT, 50 uA load | 0.07 uA | 0.06 uA | 0.07 uA |
+
+At the knee the limit has only begun to act and its loop gain is below 1. In the short the loop has one dominant pole at N1, and its phase reaches -180 deg near 37 MHz. A drive chain with a higher mirror ratio or source degeneration changes the gain from N1 to the pass current, so these figures must be rerun when it lands.
+
+The regulator's other figures, with the limit in place (same netlists, no mismatch):
+
+| Figure | tt | ss_cold | ff_hot | Unit | Last CI run, before the limit |
+|---|---|---|---|---|---|
+| load_undershoot, 50 uA to 5 mA in 1 us | 122.1 | 125.9 | 114.7 | mV | 121, 125, 114 |
+| release peak | 1.262 | 1.247 | 1.274 | V | |
+| phase_margin, worst of 7 loads and 2 breaks | 56.3 | 60.2 | 50.8 | deg | 56.3, 60.2, 50.8 |
+| wake into 5 mA | | 1.90 | | us | 1.87 |
+| ground current, 50 uA load | 79.5 | | | uA | 77.9 |
+| shutdown current, 85 C, 1.98 V | 4.9 | 2.3 | 13.4 | nA | 4.9, 2.2, 13.3 |
+
+The commands were `signoff sim signoff/ldo.toml BENCH -j 2 --samples 0 --corner tt,ss_cold,ff_hot` for loadstep, loop and shutdown (the release peak without mismatch), `signoff sim signoff/ldo.toml iq --samples 0 --corner tt` and `signoff sim signoff/ldo.toml wake --samples 0 --corner ss_cold --at iload=5m`. The wake into 5 mA lost 22 ns, mostly to the third bias output, whose gate area slows the bias start-up at ss_cold from 0.154 to 0.184 us.
+
+The function, wake, dip, psrr, stress and startup benches were rerun in the same way, and the model bench at tt. None moved by more than the wake above: wake_time reads 0.93, 1.57 and 0.61 us, dip_peak 1.41, 1.37 and 1.42 V, psrr_10k_slow_hot 29.0 dB, lv_stress 1.092 V and model_undershoot 10.6 %. No device of the limit is sg13_lv, so the stress bench needs no new nets.
+
+## Not run
+
+- Mismatch. From its area the replica's own mismatch is estimated at about 3 % at one sigma, so a 3-sigma short at ff_hot would come near 14 mA. This was not simulated.
+- The crossings of `make crossings`. Self-heating of the pass device is not modelled.
+- A short at VIN below 1.62 V.
+- The block testbench at corners other than tt in CI. The other corners above were hand runs.
