@@ -5,13 +5,13 @@ xmb IBIAS IBIAS VIN VIN sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.6
 xmt TAIL IBIAS VIN VIN sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u        ; 0.25 uA tail, because the ground current at 50 uA has under 1 uA left
 
 * REPLICA
-* The limit is about K (VREF - 20 mV) / R, with K near 420 for a 2 um replica and R the two
-* units below. Retune it by the unit count or by the replica width.
+* The short-circuit current is about K VREF / R, with K near 420 for a 2 um replica and R the
+* two units below. Retune it by the unit count or by the replica width.
 xmr RD GATE VIN VIN sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u        ; a fifth of a pass finger, K 418 to 425 over corners; 1 um spread 7 % at the crossings
 
 * DRAIN HOLD
 * HG sits one Vsg below VOUT and RD one Vsg above HG, so the replica sees the pass device's
-* drain voltage. In a short HG reaches VSS and RD stops near 0.8 V, which costs 2 to 3 %.
+* drain voltage. In a short HG reaches VSS and RD stops at 0.76 to 0.92 V, which costs 2 to 3 %.
 xmv HG HG VOUT VOUT sg13_hv_pmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u        ; about 0.06 uA at 0.5 uA a square, the density of xmc at the limit; 1 um left RD 150 mV high
 xns HG NH VSS VSS sg13_hv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u          ; a quarter of the SENSE-side pair current, so the hold has no branch of its own
 xmc SENSE HG RD RD sg13_hv_pmos w=40u l=1u as=13.6p ad=13.6p ps=80.68u pd=80.68u         ; wide, and bulk on source as xmv; 8 um with bulk on VIN left the replica in triode in the short
