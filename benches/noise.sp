@@ -25,6 +25,9 @@ ren ensrc en 1k noisy=0
 xdut vin 0 en vref vout ldo
 xcl vout 0 cap_cmim w=182.6u l=182.6u
 
+* The operating point can fail unless it starts from the regulated output.
+.nodeset v(vout)=1.2
+
 * LOAD SINK
 * The bench current is mirrored 1:20, so the sink carries nothing at VOUT = 0.
 iref 0 nref {iload/20}

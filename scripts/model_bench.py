@@ -123,9 +123,15 @@ def _simplex(cost, start, step_a, step_b, iterations):
 
 
 def _log_scale(shape, current):
-    """The scale of a positive shape that best fits current on relative error, with that rms error."""
+    """The scale of a positive shape that best fits current on relative error, with that rms error.
+
+    A shape that underflows to zero somewhere, far from its threshold, gives an infinite error.
+    """
+    if not np.all(shape > 0):
+        return (np.inf, None)
     scale = math.exp(float(np.mean(np.log(current) - np.log(shape))))
-    return float(np.sqrt(np.mean((scale * shape / current - 1) ** 2))), scale
+    with np.errstate(over="ignore", invalid="ignore"):
+        return float(np.sqrt(np.mean((scale * shape / current - 1) ** 2))), scale
 
 
 def _linear_scale(shape, current):
@@ -189,6 +195,8 @@ def fit_capped_diode(voltage, current, knees=40, polish=20):
 
     def cost(threshold, slope):
         shape = ekv(voltage - threshold, slope)
+        if not np.all(shape > 0):
+            return (np.inf, None)
         grid = np.log(np.geomspace(shape.min(), shape.max(), knees))
         values = [at_knee(shape, math.exp(point)) for point in grid]
         index = min(range(knees), key=lambda item: values[item][0])

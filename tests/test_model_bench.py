@@ -4,6 +4,7 @@ import shutil
 import subprocess
 import sys
 import tomllib
+import warnings
 from pathlib import Path
 
 import numpy as np
@@ -29,6 +30,17 @@ def test_ekv_fit_recovers_a_known_law():
     assert threshold == pytest.approx(0.61, abs=2e-3)
     assert slope == pytest.approx(0.075, rel=0.02)
     assert error < 1e-3
+
+
+def test_fits_raise_no_numerical_warnings():
+    # The model check reads the bench's log line by line, so a warning printed there fails it.
+    # The second stage as fitted at tt: the narrowing grid tries slopes at which the EKV shape underflows.
+    vsg = np.linspace(0.69, 1.195, 102)
+    with warnings.catch_warnings():
+        warnings.simplefilter("error")
+        scale, threshold, *_ = model_bench.fit_ekv(vsg, 3.14e-6 * model_bench.ekv(vsg - 0.612, 0.0388))
+        model_bench.fit_capped_diode(np.linspace(0.4, 1.3, 181), capped_gate(np.linspace(0.4, 1.3, 181)))
+    assert scale == pytest.approx(3.14e-6, rel=0.02) and threshold == pytest.approx(0.612, abs=2e-3)
 
 
 def capped_gate(vsg, scale=11e-6, ratio=2.9, cap=80e-6, standing=10e-6):

@@ -10,7 +10,7 @@ The wider xmcs has more transconductance at heavy load, so the loop through Cc c
 
 ## Fix
 
-The headroom comes from the pass device instead. At ss_cold the 600 um device ran in triode with GATE at 0.42 V, which also pushed xmno and xmcs into triode. At 900 um (gate diode 225 um, N = 4 kept) GATE sits at 0.51 V there, and the second stage keeps its original sizes. The slow and hot crossing still misses 40 dB (see signoff/pending).
+The headroom comes from the pass device instead. At ss_cold the 600 um device ran in triode with GATE at 0.42 V, which also pushed xmno and xmcs into triode. At 900 um (gate diode 225 um, N = 4 kept) GATE sits at 0.51 V there, and the second stage keeps its original sizes. The slow and hot crossing still missed 40 dB at the time.
 
 ## Runs
 
@@ -27,3 +27,5 @@ The headroom comes from the pass device instead. At ss_cold the 600 um device ra
 | 900 um pass device with a twice wider N2 mirror | 31.4 dB | 2 deg at ff_hot and 50 uA |
 
 All were schematic runs of `signoff sim signoff/ldo.toml psrr --corner ss_cold --at temp=85`, with Cc at 2.0 pF and the standing current into GATE. The 900 um pass device was kept. Closing this crossing needs headroom for N1 that the second stage cannot give at 1.62 V without raising the inner-loop crossover, for example a lower-threshold second stage or a cascode-free N1 node, which would change the architecture.
+
+The drive chain's second version closed the crossing (40.3 dB on the extracted amplifier): xmcs now carries about 100 uA at 5 mA instead of 320 uA, which lifts N1 from 0.26 to 0.47 V there on the schematic (the note Drive chain, second version).
