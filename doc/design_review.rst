@@ -339,10 +339,10 @@ The model, its bench and tests, the planted circuit faults, the duty-cycle recor
      - Notes are cited by title. The unkept figures are removed. The 100 ns edge was rerun on the present cells with a committed deck. The short bench moved to the datasheet configuration.
      - the datasheet; benches/datasheet.toml
 
-Review of the specification as built and third round: current limit
---------------------------------------------------------------------
+Review of the specification as built and third round: drive chain and current limit
+-----------------------------------------------------------------------------------
 
-Two cases of the later reviews concern the current limit. The limit rows are not locked yet, so the benches below sit in the datasheet configuration and are run by hand.
+The review of the specification as built, and the third round on the revised plan, found these cases in the drive chain and the missing current limit. "CI run" now holds the extracted error amplifier with the other blocks on the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -353,13 +353,48 @@ Two cases of the later reviews concern the current limit. The limit rows are not
      - Severity
      - Fix or reason
      - Covered by
+   * - K1
+     - The drive chain spent 1.66 to 1.73 mA at 5 mA, a third of the load, and 77.9 of the 80 uA at 50 uA and tt.
+     - major
+     - A second gate diode, capped near 80 uA, lets the mirror ratio rise from 3.2 at light load to near 14 at full load (the note Drive chain, second version). 0.63 to 0.70 mA at 5 mA, 70.2 uA at 50 uA.
+     - ground_current_full_load (at most 800 uA, every corner) and ground_current, CI run
+   * - H1
+     - A higher mirror ratio alone lowers the gate pole at every load, and N near 14 leaves about 4 dB of gain margin.
+     - major
+     - The ratio rises only where xmdl's conductance can afford it, and xmcs was narrowed so that the inner crossover stays near 45 MHz at full load. N = 12 alone read 19 deg and 2 dB on the schematic (the note Mirror ratio raised alone).
+     - phase_margin and gain_margin at seven loads and two breaks, every corner, CI run
+   * - K3
+     - Gain margin 4.9 to 7.1 dB at ff_hot, from a second crossing near 100 MHz.
+     - major
+     - The crossing was the FVF buffer's own loop ringing. The follower now carries more current than the shunt device, with half of the second-stage current tracked into it (the note FVF buffer loop underdamped). 12.6 dB at worst.
+     - gain_margin, CI run
+   * - D1
+     - At ss, 85 C, 1.62 V and 5 mA N1 sat 37 mV above its cascode's source, and the supply rejection at 10 kHz was 29.1 dB.
+     - blocker
+     - xmcs carries about 100 uA at 5 mA instead of 320 uA, so N1 sits at 0.47 V there. 40.9 dB.
+     - psrr_10k_slow_hot, CI run
+   * - K4
+     - A dip of VIN to 1.1 V for 4 us with EN high peaked at 1.37 to 1.42 V.
+     - major
+     - Not closed at its cause yet, which is the under-voltage lockout of the next step. The damped buffer no longer lets X fall far in the dip, and the peak now reads 1.296 to 1.317 V, within 3 mV of the limit at ff_hot.
+     - dip_peak, CI run
    * - K2
      - VOUT shorted draws 12.5 to 25.5 mA from VIN at the three corners, because nothing limits the pass current.
      - major
-     - The current limit pulls N1 towards VIN once a replica of the pass device, held at its drain voltage, carries more than VREF over 22 kOhm of rppd. The short now carries 9.5 to 12.7 mA and draws 12.5 to 16.7 mA from VIN (the note Current limit).
-     - short and limit in benches/datasheet.toml at the three corners, outside CI; tests/test_measure.py
+     - The current limit pulls N1 towards VIN once a replica of the pass device, held at its drain voltage, carries more than VREF over 22 kOhm of rppd (the note Current limit). The short carries 11.5 to 12.7 mA and draws 12.7 to 14.0 mA from VIN.
+     - short_current (at most 15 mA) and current_limit (at least 7.5 mA), every corner, CI run; tests/test_measure.py
    * - H2
      - A clamp from the beta multiplier's current spreads by 1.84 over corners and cannot fit a 7.5 mA knee at ss_cold and a 15 mA short at ff_hot.
      - major
-     - The threshold is VREF across rppd, which spreads mainly with the sheet resistance. The knee reads 8.4 to 10.6 mA, and at ss_cold it is the drive chain's own.
-     - limit in benches/datasheet.toml; benches/blocks/current_limit.sp for the loop gain in the short
+     - The threshold is VREF across rppd, which spreads mainly with the sheet resistance. The knee reads 10.35 to 10.65 mA.
+     - current_limit, CI run; benches/blocks/current_limit.sp for the loop gain in the short
+   * - N1
+     - With the capped diode, a supply ramp with EN high peaked at 1.54 V at ss_cold, because the amplifier ran unbiased while VIN rose.
+     - major
+     - A bias-good hold keeps N1 and Y at VIN until BN shows the bias running (the note Wake from a supply ramp with the capped gate diode). 1.24 V.
+     - wake_peak, CI run
+   * - N2
+     - The loop bench's operating point failed at tt after the change.
+     - minor
+     - A nodeset on VOUT in the AC benches and a 1e13 Ohm shunt on every node (the note Loop bench operating point at tt).
+     - loop and psrr benches, CI run

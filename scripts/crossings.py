@@ -11,7 +11,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = "benches/crossings.toml"
 OUT = Path("build/crossings")
-BLOCKS = ("bias", "enable", "error_amp", "soft_start")
+BLOCKS = ("bias", "enable", "error_amp", "soft_start", "current_limit")
 SYSTEM = ("startup", "iq", "psrr", "function", "loadstep")
 FIGURE = re.compile(r"([a-z_]\w*(?:\([\w.]+\))?)\s+=\s+(\S+)(?:\s+(?:from|at)=.*)?", re.IGNORECASE)
 ERROR = re.compile(r"^\s*(error\b.*)", re.IGNORECASE)

@@ -60,7 +60,7 @@ def test_block_decks_lose_only_their_temperature(tmp_path):
     copy = (tmp_path / "bias.sp").read_text().splitlines()
     assert ".temp 27" in original
     assert copy == [line for line in original if line != ".temp 27"]
-    assert sorted(path.name for path in tmp_path.iterdir()) == ["bias.sp", "enable.sp", "error_amp.sp", "soft_start.sp"]
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["bias.sp", "current_limit.sp", "enable.sp", "error_amp.sp", "soft_start.sp"]
 
 
 def test_missing_signoff_fails(tmp_path, monkeypatch, capsys):

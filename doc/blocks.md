@@ -7,7 +7,7 @@ Each leaf block is one hand-written subcircuit in `cells/`. The top level `ldo` 
 | enable | VIN VSS EN ENI ENB | ratioed input inverter with hysteresis, three restoring stages and two drivers, sg13_hv |
 | bias | VIN VSS ENI ENB IBAMP IBSS IBLIM | K = 4 beta multiplier with five rppd units, precharged start-up, cascoded 1 uA outputs, sg13_hv |
 | soft_start | VIN VSS IBIAS ENB VREF RAMP | 0.70 pF cap_cmim charged by a copy of IBIAS, clamped one lv Vsg above VREF, discharged in shutdown |
-| error_amp | VIN VSS VREF RAMP FB FBC IBIAS ENI ENB GATE N1 | lv PMOS-input folded cascode, PMOS common-source stage into an NMOS mirror (M = 4), gate diode mirrored by the pass device (N = 4) with a 20 uA standing current into GATE, FVF buffer and 2.2 pF Cc (four units) into N1, wake boost, overshoot boost, shutdown switches |
+| error_amp | VIN VSS VREF RAMP FB FBC IBIAS ENI ENB GATE N1 | lv PMOS-input folded cascode, PMOS common-source stage into an NMOS mirror (M = 4), two gate diodes mirrored by the pass device, the second capped (N = 3.2 at light load, near 14 at full load), standing currents into GATE and out of N2, FVF buffer and 2.2 pF Cc (four units) into N1, wake boost, overshoot boost, bias-good hold, shutdown switches |
 | pass_device | VIN GATE VOUT ENI | 900 um sg13_hv pass PMOS and the gate pull-up used in shutdown |
 | current_limit | VIN VSS VREF GATE VOUT IBIAS ENI ENB N1 | 2 um replica of the pass device with its drain held at VOUT, 22 kOhm rppd against VREF in an hv PMOS pair, 10 uA into N1, sg13_hv (see current_limit.md) |
 | divider | VOUT FB VSS | two strings of four equal 15 kOhm rppd units, 10 uA at 1.2 V, and a 0.3 pF feed-forward cap_cmim from VOUT to FB |
@@ -26,12 +26,12 @@ The stress bench saves the nets of these devices, and `scripts/lv_stress.py` fai
 
 ## Drive chain and overshoot boost
 
-The standing current of xmpu flows into GATE and must be sunk by xmno, so the drive chain carries it at every load. At light load this raises the transconductance from N1 to the pass current from I_pass/(n UT) to (I_pass + N I_pu)/(n UT), which moves the split output pole up and lets Cc be 2.2 pF instead of 2.65 pF. It costs about 25 uA of ground current, of which the 120 kOhm divider returns 10 uA. xmpu is a short 13 um device rather than a stack of IBIAS units, because every um2 of gate on IBIAS must be discharged by the 1 uA bias at wake, and an 80 um by 2 um copy slowed the wake at ss_cold from 1.49 to 1.82 us.
+The pass device mirrors the gate diode xmdl, and xmdb beside it up to the cap set by xmcap, so the ratio rises with the load and the ground current at 5 mA stays near 0.65 mA (the note Drive chain, second version). The standing current of xmpu flows into GATE and must be sunk by xmno, and xmns sinks 2 uA from N2 that xmcs must supply, so at light load the transconductance from N1 to the pass current stays well above I_pass/(n UT). xmpu is a short 5.5 um device rather than a stack of IBIAS units, because every um2 of gate on IBIAS must be discharged by the 1 uA bias at wake, and an 80 um by 2 um copy slowed the wake at ss_cold from 1.49 to 1.82 us (the note Standing current slowed the wake).
 
 The overshoot boost is a second lv pair on FB and VREF with its own 5 uA tail. Its VREF side feeds a 3 uA sink (xoth, mirrored from its own 1 uA reference xotr and xotd), and only the current above that reaches the diode xod, so the path is off in regulation, dropout and undershoot. Once FB is about 21 mV above VREF at tt (17 mV at -40 C, 24 mV at 85 C) the excess is mirrored five times into OP and four times into N1. It pulls N1 towards VIN after dropout and on a load release.
 
 ## Drawn error amplifier
 
-The cell is drawn by layout/error_amp.tcl (see the README for its area). Two ratioed copies are not drawn from equal units: xmty and xmtx are 1/120 and 1/32 of xmcs, which a unit finger of xmcs cannot give at these sizes. Their ratio only sets the buffer's extra current at heavy load, and no row depends on it closely.
+The cell is drawn by layout/error_amp.tcl (see the README for its area). The load-tracking copy xmty is half of xmcs in two 10 um fingers against xmcs's four, so it is a copy of equal fingers. Its ratio only sets the buffer's extra current at heavy load, and no row depends on it closely. The gate diodes xmdl and xmdb use fingers of 16 and 15.5 um against the pass device's 10 um, which moves the ratio by the narrow-width effect only.
 
 The buffer's PMOS sources xmfy and xmfx sit at the right end of the P row beside the other buffer devices, about 100 um from xmpb, so that X and Y stay short and apart (see failure_layout_x_y_coupling.md). Their mismatch against xmpb only moves the buffer current, which no row holds closely.

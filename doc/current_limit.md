@@ -32,52 +32,35 @@ The limit settles where its output matches the first stage's pull-down, with SEN
 
 ## Results
 
-The error amplifier is the extracted layout, the other blocks are on the schematic, with no mismatch.
+The error amplifier is the extracted layout, the other blocks are on the schematic, with no mismatch. The figures are from `signoff run signoff/ldo.toml`, whose rows current_limit and short_current hold the knee to at least 7.5 mA and the current in the short to at most 15 mA at every corner.
 
 | Figure | tt | ss_cold | ff_hot | Unit |
 |---|---|---|---|---|
-| knee_ma, load at which VOUT has fallen 5 % on a slow ramp | 10.27 | 8.39 | 10.62 | mA |
-| limited_ma, load held with VOUT low at the end of the ramp | 11.77 | 9.40 | 12.58 | mA |
-| short_ma, current in a 1 Ohm short | 11.83 | 9.45 | 12.66 | mA |
-| ishort_ma, input current with the output shorted | 15.61 | 12.53 | 16.66 | mA |
+| knee_ma, load at which VOUT has fallen 5 % on a slow ramp | 10.35 | 10.41 | 10.65 | mA |
+| limited_ma, load held with VOUT low at the end of the ramp | 11.81 | 11.38 | 12.59 | mA |
+| short_ma, current in a 1 Ohm short | 11.87 | 11.46 | 12.67 | mA |
+| ishort_ma, input current with the output shorted | 13.12 | 12.66 | 14.02 | mA |
 
-The knee and short figures come from `signoff sim benches/datasheet.toml limit -j 2 --samples 0 --corner tt,ss_cold,ff_hot --out build/sim/f_limit` and `signoff sim benches/datasheet.toml short -j 2 --samples 0 --corner tt,ss_cold,ff_hot --out build/sim/f_short`. Both benches fail a run whose current still swings by more than 5 % at the end, and none did.
+Both benches fail a run whose current still swings by more than 5 % at the end, and none did. With the first drive chain (N = 4) the chain ran out before the limit acted at ss_cold, and the knee there was the chain's own, 8.39 mA. The second version reaches further at full load, so the limit sets the knee at every corner.
 
-At ss_cold the drive chain runs out before the limit acts. There SENSE reaches only 0.52 V in the short, N1 sits at VSS, and the knee of 8.39 mA is that of the drive chain. With the output device xmo disconnected the limit bench reads the same 8.39 mA at ss_cold, and 12.58 and 17.34 mA at tt and ff_hot (a copy of the cell, not kept). If a stronger drive chain lets the limit act at ss_cold, the short there would come near 10.6 mA, from SENSE rising to about 0.58 V.
+The block testbench (`benches/blocks/current_limit.sp`, the amplifier on its schematic, bias replaced by ideal 1 uA sinks) breaks the limit loop at the replica gate in the short. It runs at tt in `make blocks`, and at the crossings of `make crossings` (the note Crossings). With the second drive chain it reads at tt:
 
-The block testbench (`benches/blocks/current_limit.sp`, the amplifier on its schematic, bias replaced by ideal 1 uA sinks) breaks the limit loop at the replica gate in the short. It runs at tt in `make blocks`. The ss_cold and ff_hot columns are the same deck with the corner's models, temperature and supply, run outside CI:
+| Figure | tt |
+|---|---|
+| loop gain at 1 kHz, short | 61.0 dB |
+| crossover, short | 4.95 MHz |
+| phase margin, short | 91.8 deg |
+| gain margin, short | 15.8 dB |
+| loop gain at 1 kHz, at the knee | -2.5 dB |
+| pass current settles within 5 % after a short from 5 mA | 0.42 us |
+| limit current from VIN, 50 uA load | 1.43 uA |
+| limit current from VOUT, 50 uA load | 0.07 uA |
 
-| Figure | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| loop gain at 1 kHz, short | 23.4 dB | -18.7 dB | 54.4 dB |
-| crossover, short | 0.78 MHz | none | 1.38 MHz |
-| phase margin, short | 109 deg | | 99 deg |
-| gain margin, short | 23.3 dB | | 23.7 dB |
-| loop gain at 1 kHz, at the knee | -2.8 dB | -29.4 dB | -4.4 dB |
-| pass current settles within 5 % after a short from 5 mA | 0.19 us | 0.23 us | 0.14 us |
-| limit current from VIN, 50 uA load | 1.43 uA | 1.42 uA | 1.43 uA |
-| limit current from VOUT, 50 uA load | 0.07 uA | 0.06 uA | 0.07 uA |
-
-At the knee the limit has only begun to act and its loop gain is below 1. In the short the loop has one dominant pole at N1, and its phase reaches -180 deg near 37 MHz. A drive chain with a higher mirror ratio or source degeneration changes the gain from N1 to the pass current, so these figures must be rerun when it lands.
-
-The regulator's other figures, with the limit in place (same netlists, no mismatch):
-
-| Figure | tt | ss_cold | ff_hot | Unit | Last CI run, before the limit |
-|---|---|---|---|---|---|
-| load_undershoot, 50 uA to 5 mA in 1 us | 122.1 | 125.9 | 114.7 | mV | 121, 125, 114 |
-| release peak | 1.262 | 1.247 | 1.274 | V | |
-| phase_margin, worst of 7 loads and 2 breaks | 56.3 | 60.2 | 50.8 | deg | 56.3, 60.2, 50.8 |
-| wake into 5 mA | | 1.90 | | us | 1.87 |
-| ground current, 50 uA load | 79.5 | | | uA | 77.9 |
-| shutdown current, 85 C, 1.98 V | 4.9 | 2.3 | 13.4 | nA | 4.9, 2.2, 13.3 |
-
-The commands were `signoff sim signoff/ldo.toml BENCH -j 2 --samples 0 --corner tt,ss_cold,ff_hot` for loadstep, loop and shutdown (the release peak without mismatch), `signoff sim signoff/ldo.toml iq --samples 0 --corner tt` and `signoff sim signoff/ldo.toml wake --samples 0 --corner ss_cold --at iload=5m`. The wake into 5 mA lost 22 ns, mostly to the third bias output, whose gate area slows the bias start-up at ss_cold from 0.154 to 0.184 us.
-
-The function, wake, dip, psrr, stress and startup benches were rerun in the same way, and the model bench at tt. None moved by more than the wake above: wake_time reads 0.93, 1.57 and 0.61 us, dip_peak 1.41, 1.37 and 1.42 V, psrr_10k_slow_hot 29.0 dB, lv_stress 1.092 V and model_undershoot 10.6 %. No device of the limit is sg13_lv, so the stress bench needs no new nets.
+At the knee the limit has only begun to act and its loop gain is below 1. In the short the loop has one dominant pole at N1. The second drive chain raised the gain from N1 to the pass current at full load, so the crossover in the short moved from 0.78 to 4.95 MHz at tt, with the phase margin still above 90 deg.
 
 ## Not run
 
 - Mismatch. From its area the replica's own mismatch is estimated at about 3 % at one sigma, so a 3-sigma short at ff_hot would come near 14 mA. This was not simulated.
 - The crossings of `make crossings`. Self-heating of the pass device is not modelled.
 - A short at VIN below 1.62 V.
-- The block testbench at corners other than tt in CI. The other corners above were hand runs.
+- The block testbench at corners other than tt in CI.

@@ -10,7 +10,7 @@ The transconductance from N1 to the output grows with the load, roughly as the s
 
 ## Fix
 
-Two small PMOS devices with their gates on N1 copy the second-stage current into the buffer: 1/120 of it into the follower and 1/32 into the shunt device. At 50 uA they add almost nothing, and at 5 mA they raise the buffer current several times, so its poles move up with the inner crossover. The same scratch run then read 77 deg at 5 mA. Copies four and eight times stronger lowered the margin at 5 mA again, to 55 and 32 deg. We did not separate the cause of that.
+Two small PMOS devices with their gates on N1 copy the second-stage current into the buffer: 1/120 of it into the follower and 1/32 into the shunt device. At 50 uA they add almost nothing, and at 5 mA they raise the buffer current several times, so its poles move up with the inner crossover. The same scratch run then read 77 deg at 5 mA. Copies four and eight times stronger lowered the margin at 5 mA again, to 55 and 32 deg. We did not separate the cause of that. The drive chain's second version found it: the copy into the shunt device raises the shunt's gm faster than the follower's, and the buffer's own loop then rings (the note FVF buffer loop underdamped).
 
 ## Runs
 

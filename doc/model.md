@@ -13,14 +13,16 @@ where the soft minimum (rounded over about 1 mV) stands for the VREF and RAMP ga
     i_n1 = itail * tanh(error / vlin) - gout1 * (V(n1) - vn1_fit) + i_boost(error)
     i_boost = iboost * relu((1 + tanh(error / sboost)) / 2 - fboost) / (1 - fboost)
 
-N1 carries its own capacitance and the Miller current of Cc through the FVF buffer from VOUT:
+N1 carries its own capacitance and the Miller current of Cc through the FVF buffer from VOUT. The buffer's follower carries a copy of the second stage's current, so its output falls as that current rises:
 
-    c1 * dV(n1)/dt + cc * d(V(n1) - V(VOUT))/dt = i_n1
+    c1 * dV(n1)/dt + cc * d(V(n1) - V(VOUT) + xs * ln(1 + i_sink / ix))/dt = i_n1
 
-The common-source stage and the NMOS mirror sink from GATE a current with an EKV law of the stage's Vsg, and the gate diode with the standing current xmpu feed GATE from VIN:
+The common-source stage and the NMOS mirror sink from GATE a current with an EKV law of the stage's Vsg. The gate diode xmdl, the second diode xmdb up to its cap and the standing current xmpu feed GATE from VIN:
 
     i_sink = is2 * F(VIN - V(n1) - vt2, vs2),            F(x, s) = ln^2(1 + exp(x / s))
-    cg * dV(VIN, gate)/dt = isd * F(VIN - V(gate) - vtd, vsd) + ipu - i_sink
+    i_diode = isd * F(VIN - V(gate) - vtd, vsd)
+    cg * dV(VIN, gate)/dt = i_diode + capped(rb * i_diode, icap) + ipu - i_sink
+    capped(i, c) = i / (1 + (i / c)^4)^(1/4)
 
 The pass device follows the EKV law forward less reverse, with a fitted power `bp` in place of the square and with its output conductance, and the output sees the divider:
 
@@ -28,7 +30,7 @@ The pass device follows the EKV law forward less reverse, with a fitted power `b
     G(x) = ln^bp(1 + exp(x / vsp)),   n = vsp / (2 UT)
     C_bench * dV(VOUT)/dt = i_pass - V(VOUT) / rdiv - cout * dV(VOUT)/dt - i_load
 
-The input current is `i_pass + isd * F(...) + ipu + on * (iq + kvin * i_sink) + ioff`, where `kvin` is the stage's own current per unit of sink current. EN sets `on = (1 + tanh((V(EN) - en_trip) / en_width)) / 2`, the shutdown switches pull N1 and GATE to VIN when `on` is low, and the ramp rises at `ramp_rate` to `ramp_top` while `on` is high.
+The input current is `i_pass` plus the gate node's feed `i_diode + capped(...) + ipu`, plus `on * (iq + kvin * i_sink) + ioff`, where `kvin` is the stage's own current per unit of sink current. EN sets `on = (1 + tanh((V(EN) - en_trip) / en_width)) / 2`, the shutdown switches pull N1 and GATE to VIN when `on` is low, and the ramp rises at `ramp_rate` to `ramp_top` while `on` is high.
 
 ## Fit
 
@@ -38,18 +40,19 @@ Every parameter comes from block runs at the corner, made by `scripts/model_benc
 |---|---|---|
 | isp, vtp, vsp, bp | GATE swept with the drain at 1.2 V | half the 50 uA to 1.5 times the 5 mA pass current, with the measured divider current |
 | lambda | the same sweep with the drain at 1.1 V | the 5 mA point |
-| isd, vtd, vsd, ipu | the current into the held GATE, N1 at VIN | the gate current from the lightest to the heaviest load, same margins |
-| is2, vt2, vs2, kvin | N1 swept with GATE held at the pass current of about 0.55 mA | half the lightest to 1.5 times the heaviest sink current, which covers the 5 to 310 uA of xmcs |
+| isd, vtd, vsd, rb, icap, ipu | the current into the held GATE, N1 at VIN | the gate current from the lightest to the heaviest load, same margins |
+| is2, vt2, vs2, kvin | N1 swept with GATE held at the pass current of about 0.55 mA | half the lightest to 1.5 times the heaviest sink current |
+| xs, ix | X in the same sweep, referred to VOUT by the buffer's gain dX/dVOUT at 1 MHz | the same sink currents |
 | itail, vlin, vos | FB swept from 0.4 to 0.8 V with N1 held at VIN/2 | errors up to +15 mV, below the boost |
 | gout1 | the FB sweep again with N1 0.1 V higher | errors within 10 mV |
 | iboost, sboost, fboost | what the tanh leaves of the same sweep | the whole sweep |
-| c1, cc, cg, cout | 1 MHz admittances at the held nodes | |
+| c1, cc, cg, cout | 1 MHz admittances at the held nodes, c1 less the part of Cc that the buffer shift carries with N1 | |
 | en_trip, en_width | EN swept from 0 to VIN, ENI at 10, 50 and 90 % of VIN | |
 | ramp_rate, ramp_top | a 6 us ramp from EN | 20 to 80 % of the final level |
 | iq, ratio, rdiv | the operating point with N1 at VIN | |
 | ioff, goff | the shutdown point, and again with N1 50 mV below VIN | |
 
-The fits minimise the relative error on a narrowing grid of the threshold and slope, which a simplex then polishes, with the scale in closed form. The power of the pass law is searched from 1.5 to 3. It comes out at 2.15 to 2.2, and it brings the pass law from 1 % to under 0.4 % rms, which matters because the undershoot integrates the difference between the load and the pass current. The bench also prints `mirror_ratio`, the fitted pass current over the gate-diode current at 5 mA, which the design sets to N = 4. `make model-check` holds it to 4 within 12.5 % at tt, and a planted fault that halves the pass device must fail there. The bench then runs `benches/loadstep.sp` twice, once on the transistors and once with the model in place of `xdut`, and prints the absolute relative error of the undershoot, both undershoots, the swing of N1 in both and the main parameters.
+The fits minimise the relative error on a narrowing grid of the threshold and slope, which a simplex then polishes, with the scale in closed form. The power of the pass law is searched from 1.5 to 3. It comes out at 2.15 to 2.2, and it brings the pass law from 1 % to under 0.4 % rms, which matters because the undershoot integrates the difference between the load and the pass current. The gate node's fit adds a scan of the knee of the capped diode, with the two diodes' scales and the standing current by least squares at each knee. The cap of xmdb is soft, so the fitted rb and icap follow the measured gate current rather than the drawn 217 over 64 um and 80 uA. The bench also prints `mirror_ratio`, the fitted pass current over both gate diodes' current at 5 mA, which is 11 for the drawn cells at tt. `make model-check` holds it to 11 within 12.5 % at tt, and a planted fault that halves the pass device must fail there (it reads 5.9). The bench then runs `benches/loadstep.sp` twice, once on the transistors and once with the model in place of `xdut`, and prints the absolute relative error of the undershoot, both undershoots, the swing of N1 in both and the main parameters.
 
 ## Agreement
 
@@ -57,25 +60,28 @@ Figures from `signoff run signoff/ldo.toml` as `.ci/run` calls it, extracted err
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| undershoot_error_pct (limit 20 %) | 10.6 | 5.6 | 12.8 |
-| undershoot, transistors (mV) | 121.3 | 125.2 | 114.0 |
-| undershoot, model (mV) | 108.4 | 118.2 | 99.3 |
-| N1 swing, transistors (mV) | 570 | 536 | 600 |
-| N1 swing, model (mV) | 555 | 520 | 585 |
+| undershoot_error_pct (limit 20 %) | 14.1 | 12.3 | 15.2 |
+| undershoot, transistors (mV) | 68.3 | 63.6 | 69.3 |
+| undershoot, model (mV) | 77.9 | 71.4 | 79.8 |
+| N1 swing, transistors (mV) | 379 | 346 | 410 |
+| N1 swing, model (mV) | 369 | 335 | 401 |
 | itail (uA) | 3.85 | 2.58 | 5.42 |
 | vlin (mV) | 77.5 | 54.5 | 101.5 |
-| cc (pF) | 1.77 | 1.95 | 1.60 |
-| cg (pF) | 1.84 | 1.84 | 1.85 |
-| is2 (uA), vt2 (V) | 18.1, 0.606 | 13.5, 0.738 | 21.2, 0.473 |
-| isp (mA), vtp (V), bp | 0.079, 0.550, 2.20 | 0.059, 0.684, 2.15 | 0.107, 0.421, 2.20 |
-| mirror_ratio | 3.93 | 3.82 | 3.99 |
-| rms error of the sink and pass fits (%) | 0.39, 0.17 | 0.81, 0.39 | 0.40, 0.14 |
+| cc (pF) | 1.67 | 1.94 | 1.46 |
+| c1 (pF) | 0.93 | 0.83 | 0.99 |
+| cg (pF) | 2.26 | 2.35 | 2.21 |
+| xs (mV) | 24.7 | 19.1 | 29.6 |
+| is2 (uA), vt2 (V) | 3.14, 0.612 | 3.73, 0.743 | 0.014, 0.483 |
+| isp (mA), vtp (V), bp | 0.078, 0.549, 2.20 | 0.059, 0.684, 2.15 | 0.106, 0.421, 2.20 |
+| mirror_ratio | 10.98 | 11.25 | 10.48 |
+| rms error of the sink and pass fits (%) | 0.84, 0.17 | 0.79, 0.39 | 0.78, 0.13 |
 
-The tanh saturates within the undershoot. At ss_cold the trough error at FB is about 63 mV against a vlin of 54.5 mV, so the pair gives about 0.82 of its tail where a linear stage would give 1.15.
+The tanh bends within the undershoot. At ss_cold the trough error at FB is about 32 mV against a vlin of 54.5 mV, so the pair gives about 0.53 of its tail where a linear stage would give 0.58.
 
 ## Limits
 
-- The model reads the undershoot 6 to 13 % low at every corner. It leaves out the N2 mirror pole and treats the FVF buffer as a follower whose transfer is the measured Miller capacitance.
+- The model reads the undershoot 12 to 15 % high at every corner. It leaves out the N2 mirror pole and treats the FVF buffer as a follower whose transfer is the measured Miller capacitance, shifted by the fitted log law of the second stage's current. With the first drive chain it read 6 to 13 % low (the note Model after the drive chain's second version).
+- ix fits at under 0.1 uA, far below the sink currents of the fit, so the shift is in effect a pure logarithm of the sink current over the fitted range.
 - The wake boost (xmk1 to xmk3) is not modelled, so N1 falls from VIN on the tail current alone and the model wakes later than the transistors (1.07 against 0.74 us in the duty-cycle record at tt).
 - The pass device's triode region comes from the EKV reverse term with the fitted slope, and was not fitted at low drain voltage, so dropout figures should come from the transistors.
 - There is no mismatch and no noise in the model. The shutdown current is the leakage of the DC shutdown point.
