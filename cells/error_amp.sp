@@ -77,7 +77,7 @@ xopm N1 OP VIN VIN sg13_hv_pmos w=8u l=0.5u ng=4 as=1.7p ad=1.36p ps=11.7u pd=9.
 * so X floats up with N1. When the bias starts, X falls by about 1 V and drags N1 down through Cc,
 * which turns the drive chain fully on. BGB holds N1 and Y at VIN until BN shows the bias running,
 * as in shutdown. The N1 hold is weak, so the wake boost still pulls N1 down early after EN.
-xbgu BG ENB VIN VIN sg13_hv_pmos w=0.5u l=64u as=0.17p ad=0.17p ps=1.68u pd=1.68u            ; about 50 nA pull-up while enabled
+xbgu BG ENB VIN VIN sg13_hv_pmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u            ; about 0.5 uA pull-up while enabled
 xbgd BG BN VSS VSS sg13_hv_nmos w=16u l=0.5u ng=2 as=3.52p ad=3.04p ps=20.76u pd=17.52u    ; strong, so BG falls early in the rise of BN
 xbgs BG ENB VSS VSS sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u            ; BG low in shutdown, where the shutdown switches hold N1 and Y
 xbip BGB BG VIN VIN sg13_hv_pmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u

@@ -31,7 +31,7 @@ set p_row {
     xsn1      sg13_hv_pmos  1     0.45  1   N1     ENI    VIN
     xmk3      sg13_hv_pmos  1     0.45  1   BK     FBC    BK2
     xmk1      sg13_hv_pmos  4     2     1   N1     N2     BK
-    xbgu      sg13_hv_pmos  0.5   64    1   VIN    ENB    BG
+    xbgu      sg13_hv_pmos  0.5   20    1   VIN    ENB    BG
     xbip      sg13_hv_pmos  0.5   0.45  1   VIN    BG     BGB
     xhn1      sg13_hv_pmos  0.5   16    1   VIN    BGB    N1
     gap 1

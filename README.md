@@ -2,7 +2,7 @@
 
 Bostrel is a capacitor-less low-dropout regulator hard macro for IHP SG13G2. It takes 1.62 to 1.98 V, delivers 1.20 V for 50 uA to 5 mA with only 50 pF on chip, wakes from enable in under 2 us and draws a few nA in shutdown. It is meant for the 1.2 V analog domain of a duty-cycled sensor chip that sleeps between readouts.
 
-The error amplifier is a PMOS-input folded cascode followed by a common-source PMOS whose current an NMOS mirror delivers to the gate of an sg13_hv pass device. A small cap_cmim capacitor Cc is fed from VOUT through a flipped-voltage-follower (FVF) buffer into the first-stage output N1, with no nulling resistor. The buffer removes the right-half-plane zero, and because Cc touches neither the pass gate nor the output, the pass-gate pole stays high. A standing current into the pass gate keeps the drive chain fast at light load, and an overshoot boost pulls N1 towards VIN when FB rises more than about 20 mV above VREF, which unwinds the amplifier after dropout and on a load release. A current limit senses the pass current in a small replica of the pass device and pulls N1 towards VIN above about 10 mA, so a 1 Ohm short carries at most 12.7 mA. A self-biased beta-multiplier feeds every block, and a soft-start ramp charged by the bias current enters the amplifier beside the reference.
+The error amplifier is a PMOS-input folded cascode followed by a common-source PMOS whose current an NMOS mirror delivers to the gate of an sg13_hv pass device. A small cap_cmim capacitor Cc is fed from VOUT through a flipped-voltage-follower (FVF) buffer into the first-stage output N1, with no nulling resistor. The buffer removes the right-half-plane zero, and because Cc touches neither the pass gate nor the output, the pass-gate pole stays high. The pass device mirrors two gate diodes, the second capped near 80 uA, so the mirror ratio rises from 3.2 at light load to near 14 at full load and the drive chain spends about 0.65 mA at 5 mA. Standing currents into the pass gate and out of the mirror input keep the drive chain fast at light load, and an overshoot boost pulls N1 towards VIN when FB rises more than about 20 mV above VREF, which unwinds the amplifier after dropout and on a load release. A current limit senses the pass current in a small replica of the pass device and pulls N1 towards VIN above about 10 mA, so a 1 Ohm short carries at most 12.7 mA. A self-biased beta-multiplier feeds every block, and a soft-start ramp charged by the bias current enters the amplifier beside the reference.
 
 ```
              VIN ──────────────┬──────────────────────────────┐
@@ -54,7 +54,7 @@ Every figure below comes from `signoff run signoff/ldo.toml` as `.ci/run` calls 
 
 The Bostrel LDO datasheet in `doc/` gives these figures with their sources, and adds the curves, the dropout, short-circuit and noise figures and the conditions of use.
 
-The drawn error amplifier has 14,909 um2 of bounding box (`error_amp.area_um2` in `signoff run signoff/error_amp.toml`, which passes its DRC, LVS and own row). Its layout is in `doc/error_amp_layout.png`, made by `scripts/layout_png.py`. The block benches were also run once at eight crossings of process, passives, temperature and supply outside CI (`make crossings`), and the note Crossings gives every figure.
+The drawn error amplifier has 16,201 um2 of bounding box (`error_amp.area_um2` in `signoff run signoff/error_amp.toml`, which passes its DRC, LVS and own row). Its layout is in `doc/error_amp_layout.png`, made by `scripts/layout_png.py`. The block benches were also run once at eight crossings of process, passives, temperature and supply outside CI (`make crossings`), and the note Crossings gives every figure.
 
 Conditions of use and known limits:
 - VREF must be driven. A high-impedance VREF is pulled up by the input pair after EN and VOUT runs towards VIN.
@@ -70,9 +70,9 @@ Planted faults are patches in `tests/faults/` that `signoff run` applies to a co
 | Patch | Slip | Caught by | Figure on a patched copy |
 |---|---|---|---|
 | `swapped_input_gates.patch` | two input gates of the drawn pair swapped in `layout/error_amp.tcl` | LVS in `signoff/error_amp.toml` | |
-| `pass_device_half_width.patch` | the pass device entered at half its size, so N = 2 | ground_current at tt | 97.2 uA against 80 uA |
-| the same patch | the model bench follows the slip | `make model-check`, the fitted mirror ratio against N = 4 | 1.92 against 3.93 |
-| `ramp_capacitor_size.patch` | the soft-start capacitor typed with twice its side | wake_time at ss_cold | 2.90 us against 2 us |
+| `pass_device_half_width.patch` | the pass device entered at half its size, so its mirror ratio halves | ground_current at tt | 84.9 uA against 80 uA |
+| the same patch | the model bench follows the slip | `make model-check`, the fitted mirror ratio at 5 mA against the design's 11 | 5.92 against 10.98 |
+| `ramp_capacitor_size.patch` | the soft-start capacitor typed with twice its side | wake_time at ss_cold | 2.91 us against 2 us |
 
 The figures on patched copies come from `signoff sim signoff/ldo.toml iq --corner tt`, `make model-check` and `signoff sim signoff/ldo.toml wake --corner ss_cold` in a copy with the patch applied, outside CI.
 
@@ -88,7 +88,7 @@ The project needs ngspice 45, Magic, OpenVAF, the IHP SG13G2 kit under `$PDK_ROO
 make demo       # the whole regulator waking, stepping its load and sleeping at tt, with its figures
 make layout     # the error amplifier's GDS in build/layout from its Magic script
 make model      # the Verilog-A model, compiled by OpenVAF into build/model/ldo.osdi
-make model-check  # the model fitted at tt, with its mirror ratio held to the design's N = 4
+make model-check  # the model fitted at tt, with its mirror ratio at 5 mA held to the design's 11
 make kit-rules  # LU.b and the wide-line spacing rules on the error amplifier's GDS, by scripts/kit_rules.py
 make test       # unit tests of the scripts, make kit-rules, then signoff run on every configuration in signoff/
 make model-records  # the duty-cycle record on the model fitted at tt, written into the datasheet in doc/
@@ -96,7 +96,7 @@ make model-records  # the duty-cycle record on the model fitted at tt, written i
 
 The model bench (`model` in `signoff/ldo.toml`) fits every parameter of `model/ldo.va` from block runs at the corner on the extracted amplifier and compares the model's load-step undershoot with the transistors'. the note Behavioural model gives its equations, the fit and the agreement at each corner.
 
-`make kit-rules` measures LU.b and the wide-line spacing rules (M1.e, M1.f, M2.e to M5.f and TM2.bR) on the flattened error amplifier with the project's own script rather than the kit's deck. It prints the violation count of each rule with the location of every violation, and it fails on any violation and on a file it cannot measure. With the GDS that `make layout` builds now, `make kit-rules` counts 0 for every rule and puts the farthest N+ Activ 17.0 um from a substrate tie. The amplifier has no TopMetal2, so TM2.bR finds nothing to measure.
+`make kit-rules` measures LU.b and the wide-line spacing rules (M1.e, M1.f, M2.e to M5.f and TM2.bR) on the flattened error amplifier with the project's own script rather than the kit's deck. It prints the violation count of each rule with the location of every violation, and it fails on any violation and on a file it cannot measure. With the GDS that `make layout` builds now, `make kit-rules` counts 0 for every rule and puts the farthest N+ Activ 10.8 um from a substrate tie. The amplifier has no TopMetal2, so TM2.bR finds nothing to measure.
 
 `make sim BENCH=wake CORNER=ss_cold` runs one bench at one corner, and `make blocks` runs the block testbenches in `benches/blocks` at tt with plain ngspice. `make crossings` runs the block and short system testbenches at the crossings in `benches/crossings.toml`. `make datasheet-runs` makes every run behind the datasheet curves in `build/datasheet`, two simulations at a time, and `make datasheet-plots` draws them into `doc/datasheet`. `make budget` runs the output error budget outside CI (`benches/budget/budget.toml`, two simulations at a time, about 9 minutes), and `scripts/budget.py` prints its table, which the note Output voltage error budget gives with the run behind every figure. A whole `.ci/run` took 17.5 minutes on 8 cores.
 
@@ -113,5 +113,5 @@ The model bench (`model` in `signoff/ldo.toml`) fits every parameter of `model/l
 | model/ | `ldo.va`, the Verilog-A model of the regulator |
 | scripts/ | `measure.py` (every figure but one, from the waveforms the decks write), `lv_stress.py`, `crossings.py`, `kit_rules.py`, `budget.py`, `model_bench.py`, `records.py`, `layout_png.py` and `datasheet_plots.py` |
 | tests/ | unit tests of the scripts and the model, with their inputs in `tests/cases/`, and the planted layout and circuit faults in `tests/faults/` |
-| signoff/ | the configurations of the regulator and of the drawn error amplifier, their locked limits and the pending list |
+| signoff/ | the configurations of the regulator and of the drawn error amplifier, the locked limits (also those of the drawn leaf blocks and of the whole macro, which have no configuration yet) and the pending list |
 | doc/ | the datasheet with its plots in `doc/datasheet/`, design notes, failure notes and the design review |

@@ -61,6 +61,6 @@ At the knee the limit has only begun to act and its loop gain is below 1. In the
 ## Not run
 
 - Mismatch. From its area the replica's own mismatch is estimated at about 3 % at one sigma, so a 3-sigma short at ff_hot would come near 14 mA. This was not simulated.
-- The crossings of `make crossings`. Self-heating of the pass device is not modelled.
+- Self-heating of the pass device, which is not modelled.
 - A short at VIN below 1.62 V.
 - The block testbench at corners other than tt in CI.

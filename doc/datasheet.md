@@ -194,13 +194,13 @@ The record was made by `make model-records`, which fits the model at tt (`signof
 
 | Figure | Unit | Model, cycles 2 to 10 | Transistors, cycle 2 |
 |---|---|---|---|
-| Charge drawn from VIN per cycle | nC | 141.09 | 141.38 |
+| Charge drawn from VIN per cycle | nC | 119.61 | 119.83 |
 | Charge delivered to the load per cycle | nC | 105.60 | 105.61 |
-| Average input current | uA | 1410.9 | 1413.8 |
-| Charge beyond the load's | % | 33.6 | 33.9 |
-| Wake time, EN to 2 % of VOUT | us | 1.07 | 0.74 |
-| Lowest VOUT in the readout | V | 1.090 | 1.079 |
-| Input current asleep | nA | 0.05 | 0.73 |
+| Average input current | uA | 1196.1 | 1198.3 |
+| Charge beyond the load's | % | 13.3 | 13.5 |
+| Wake time, EN to 2 % of VOUT | us | 1.05 | 0.82 |
+| Lowest VOUT in the readout | V | 1.121 | 1.132 |
+| Input current asleep | nA | 0.14 | 0.92 |
 <!-- duty-cycle record end -->
 
 The charge per cycle on the model is within 0.3 % of the transistors'. The asleep figure of the model is the leakage of the block run's DC shutdown point. The transistors read more from 28 to 68 us after EN falls, and the cause of the difference was not examined. Both are below 1 nA, so they take less than 0.001 % of the charge per cycle.

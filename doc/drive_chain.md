@@ -20,7 +20,7 @@ The gain margin of the first version was set by the buffer's own loop, which ran
 
 ## Bias-good hold
 
-With the capped diode, a supply ramp with EN high overshot to 1.54 V at ss_cold, because X floated up before the bias ran and dragged N1 down when it started (the note Wake from a supply ramp with the capped gate diode). BG is high while BN shows no bias, and its inverter then holds N1 and Y at VIN through weak switches, as in shutdown. The hold costs about 50 nA and releases as BN rises.
+With the capped diode, a supply ramp with EN high overshot to 1.54 V at ss_cold, because X floated up before the bias ran and dragged N1 down when it started (the note Wake from a supply ramp with the capped gate diode). BG is high while BN shows no bias, and its inverter then holds N1 and Y at VIN through weak switches, as in shutdown. The hold costs about 0.5 uA and releases as BN rises.
 
 ## Results
 
