@@ -20,15 +20,15 @@ xmld D1 D1 VIN VIN sg13_hv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u 
 xmlr N1 D1 VIN VIN sg13_hv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u            ; matches xmld, long for gain
 
 * SECOND STAGE
-xmcs N2 N1 VIN VIN sg13_hv_pmos w=40u l=1u ng=4 as=9.12p ad=7.6p ps=48.68u pd=40.76u         ; about 7 uA at 50 uA load, 90 uA at 5 mA; narrow, so its gm does not push the heavy-load crossover into the gate pole
+xmcs N2 N1 VIN VIN sg13_hv_pmos w=40u l=1u ng=4 as=9.12p ad=7.6p ps=48.68u pd=40.76u         ; about 7 uA at 50 uA load, 100 uA at 5 mA; narrow, so its gm does not push the heavy-load crossover into the gate pole
 xmnd N2 N2 VSS VSS sg13_hv_nmos w=6u l=0.5u as=2.04p ad=2.04p ps=12.68u pd=12.68u             ; mirror input, small, so the N2 pole stays high at 2 uA
 xmno GATE N2 VSS VSS sg13_hv_nmos w=24u l=0.5u ng=4 as=6.36p ad=4.56p ps=37.4u pd=24.76u      ; M = 4 from four xmnd units
 xmns N2 BN VSS VSS sg13_hv_nmos w=8u l=2u ng=2 as=2.04p ad=1.52p ps=13.4u pd=8.76u            ; 2 uA standing sink, which xmcs supplies on top of its mirror share, for chain gm at light load
 
 * GATE DIODE
 * The pass device mirrors xmdl (N = 14) and, up to the current that xmcap allows, xmdb as well.
-* At light load both conduct and N is 3.2, which keeps the gate pole high. Above about 80 uA
-* xmdb stops adding current, so the ground current at 5 mA is set by xmdl alone.
+* At light load both conduct and N is 3.2, which keeps the gate pole high. Once xmdb reaches
+* about 80 uA it adds little more, so the ground current at 5 mA is set mostly by xmdl.
 xmdl GATE GATE VIN VIN sg13_hv_pmos w=64u l=0.45u ng=4 as=15.04p ad=12.16p ps=81.36u pd=64.76u  ; N = 14, sets the ground current at full load
 xmdb GATE GATE NB VIN sg13_hv_pmos w=217u l=0.45u ng=14 as=38.75p ad=42.8p ps=254.3u pd=260.3u  ; with xmdl, N = 3.2 at light load
 xmcap NB IBIAS VIN VIN sg13_hv_pmos w=65u l=0.5u ng=5 as=13.78p ad=14.82p ps=74.04u pd=80.06u    ; caps xmdb near 80 uA at tt; wide, so it adds little resistance below that

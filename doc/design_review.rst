@@ -356,7 +356,7 @@ The review of the specification as built, and the third round on the revised pla
    * - K1
      - The drive chain spent 1.66 to 1.73 mA at 5 mA, a third of the load, and 77.9 of the 80 uA at 50 uA and tt.
      - major
-     - A second gate diode, capped near 80 uA, lets the mirror ratio rise from 3.2 at light load to near 14 at full load (the note Drive chain, second version). 0.63 to 0.70 mA at 5 mA, 70.2 uA at 50 uA.
+     - A second gate diode, capped near 80 uA, lets the mirror ratio rise from 3.2 at light load to near 14 at full load (the note Drive chain, second version). 0.63 to 0.70 mA at 5 mA, 70.6 uA at 50 uA.
      - ground_current_full_load (at most 800 uA, every corner) and ground_current, CI run
    * - H1
      - A higher mirror ratio alone lowers the gate pole at every load, and N near 14 leaves about 4 dB of gain margin.
@@ -366,7 +366,7 @@ The review of the specification as built, and the third round on the revised pla
    * - K3
      - Gain margin 4.9 to 7.1 dB at ff_hot, from a second crossing near 100 MHz.
      - major
-     - The crossing was the FVF buffer's own loop ringing. The follower now carries more current than the shunt device, with half of the second-stage current tracked into it (the note FVF buffer loop underdamped). 12.6 dB at worst.
+     - The crossing was the FVF buffer's own loop ringing. The follower now carries more current than the shunt device, with half of the second-stage current tracked into it (the note FVF buffer loop underdamped). 12.8 dB at worst.
      - gain_margin, CI run
    * - D1
      - At ss, 85 C, 1.62 V and 5 mA N1 sat 37 mV above its cascode's source, and the supply rejection at 10 kHz was 29.1 dB.
@@ -391,7 +391,7 @@ The review of the specification as built, and the third round on the revised pla
    * - N1
      - With the capped diode, a supply ramp with EN high peaked at 1.54 V at ss_cold, because the amplifier ran unbiased while VIN rose.
      - major
-     - A bias-good hold keeps N1 and Y at VIN until BN shows the bias running (the note Wake from a supply ramp with the capped gate diode). 1.24 V.
+     - A bias-good hold keeps N1 and Y at VIN until BN shows the bias running (the note Wake from a supply ramp with the capped gate diode). 1.22 V.
      - wake_peak, CI run
    * - N2
      - The loop bench's operating point failed at tt after the change.

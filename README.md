@@ -2,7 +2,7 @@
 
 Bostrel is a capacitor-less low-dropout regulator hard macro for IHP SG13G2. It takes 1.62 to 1.98 V, delivers 1.20 V for 50 uA to 5 mA with only 50 pF on chip, wakes from enable in under 2 us and draws a few nA in shutdown. It is meant for the 1.2 V analog domain of a duty-cycled sensor chip that sleeps between readouts.
 
-The error amplifier is a PMOS-input folded cascode followed by a common-source PMOS whose current an NMOS mirror delivers to the gate of an sg13_hv pass device. A small cap_cmim capacitor Cc is fed from VOUT through a flipped-voltage-follower (FVF) buffer into the first-stage output N1, with no nulling resistor. The buffer removes the right-half-plane zero, and because Cc touches neither the pass gate nor the output, the pass-gate pole stays high. The pass device mirrors two gate diodes, the second capped near 80 uA, so the mirror ratio rises from 3.2 at light load to near 14 at full load and the drive chain spends about 0.65 mA at 5 mA. Standing currents into the pass gate and out of the mirror input keep the drive chain fast at light load, and an overshoot boost pulls N1 towards VIN when FB rises more than about 20 mV above VREF, which unwinds the amplifier after dropout and on a load release. A current limit senses the pass current in a small replica of the pass device and pulls N1 towards VIN above about 10 mA, so a 1 Ohm short carries at most 12.7 mA. A self-biased beta-multiplier feeds every block, and a soft-start ramp charged by the bias current enters the amplifier beside the reference.
+The error amplifier is a PMOS-input folded cascode followed by a common-source PMOS whose current an NMOS mirror delivers to the gate of an sg13_hv pass device. A small cap_cmim capacitor Cc is fed from VOUT through a flipped-voltage-follower (FVF) buffer into the first-stage output N1, with no nulling resistor. The buffer removes the right-half-plane zero, and because Cc touches neither the pass gate nor the output, the pass-gate pole stays high. The pass device mirrors two gate diodes, the second capped near 80 uA, so the mirror ratio rises from 3.2 at light load to near 14 at full load and the drive chain spends about 0.65 mA at 5 mA. Standing currents into the pass gate and out of the mirror input keep the drive chain fast at light load, and an overshoot boost pulls N1 towards VIN when FB rises more than about 20 mV above VREF, which unwinds the amplifier after dropout and on a load release. A current limit senses the pass current in a small replica of the pass device and pulls N1 towards VIN above about 10 mA, so a 1 Ohm short carries about 12 mA. A self-biased beta-multiplier feeds every block, and a soft-start ramp charged by the bias current enters the amplifier beside the reference.
 
 ```
              VIN ──────────────┬──────────────────────────────┐
@@ -32,38 +32,43 @@ Every figure below comes from `signoff run signoff/ldo.toml` as `.ci/run` calls 
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| function_typical, VOUT at each settled checkpoint | 1.164 to 1.236 V | 1.1996 to 1.2001 | | | met |
-| function | 1.164 to 1.236 V | 1.1996 to 1.2001 | 1.1997 to 1.2001 | 1.1996 to 1.2002 | met |
-| vout_accuracy, mean and 3 sigma over line, load and temperature | 1.164 to 1.236 V | 1.1834 to 1.2169 | 1.1828 to 1.2168 | 1.1835 to 1.2170 | met |
-| wake_time, 1 mA | at most 2 us | 0.93 | 1.56 | 0.61 | met |
-| wake_peak, after EN and after a VIN ramp | at most 1.32 V | 1.224 | 1.218 | 1.274 | met |
-| load_undershoot, 50 uA to 5 mA in 1 us | at most 250 mV | 121 | 125 | 114 | met |
-| phase_margin, worst of 7 loads and 2 breaks | at least 45 deg | 56.3 | 60.2 | 50.8 | met |
-| ground_current, 50 uA load | at most 80 uA | 77.9 | | | met |
-| shutdown_current, 85 C and 1.98 V | at most 200 nA | 4.9 | 2.2 | 13.3 | met |
-| psrr_10k, 5 mA | at least 40 dB | 43.4 | 40.8 | 45.5 | met |
-| psrr_1m, 5 mA (stretch) | at least 20 dB | 4.2 | 2.2 | 6.0 | missed, gates nothing |
-| lv_stress, 1.98 V | at most 1.32 V | 1.038 | 1.092 | 0.978 | met |
-| bias_startup, after EN and after a VIN ramp | at most 1 us | 0.013 | 0.154 | 0.010 | met |
-| model_undershoot, load-step undershoot of the model against the transistors | at most 20 % | 10.6 | 5.6 | 12.8 | met |
-| release_peak (project row, highest VOUT after the 5 mA to 50 uA release in 1 us, worst of 30 samples) | at most 1.32 V | 1.270 | 1.260 | 1.280 | met |
-| ground_current_full_load (project stretch row, 5 mA load) | at most 1250 uA | 1681 | 1734 | 1656 | missed, gates nothing |
-| wake_time_slow_cold_high_supply (project row, ss and -40 C at 1.98 V) | at most 2 us | | 1.23 | | met |
-| dip_peak (project row, VIN dips to 1.1 V for 4 us with EN high, 1 mA) | at most 1.32 V | 1.411 | 1.368 | 1.419 | missed, pending |
-| psrr_10k_slow_hot (project row, ss and 85 C at 1.62 V, 5 mA) | at least 40 dB | | 29.1 | | missed, pending |
+| function_typical, VOUT at each settled checkpoint | 1.164 to 1.236 V | 1.1998 to 1.2001 | | | met |
+| function | 1.164 to 1.236 V | 1.1998 to 1.2001 | 1.1998 to 1.2000 | 1.1997 to 1.2001 | met |
+| vout_accuracy, mean and 3 sigma over line, load and temperature | 1.164 to 1.236 V | 1.1862 to 1.2134 | 1.1862 to 1.2134 | 1.1862 to 1.2135 | met |
+| wake_time, 1 mA | at most 2 us | 0.95 | 1.66 | 0.64 | met |
+| wake_peak, after EN and after a VIN ramp | at most 1.32 V | 1.222 | 1.222 | 1.268 | met |
+| load_undershoot, 50 uA to 5 mA in 1 us | at most 250 mV | 68 | 63 | 69 | met |
+| phase_margin, worst of 7 loads and 2 breaks | at least 45 deg | 54.4 | 58.0 | 49.3 | met |
+| ground_current, 50 uA load | at most 80 uA | 70.6 | | | met |
+| shutdown_current, 85 C and 1.98 V | at most 200 nA | 5.0 | 2.4 | 13.3 | met |
+| psrr_10k, 5 mA | at least 40 dB | 43.9 | 41.6 | 45.9 | met |
+| psrr_1m, 5 mA (stretch) | at least 20 dB | 4.4 | 2.9 | 6.0 | missed, gates nothing |
+| lv_stress, 1.98 V | at most 1.32 V | 1.057 | 1.185 | 0.979 | met |
+| bias_startup, after EN and after a VIN ramp | at most 1 us | 0.013 | 0.158 | 0.010 | met |
+| model_undershoot, load-step undershoot of the model against the transistors | at most 20 % | 14.5 | 12.6 | 15.4 | met |
+| ground_current_full_load (project row, 5 mA load) | at most 800 uA | 654 | 627 | 696 | met |
+| gain_margin (project row, worst of 7 loads and 2 breaks) | at least 10 dB | 13.0 | 13.0 | 12.8 | met |
+| current_limit (project row, load at which VOUT falls 5 %) | at least 7.5 mA | 10.35 | 10.41 | 10.65 | met |
+| short_current (project row, current into a 1 Ohm short) | at most 15 mA | 11.87 | 11.47 | 12.67 | met |
+| release_peak (project row, highest VOUT after the 5 mA to 50 uA release in 1 us, worst of 30 samples) | at most 1.32 V | 1.267 | 1.265 | 1.272 | met |
+| wake_time_slow_cold_high_supply (project row, ss and -40 C at 1.98 V) | at most 2 us | | 1.33 | | met |
+| dip_peak (project row, VIN dips to 1.1 V for 4 us with EN high, 1 mA) | at most 1.32 V | 1.309 | 1.296 | 1.317 | met |
+| psrr_10k_slow_hot (project row, ss and 85 C at 1.62 V, 5 mA) | at least 40 dB | | 40.9 | | met |
+
+Both configurations end in SIGNOFF PASS. The rows on the ground current at full load, the gain margin, the current limit and the short are new with the drive chain's second version and the current limit.
 
 The Bostrel LDO datasheet in `doc/` gives these figures with their sources, and adds the curves, the dropout, short-circuit and noise figures and the conditions of use.
 
-The drawn error amplifier has 16,201 um2 of bounding box (`error_amp.area_um2` in `signoff run signoff/error_amp.toml`, which passes its DRC, LVS and own row). Its layout is in `doc/error_amp_layout.png`, made by `scripts/layout_png.py`. The block benches were also run once at eight crossings of process, passives, temperature and supply outside CI (`make crossings`), and the note Crossings gives every figure.
+The drawn error amplifier has 16,201 um2 of bounding box (`error_amp.area_um2` in `signoff run signoff/error_amp.toml`, which passes its DRC, LVS and own row). Its layout is in `doc/error_amp_layout.png`, made by `scripts/layout_png.py`. The block benches were also run once at eight crossings of process, passives, temperature and supply outside CI (`make crossings`), and the note Crossings gives every figure. The drive chain's second version, its figures against the first and the margins it spent are in the note Drive chain, second version.
 
 Conditions of use and known limits:
 - VREF must be driven. A high-impedance VREF is pulled up by the input pair after EN and VOUT runs towards VIN.
 - An EN-low pulse of any length restarts the soft start, so VOUT falls and ramps again.
-- A supply dip into dropout with EN high ends in an overshoot when VIN returns (dip_peak above), which is listed in `signoff/pending`.
+- A supply dip into dropout with EN high ends in an overshoot when VIN returns (dip_peak above), which now meets its 1.32 V by only 3 mV at ff_hot.
 - Load edges must be 1 us or slower. With 100 ns edges at tt the 5 mA step pulls VOUT down by 0.94 V and the release peaks at 1.41 V, and at ss with 85 C and 1.62 V by 1.04 V and at 1.54 V (`signoff sim benches/datasheet.toml loadstep_fast --corner tt` and `--corner ss_cold --at temp=85`, extracted amplifier, outside CI). The 50 pF cannot carry the step until the loop responds.
-- A wake-up into a 5 mA load took 1.87 us at ss_cold and 1.14 us at tt (`signoff sim signoff/ldo.toml wake --corner ss_cold --at iload=5m`, extracted amplifier, outside CI).
-- A 1 Ohm short on VOUT carries 9.5 to 12.7 mA and draws 12.5 to 16.7 mA from VIN at the three corners. At ss_cold the drive chain runs out before the current limit acts, so the knee there, 8.4 mA, is the drive chain's own (`signoff sim benches/datasheet.toml short` and `limit` at each corner, outside CI). Self-heating of the pass device is not modelled.
-- The ground current at 50 uA is 92 to 96 uA at fast or bcs crossings at 85 C (the note Crossings). The specification holds it at typical only.
+- A wake-up into a 5 mA load takes 1.85 us at ss_cold and 1.08 us at tt (`signoff sim signoff/ldo.toml wake -j 2 --samples 0 --corner ss_cold,tt --at iload=5m`, extracted amplifier, outside CI).
+- A 1 Ohm short on VOUT draws 12.7 to 14.0 mA from VIN at the three corners (short_current above holds the current in the short). The pass current peaks at 30 to 61 mA for a few tenths of a microsecond before the limit acts (the note Crossings). Self-heating of the pass device is not modelled.
+- The ground current at 50 uA is 84 to 86 uA at fast or bcs crossings at 85 C (the note Crossings). The specification holds it at typical only.
 
 Planted faults are patches in `tests/faults/` that `signoff run` applies to a copy of the project. Each must turn a passing check into a failing one:
 
@@ -98,7 +103,7 @@ The model bench (`model` in `signoff/ldo.toml`) fits every parameter of `model/l
 
 `make kit-rules` measures LU.b and the wide-line spacing rules (M1.e, M1.f, M2.e to M5.f and TM2.bR) on the flattened error amplifier with the project's own script rather than the kit's deck. It prints the violation count of each rule with the location of every violation, and it fails on any violation and on a file it cannot measure. With the GDS that `make layout` builds now, `make kit-rules` counts 0 for every rule and puts the farthest N+ Activ 10.8 um from a substrate tie. The amplifier has no TopMetal2, so TM2.bR finds nothing to measure.
 
-`make sim BENCH=wake CORNER=ss_cold` runs one bench at one corner, and `make blocks` runs the block testbenches in `benches/blocks` at tt with plain ngspice. `make crossings` runs the block and short system testbenches at the crossings in `benches/crossings.toml`. `make datasheet-runs` makes every run behind the datasheet curves in `build/datasheet`, two simulations at a time, and `make datasheet-plots` draws them into `doc/datasheet`. `make budget` runs the output error budget outside CI (`benches/budget/budget.toml`, two simulations at a time, about 9 minutes), and `scripts/budget.py` prints its table, which the note Output voltage error budget gives with the run behind every figure. A whole `.ci/run` took 17.5 minutes on 8 cores.
+`make sim BENCH=wake CORNER=ss_cold` runs one bench at one corner, and `make blocks` runs the block testbenches in `benches/blocks` at tt with plain ngspice. `make crossings` runs the block and short system testbenches at the crossings in `benches/crossings.toml`. `make datasheet-runs` makes every run behind the datasheet curves in `build/datasheet`, two simulations at a time, and `make datasheet-plots` draws them into `doc/datasheet`. `make budget` runs the output error budget outside CI (`benches/budget/budget.toml`, two simulations at a time, about 9 minutes), and `scripts/budget.py` prints its table, which the note Output voltage error budget gives with the run behind every figure. A whole `.ci/run` took 19.2 minutes on 8 cores.
 
 ## Layout of the repository
 

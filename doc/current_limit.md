@@ -25,7 +25,7 @@ The limit settles where its output matches the first stage's pull-down, with SEN
 
 ## Sizing
 
-- Light load. The ground current row at 50 uA had 2.1 uA to spare, so the block takes 1 uA for the IBIAS diode, 0.25 uA of tail, 0.06 uA for the hold and 0.17 uA in the replica at 50 uA load. The ground current at 50 uA rose from 77.9 to 79.5 uA at tt, which leaves 0.5 uA to the 80 uA limit.
+- Light load. The ground current row at 50 uA had 2.1 uA to spare, so the block takes 1 uA for the IBIAS diode, 0.25 uA of tail, 0.06 uA for the hold and 0.17 uA in the replica at 50 uA load. With the first drive chain the ground current at 50 uA rose from 77.9 to 79.5 uA at tt. The drive chain's second version brought it to 70.6 uA with the limit in place.
 - Loop. The limit loop runs from the replica through SENSE, the pair and the two mirrors into N1, then through the second stage and the gate mirror back to GATE. N1 is its dominant pole. The mirrors are small, so their poles stay far above the crossover.
 - Off below 5 mA. At 5 mA SENSE is 0.25 to 0.29 V, more than 0.3 V below VREF, and the output is a few nA. During the wake into 5 mA at ss_cold at most 2 nA reach N1.
 - N1 wire. The limit sits beside the amplifier, so N1 carries a 10 fF wire load. An estimate of 50 fF, for a limit placed at the pass device, added 3 mV of load-step undershoot at tt.

@@ -2,7 +2,7 @@
 
 Bostrel is a capacitor-less low-dropout regulator hard macro for IHP SG13G2. It takes 1.62 to 1.98 V and delivers 1.20 V for loads of 50 uA to 5 mA, with only 50 pF of cap_cmim on chip at the output. It wakes from EN in under 2 us and draws a few nA with EN low, so it suits the 1.2 V analog domain of a duty-cycled sensor chip that sleeps between readouts.
 
-The error amplifier is a PMOS-input folded cascode followed by a common-source PMOS stage, whose current an NMOS mirror delivers to the gate of an sg13_hv pass device. The compensation capacitor Cc is fed from VOUT through a flipped-voltage-follower (FVF) buffer into the first-stage output, so there is no right-half-plane zero and the pass-gate pole stays high. A standing current into the pass gate keeps the drive chain fast at light load, and an overshoot boost pulls the amplifier back when FB rises about 20 mV above VREF, after dropout and on a load release. A self-biased beta multiplier feeds every block, and a soft-start ramp enters the amplifier beside the reference.
+The error amplifier is a PMOS-input folded cascode followed by a common-source PMOS stage, whose current an NMOS mirror delivers to the gate of an sg13_hv pass device. The compensation capacitor Cc is fed from VOUT through a flipped-voltage-follower (FVF) buffer into the first-stage output, so there is no right-half-plane zero and the pass-gate pole stays high. The pass device mirrors two gate diodes, the second capped near 80 uA, so the drive chain spends little of a heavy load, and standing currents keep it fast at light load. A current limit in a replica of the pass device holds a shorted output near 12 mA, and an overshoot boost pulls the amplifier back when FB rises about 20 mV above VREF, after dropout and on a load release. A self-biased beta multiplier feeds every block, and a soft-start ramp enters the amplifier beside the reference.
 
 ## Block diagram
 
@@ -55,26 +55,29 @@ Every figure in the table below is from the last CI run, `signoff run signoff/ld
 
 | Parameter | Conditions | Limit | tt | ss_cold | ff_hot | Unit | Source | Status |
 |---|---|---|---|---|---|---|---|---|
-| Output voltage (function) | at each settled checkpoint of wake, load step and sleep | 1.164 to 1.236 | 1.1996 to 1.2001 | 1.1997 to 1.2001 | 1.1996 to 1.2002 | V | extracted | met |
-| Output accuracy (vout_accuracy) | mean and 3 sigma over 1.62 and 1.98 V, -40 and 85 C, 50 uA and 5 mA | 1.164 to 1.236 | 1.1834 to 1.2169 | 1.1828 to 1.2168 | 1.1835 to 1.2170 | V | extracted | met |
-| Wake time (wake_time) | EN edge to within 2 % of final, 1 mA | at most 2 | 0.93 | 1.56 | 0.61 | us | extracted | met |
-| Wake time at 1.98 V (wake_time_slow_cold_high_supply) | ss and -40 C at 1.98 V, 1 mA | at most 2 | | 1.23 | | us | extracted | met |
-| Wake peak (wake_peak) | after EN and after a VIN ramp, 1 mA | at most 1.32 | 1.224 | 1.218 | 1.274 | V | extracted | met |
-| Load undershoot (load_undershoot) | 50 uA to 5 mA in 1 us | at most 250 | 121 | 125 | 114 | mV | extracted | met |
-| Release peak (release_peak) | highest VOUT after 5 mA to 50 uA in 1 us, worst of 30 samples | at most 1.32 | 1.270 | 1.260 | 1.280 | V | extracted | met |
-| Phase margin (phase_margin) | worst of 7 loads from 50 uA to 5 mA and of breaks at VOUT and FB | at least 45 | 56.3 | 60.2 | 50.8 | deg | extracted | met |
-| Ground current (ground_current) | 50 uA load | at most 80 | 77.9 | | | uA | extracted | met |
-| Ground current at full load (ground_current_full_load, stretch) | 5 mA load | at most 1250 | 1681 | 1734 | 1656 | uA | extracted | missed, gates nothing |
-| Shutdown current (shutdown_current) | EN low, 85 C and 1.98 V | at most 200 | 4.9 | 2.2 | 13.3 | nA | extracted | met |
-| Supply rejection at 10 kHz (psrr_10k) | 5 mA | at least 40 | 43.4 | 40.8 | 45.5 | dB | extracted | met |
-| Supply rejection at 10 kHz, slow and hot (psrr_10k_slow_hot) | ss and 85 C at 1.62 V, 5 mA | at least 40 | | 29.1 | | dB | extracted | missed, pending |
-| Supply rejection at 1 MHz (psrr_1m, stretch) | 5 mA | at least 20 | 4.2 | 2.2 | 6.0 | dB | extracted | missed, gates nothing |
-| Supply dip peak (dip_peak) | VIN dips to 1.1 V for 4 us with EN high, 1 mA | at most 1.32 | 1.411 | 1.368 | 1.419 | V | extracted | missed, pending |
-| lv device stress (lv_stress) | highest terminal-pair voltage of any sg13_lv device, 1.98 V | at most 1.32 | 1.038 | 1.092 | 0.978 | V | extracted | met |
-| Bias start-up (bias_startup) | to 90 % of nominal after EN and after a VIN ramp | at most 1 | 0.013 | 0.154 | 0.010 | us | extracted | met |
-| Model agreement (model_undershoot) | load-step undershoot of the model, fitted at the corner, against the transistors | at most 20 | 10.6 | 5.6 | 12.8 | % | model against extracted | met |
+| Output voltage (function) | at each settled checkpoint of wake, load step and sleep | 1.164 to 1.236 | 1.1998 to 1.2001 | 1.1998 to 1.2000 | 1.1997 to 1.2001 | V | extracted | met |
+| Output accuracy (vout_accuracy) | mean and 3 sigma over 1.62 and 1.98 V, -40 and 85 C, 50 uA and 5 mA | 1.164 to 1.236 | 1.1862 to 1.2134 | 1.1862 to 1.2134 | 1.1862 to 1.2135 | V | extracted | met |
+| Wake time (wake_time) | EN edge to within 2 % of final, 1 mA | at most 2 | 0.95 | 1.66 | 0.64 | us | extracted | met |
+| Wake time at 1.98 V (wake_time_slow_cold_high_supply) | ss and -40 C at 1.98 V, 1 mA | at most 2 | | 1.33 | | us | extracted | met |
+| Wake peak (wake_peak) | after EN and after a VIN ramp, 1 mA | at most 1.32 | 1.222 | 1.222 | 1.268 | V | extracted | met |
+| Load undershoot (load_undershoot) | 50 uA to 5 mA in 1 us | at most 250 | 68 | 63 | 69 | mV | extracted | met |
+| Release peak (release_peak) | highest VOUT after 5 mA to 50 uA in 1 us, worst of 30 samples | at most 1.32 | 1.267 | 1.265 | 1.272 | V | extracted | met |
+| Phase margin (phase_margin) | worst of 7 loads from 50 uA to 5 mA and of breaks at VOUT and FB | at least 45 | 54.4 | 58.0 | 49.3 | deg | extracted | met |
+| Gain margin (gain_margin) | worst of the same loads and breaks | at least 10 | 13.0 | 13.0 | 12.8 | dB | extracted | met |
+| Ground current (ground_current) | 50 uA load | at most 80 | 70.6 | | | uA | extracted | met |
+| Ground current at full load (ground_current_full_load) | 5 mA load | at most 800 | 654 | 627 | 696 | uA | extracted | met |
+| Shutdown current (shutdown_current) | EN low, 85 C and 1.98 V | at most 200 | 5.0 | 2.4 | 13.3 | nA | extracted | met |
+| Supply rejection at 10 kHz (psrr_10k) | 5 mA | at least 40 | 43.9 | 41.6 | 45.9 | dB | extracted | met |
+| Supply rejection at 10 kHz, slow and hot (psrr_10k_slow_hot) | ss and 85 C at 1.62 V, 5 mA | at least 40 | | 40.9 | | dB | extracted | met |
+| Supply rejection at 1 MHz (psrr_1m, stretch) | 5 mA | at least 20 | 4.4 | 2.9 | 6.0 | dB | extracted | missed, gates nothing |
+| Supply dip peak (dip_peak) | VIN dips to 1.1 V for 4 us with EN high, 1 mA | at most 1.32 | 1.309 | 1.296 | 1.317 | V | extracted | met |
+| Current-limit knee (current_limit) | load at which VOUT has fallen 5 %, load ramped from 5 to 20 mA in 30 us | at least 7.5 | 10.35 | 10.41 | 10.65 | mA | extracted | met |
+| Current in a short (short_current) | VOUT to VSS through 1 Ohm, from 3 to 4 us after EN | at most 15 | 11.87 | 11.47 | 12.67 | mA | extracted | met |
+| lv device stress (lv_stress) | highest terminal-pair voltage of any sg13_lv device, 1.98 V | at most 1.32 | 1.057 | 1.185 | 0.979 | V | extracted | met |
+| Bias start-up (bias_startup) | to 90 % of nominal after EN and after a VIN ramp | at most 1 | 0.013 | 0.158 | 0.010 | us | extracted | met |
+| Model agreement (model_undershoot) | load-step undershoot of the model, fitted at the corner, against the transistors | at most 20 | 14.5 | 12.6 | 15.4 | % | model against extracted | met |
 
-The pending rows stand in the project's pending list with the three attempts made on each. The wake rows were taken at the corner's own supply, so ss_cold and ff_hot wake at 1.62 and 1.98 V.
+No row is pending. The wake rows were taken at the corner's own supply, so ss_cold and ff_hot wake at 1.62 and 1.98 V.
 
 ## Further figures
 
@@ -82,34 +85,34 @@ These figures come from the datasheet runs of `make datasheet-runs`, outside CI,
 
 | Figure | Conditions | tt | ss_cold | ff_hot | Unit |
 |---|---|---|---|---|---|
-| Dropout voltage | VIN less VOUT where VOUT is 2 % below its value at VIN = 1.62 V, 5 mA | 270 | 288 | 255 | mV |
-| VIN at dropout | same point | 1.444 | 1.462 | 1.429 | V |
-| VOUT at VIN = 1.62 V | 5 mA, VIN falling at 10 mV/us | 1.1983 | 1.1982 | 1.1984 | V |
-| Short-circuit input current | VOUT to VSS through 1 Ohm, from 2.8 to 3.8 us after EN | 15.6 | 12.5 | 16.7 | mA |
-| Current in the short | same | 11.8 | 9.5 | 12.7 | mA |
-| Current-limit knee | load at which VOUT has fallen 5 %, load ramped from 5 to 20 mA in 30 us | 10.3 | 8.4 | 10.6 | mA |
+| Dropout voltage | VIN less VOUT where VOUT is 2 % below its value at VIN = 1.62 V, 5 mA | 185 | 197 | 176 | mV |
+| VIN at dropout | same point | 1.360 | 1.371 | 1.351 | V |
+| VOUT at VIN = 1.62 V | 5 mA, VIN falling at 10 mV/us | 1.1986 | 1.1985 | 1.1987 | V |
+| Short-circuit input current | VOUT to VSS through 1 Ohm, from 3 to 4 us after EN | 13.1 | 12.7 | 14.0 | mA |
 | Output noise, 10 Hz to 100 kHz | 1 mA | 65.4 | 56.6 | 70.8 | uV rms |
 | Output noise density at 100 Hz | 1 mA | 1.94 | 1.66 | 2.11 | uV/sqrt(Hz) |
 | Output noise density at 10 kHz | 1 mA | 212 | 184 | 229 | nV/sqrt(Hz) |
-| Loop crossover, break at VOUT | 50 uA | 4.85 | 4.49 | 5.32 | MHz |
-| Loop crossover, break at VOUT | 5 mA | 36.0 | 28.5 | 43.0 | MHz |
-| Phase margin, break at VOUT | 5 mA | 71.8 | 78.8 | 63.8 | deg |
-| Gain margin, break at VOUT | 50 uA | 14.0 | 13.2 | 14.1 | dB |
-| Gain margin, break at VOUT | 5 mA | 10.0 | 14.7 | 7.1 | dB |
+| Loop crossover, break at VOUT | 50 uA | 6.13 | 6.06 | 6.37 | MHz |
+| Loop crossover, break at VOUT | 5 mA | 44.9 | 42.6 | 46.4 | MHz |
+| Phase margin, break at VOUT | 5 mA | 60.4 | 65.6 | 57.5 | deg |
+| Gain margin, break at VOUT | 50 uA | 18.1 | 18.3 | 17.4 | dB |
+| Gain margin, break at VOUT | 5 mA | 15.4 | 16.6 | 14.6 | dB |
+| Ground current at 5 mA | 5 mA load | 654 | 627 | 696 | uA |
+| Wake-up into 5 mA | EN edge to within 2 % of final | 1.08 | 1.85 | | us |
 
 The dropout bench (`benches/dropout.sp`) wakes the regulator at the corner's supply, moves VIN to 1.98 V and then lowers it to 1.2 V at 10 mV/us, so the output leaves regulation rather than recovering from dropout. The reference output at 1.62 V is read on the same ramp, and this cancels most of the small offset that the ramp itself causes. The figures are printed by `python3 scripts/measure.py dropout`.
 
-With the output shorted, FB falls to VSS and the drive chain turns fully on, until the current limit pulls N1 up at about 10 mA. At ss_cold the drive chain runs out first, at 9.5 mA. The drive chain draws about a third of the pass current on top, which is why the input current exceeds the current in the short. The short bench (`benches/short.sp`) prints `ishort_ma` and `short_ma` at each corner, and the limit bench (`benches/limit.sp`) prints `knee_ma`. Neither gates anything. The rows on them are not locked yet. The knee and short figures are from `signoff sim benches/datasheet.toml limit -j 2 --samples 0 --corner tt,ss_cold,ff_hot` and the short run below. It sits in `benches/datasheet.toml` with the other datasheet benches, because signoff runs only the benches that a row uses, so CI does not run it. Self-heating of the pass device is not modelled, so the figures hold only for a short that lasts microseconds.
+With the output shorted, FB falls to VSS and the drive chain turns fully on, until the current limit pulls N1 up at about 11 to 13 mA. The drive chain draws about a tenth of the pass current on top, so the input current exceeds the current in the short. The current in the short and the knee of the limit are rows of the CI run (short_current and current_limit in the table above), and the short bench's input current is printed beside them. The wake into 5 mA is from `signoff sim signoff/ldo.toml wake -j 2 --samples 0 --corner ss_cold,tt --at iload=5m`, outside CI. Self-heating of the pass device is not modelled, so the short-circuit figures hold only for a short that lasts microseconds.
 
-Ground current against load, from the ground runs below, in uA. These runs predate the current limit, which adds 1.5 uA at light load (79.5 uA at 50 uA and tt, `signoff sim signoff/ldo.toml iq --samples 0 --corner tt`).
+Ground current against load, from the ground runs below, in uA.
 
 | Load | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| 50 uA | 77.9 | 64.1 | 95.6 |
-| 200 uA | 125.8 | 114.4 | 141.8 |
-| 1 mA | 381.4 | 379.1 | 390.3 |
-| 2 mA | 702.8 | 711.3 | 703.9 |
-| 5 mA | 1681 | 1734 | 1656 |
+| 50 uA | 70.6 | 57.9 | 86.1 |
+| 200 uA | 107.8 | 93.3 | 124.9 |
+| 1 mA | 238.7 | 213.7 | 265.7 |
+| 2 mA | 354.5 | 322.9 | 390.8 |
+| 5 mA | 654 | 627 | 696 |
 
 ### Noise
 
@@ -129,7 +132,7 @@ Each plot is generated by `scripts/datasheet_plots.py` (`make datasheet-plots`) 
 
 VOUT after the EN edge at 1 mA. Generated by scripts/datasheet_plots.py from `signoff sim signoff/ldo.toml wake -j 2 --samples 0 --corner tt,ss_cold,ff_hot --out build/datasheet/wake`.
 
-The output stays at 0 V for 0.25 to 0.9 us after the edge and then rises with the soft-start ramp. The slow-cold corner is the slowest, at 1.56 us to within 2 %.
+The output stays at 0 V for 0.25 to 0.9 us after the edge and then rises with the soft-start ramp. The slow-cold corner is the slowest, at 1.66 us to within 2 %.
 
 ### Load step and release
 
@@ -137,7 +140,7 @@ The output stays at 0 V for 0.25 to 0.9 us after the edge and then rises with th
 
 VOUT for a load step from 50 uA to 5 mA and back, with 1 us edges. Generated by scripts/datasheet_plots.py from `signoff sim signoff/ldo.toml loadstep -j 2 --samples 0 --corner tt,ss_cold,ff_hot --out build/datasheet/loadstep`.
 
-The undershoot comes about 0.1 us into the rising edge. VOUT ripples during the release edge, and at ff_hot it dips to 1.175 V just after it. The peaks in the legend are those of the nominal runs, and the worst of 30 samples is in the table above.
+The undershoot comes about 0.1 us into the rising edge. VOUT rises smoothly through the release edge, with under 3 mV of ripple, to its peak at the end of the edge. The overshoot boost then pulls it back, at tt to 1.191 V 0.13 us later, and it is within 5 mV of its final value 0.1 to 0.2 us after the edge. The peaks in the legend are those of the nominal runs, and the worst of 30 samples is in the table above.
 
 ### Loop gain and phase
 
@@ -145,7 +148,7 @@ The undershoot comes about 0.1 us into the rising edge. VOUT ripples during the 
 
 Loop gain T with the break at VOUT at 50 uA and 5 mA, by Tian's method from the injected and returned signals in loop_vout_50u.txt and loop_vout_5m.txt. Generated by scripts/datasheet_plots.py from `signoff sim signoff/ldo.toml loop -j 2 --samples 0 --corner tt,ss_cold,ff_hot --out build/datasheet/loop`.
 
-The break at VOUT at 50 uA gives the worst phase margin of all loads and both breaks at every corner. The gain margin is -20 log10 |T| where the phase passes -180 deg (`gain_margin` in scripts/measure.py), and it is smallest at 5 mA and ff_hot, with 7.1 dB at about 80 MHz. The specification sets no gain margin, and no row holds it.
+The break at VOUT at 50 uA gives the worst phase margin of all loads and both breaks at every corner. The gain margin is -20 log10 |T| where the phase passes -180 deg (`gain_margin` in scripts/measure.py). It is smallest at 1 to 2 mA, between the loads plotted, and the project row gain_margin holds it to 10 dB at every load and break (12.6 dB at worst in the table above).
 
 ### Supply rejection
 
@@ -153,7 +156,7 @@ The break at VOUT at 50 uA gives the worst phase margin of all loads and both br
 
 Rejection 20 log10 |v(vin)/v(vout)| at 5 mA. Generated by scripts/datasheet_plots.py from `signoff sim benches/datasheet.toml rejection -j 2 --samples 0 --corner tt,ss_cold,ff_hot --out build/datasheet/psrr` and `signoff sim benches/datasheet.toml rejection -j 1 --samples 0 --corner ss_cold --at temp=85 --out build/datasheet/psrr_slow_hot`.
 
-The rejection falls at 20 dB a decade from the kHz range, crosses 0 dB near 2 MHz and lies between -3 and 0 dB from there to 30 MHz. The dashed curve is slow process at 85 C and 1.62 V, the case of the pending psrr_10k_slow_hot row, where the second stage runs short of headroom and the low-frequency rejection is only 30 dB. It reads -1.1 dB at 1 MHz, so ripple there is passed with a little gain. `rejection` is the psrr deck under a name of its own in `benches/datasheet.toml`, so that no row stops the runs.
+The rejection falls at 20 dB a decade from the kHz range, crosses 0 dB near 2 MHz and lies between -4 and +5 dB from there to 30 MHz, so ripple there is passed with up to 4 dB of gain. The dashed curve is slow process at 85 C and 1.62 V, the case of the psrr_10k_slow_hot row, which reads 56 dB at 1 kHz and 40.9 dB at 10 kHz. `rejection` is the psrr deck under a name of its own in `benches/datasheet.toml`, so that no row stops the runs.
 
 ### Ground current against load
 
@@ -161,7 +164,7 @@ The rejection falls at 20 dB a decade from the kHz range, crosses 0 dB near 2 MH
 
 Input current less load current, averaged from 6 to 8 us of each run, with EN rising at 0.2 us. Generated by scripts/datasheet_plots.py from `signoff sim benches/datasheet.toml ground -j 2 --samples 0 --corner tt,ss_cold,ff_hot --at iload=50u,200u,1m,2m,5m --out build/datasheet/ground`.
 
-`ground` is the iq deck under a name of its own, so that the ground current rows, which hold 50 uA and 5 mA alone, do not judge the loads in between. Above 1 mA the drive chain spends about a third of the load current.
+`ground` is the iq deck under a name of its own, so that the ground current rows, which hold 50 uA and 5 mA alone, do not judge the loads in between. At 5 mA the drive chain spends about an eighth of the load current, because the pass device's mirror ratio rises with the load.
 
 ### Output against input
 
@@ -169,7 +172,7 @@ Input current less load current, averaged from 6 to 8 us of each run, with EN ri
 
 VOUT against VIN at 5 mA, with VIN falling from 1.98 to 1.2 V at 10 mV/us. Generated by scripts/datasheet_plots.py from `signoff sim benches/datasheet.toml dropout -j 2 --samples 0 --corner tt,ss_cold,ff_hot --out build/datasheet/dropout`.
 
-On the ramp VOUT moves by less than 1.6 mV from 1.98 to 1.62 V. Below the dropout point VOUT does not track VIN less the pass device's drop, but falls below 0.5 V once VIN is below 1.33 V at tt (1.39 V at ss_cold, 1.27 V at ff_hot) and ends at 0.09 to 0.24 V at VIN = 1.2 V. In this range the bias and the FVF buffer are starved, as in the supply-dip case.
+On the ramp VOUT moves by less than 1.4 mV from 1.98 to 1.62 V. Below the dropout point VOUT does not track VIN less the pass device's drop. It falls below 0.5 V once VIN is below 1.24 V at tt (1.29 V at ss_cold) and ends at 0.14 to 0.54 V at VIN = 1.2 V (0.54 V at ff_hot). In this range the bias and the FVF buffer are starved, as in the supply-dip case.
 
 ### Short-circuit current
 
@@ -185,7 +188,7 @@ Output noise density at 1 mA with its integral over the shaded 10 Hz to 100 kHz 
 
 ## Behavioural model and duty-cycle record
 
-`model/ldo.va` is a Verilog-A model of the regulator with the same pins, for system simulations and for records too long for transistors. Its parameters are fitted at each corner from block runs on the extracted amplifier by the model bench, which `signoff run signoff/ldo.toml` runs at every corner. Its equations, the fit and the agreement are in the note Behavioural model. The model reads the load-step undershoot 6 to 13 % low, wakes later than the transistors because the wake boost is not modelled, and has no mismatch or noise.
+`model/ldo.va` is a Verilog-A model of the regulator with the same pins, for system simulations and for records too long for transistors. Its parameters are fitted at each corner from block runs on the extracted amplifier by the model bench, which `signoff run signoff/ldo.toml` runs at every corner. Its equations, the fit and the agreement are in the note Behavioural model. The model reads the load-step undershoot 13 to 15 % high, wakes later than the transistors because the wake boost is not modelled, and has no mismatch or noise.
 
 A sensor duty cycle of 100 us, run for 1 ms on the model, gives these figures:
 
@@ -209,16 +212,15 @@ The charge per cycle on the model is within 0.3 % of the transistors'. The aslee
 
 - VREF must be driven. A high-impedance VREF is pulled up by the input pair after EN, and VOUT runs towards VIN.
 - An EN-low pulse of any length restarts the soft start, so VOUT falls and ramps again.
-- A supply dip into dropout with EN high ends in an overshoot to 1.37 to 1.42 V when VIN returns (dip_peak above), which is pending.
+- A supply dip into dropout with EN high ends in an overshoot when VIN returns, to 1.296 to 1.317 V (dip_peak above), within 3 mV of its limit at ff_hot.
 - Load edges must be 1 us or slower. With 100 ns edges at tt the 5 mA step pulls VOUT down by 0.94 V and the release peaks at 1.41 V, and at ss with 85 C and 1.62 V by 1.04 V and at 1.54 V (`signoff sim benches/datasheet.toml loadstep_fast --corner tt` and `--corner ss_cold --at temp=85`, extracted amplifier, outside CI). The 50 pF cannot carry the step until the loop responds.
-- A wake-up into a 5 mA load took 1.87 us at ss_cold and 1.14 us at tt (`signoff sim signoff/ldo.toml wake --corner ss_cold --at iload=5m`, outside CI).
-- The ground current at 50 uA is 92 to 96 uA at fast or bcs crossings at 85 C, as the Crossings note gives it. The specification holds it at typical only.
-- Supply rejection at ss, 85 C and 1.62 V is 29.1 dB at 10 kHz, below the 40 dB of the other corners.
-- VOUT ripples by 23 to 35 mV peak to peak during a 1 us release edge from 5 mA, and is within 5 mV of its final value 0.1 to 0.2 us after the edge ends (the nominal loadstep runs of the curve above). The ripple comes while the overshoot boost acts. N1 must rise by about 0.57 V during the edge at tt, and with the model's fitted tail of 3.85 uA and vlin of 78 mV the pair alone would need about 27 mV of error at FB for that slew, above the boost's threshold of about 20 mV. The boost then carries the rest, and it turns on and off as the error crosses its threshold.
-- A 1 Ohm short carries 9.5 to 12.7 mA and draws 12.5 to 16.7 mA from VIN. The limit was not run with mismatch, and self-heating of the pass device is not modelled.
+- A wake-up into a 5 mA load takes 1.85 us at ss_cold and 1.08 us at tt (the further figures above).
+- The ground current at 50 uA is 84 to 86 uA at fast or bcs crossings at 85 C, as the Crossings note gives it. The specification holds it at typical only.
+- The 23 to 35 mV ripple that the first drive chain showed during a 1 us release edge, while the overshoot boost switched, is gone. The damped FVF buffer now carries N1 up through the edge, and the ripple is under 3 mV (the load-step curve above). The boost still acts after the edge.
+- A 1 Ohm short carries 11.5 to 12.7 mA and draws 12.7 to 14.0 mA from VIN. The pass current peaks at 30 to 61 mA for a few tenths of a microsecond before the limit acts (the note Crossings). The limit was not run with mismatch, and self-heating of the pass device is not modelled.
 
 ## Layout and area
 
 ![Error amplifier layout](error_amp_layout.png)
 
-The error amplifier, with Cc and the FVF buffer, is drawn by the Magic script `layout/error_amp.tcl` from the kit's generators. Its bounding box is 14,909 um2 (`error_amp.area_um2` in `signoff run signoff/error_amp.toml`, which passes its DRC, LVS and own row). The picture is made by `scripts/layout_png.py`. The enable, bias, soft-start, pass device, divider and 50 pF output capacitor are not drawn yet, so the area of the whole macro is not known.
+The error amplifier, with Cc and the FVF buffer, is drawn by the Magic script `layout/error_amp.tcl` from the kit's generators. Its bounding box is 16,201 um2 (`error_amp.area_um2` in `signoff run signoff/error_amp.toml`, which passes its DRC, LVS and own row). The picture is made by `scripts/layout_png.py`. The enable, bias, soft-start, pass device, divider and 50 pF output capacitor are not drawn yet, so the area of the whole macro is not known.

@@ -24,22 +24,22 @@ With the capped diode, a supply ramp with EN high overshot to 1.54 V at ss_cold,
 
 ## Results
 
-The error amplifier is the extracted layout and the other blocks are on the schematic. Figures are from `signoff run signoff/ldo.toml`, no mismatch unless stated. The first version's figures are from the CI run before this change.
+The error amplifier is the extracted layout and the other blocks are on the schematic. Figures are from `signoff run signoff/ldo.toml` as `.ci/run` calls it, no mismatch unless stated. The first version's figures are from the CI run before this change.
 
 | Figure | tt | ss_cold | ff_hot | First version |
 |---|---|---|---|---|
-| ground current at 5 mA (uA) | 653 | 627 | 696 | 1681, 1734, 1656 |
-| ground current at 50 uA (uA) | 70.2 | | | 77.9 at tt |
-| phase margin, worst of 7 loads and 2 breaks (deg) | 54.2 | 57.8 | 49.1 | 56.3, 60.2, 50.8 |
-| gain margin, worst of 7 loads and 2 breaks (dB) | 12.8 | 12.8 | 12.6 | 4.9 at ff_hot, 1 mA |
+| ground current at 5 mA (uA) | 654 | 627 | 696 | 1681, 1734, 1656 |
+| ground current at 50 uA (uA) | 70.6 | | | 77.9 at tt |
+| phase margin, worst of 7 loads and 2 breaks (deg) | 54.4 | 58.0 | 49.3 | 56.3, 60.2, 50.8 |
+| gain margin, worst of 7 loads and 2 breaks (dB) | 13.0 | 13.0 | 12.8 | 4.9 at ff_hot, 1 mA |
 | supply rejection at 10 kHz, 5 mA (dB) | 43.9 | 41.6 | 45.8 | 43.4, 40.8, 45.5 |
 | the same at ss, 85 C, 1.62 V (dB) | | 40.9 | | 29.1 |
-| load-step undershoot (mV) | 68.3 | 63.6 | 69.3 | 121, 125, 114 |
-| release peak, worst of 30 samples (V) | | | 1.270 | 1.280 |
-| wake time, 1 mA (us) | 0.95 | 1.66 | 0.63 | 0.93, 1.56, 0.61 |
+| load-step undershoot (mV) | 67.9 | 63.2 | 68.8 | 121, 125, 114 |
+| release peak, worst of 30 samples (V) | 1.267 | 1.265 | 1.272 | 1.270, 1.260, 1.280 |
+| wake time, 1 mA (us) | 0.95 | 1.66 | 0.64 | 0.93, 1.56, 0.61 |
 | dip peak, VIN to 1.1 V for 4 us (V) | 1.309 | 1.296 | 1.317 | 1.411, 1.368, 1.419 |
-| highest lv terminal pair at 1.98 V (V) | 1.066 | 1.184 | 0.979 | 1.038, 1.092, 0.978 |
+| highest lv terminal pair at 1.98 V (V) | 1.057 | 1.185 | 0.979 | 1.038, 1.092, 0.978 |
 
-The supply rejection figures at tt, ss_cold and ff_hot are from `signoff sim signoff/ldo.toml psrr` at the three corners after the nodeset was added to the bench (the note Loop bench operating point at tt). The release peak is the row's worst sample over the three corners.
+The dropout at 5 mA also improved, from 255 to 288 mV to 176 to 197 mV (the datasheet's further figures). We did not examine why.
 
-Two margins were spent. The phase margin at ff_hot and 50 uA fell by 1.7 deg, because the light-load standing current is smaller and xmdb sees a little source resistance from xmcap. The wake at ss_cold is 0.1 us slower, from the larger gate area on IBIAS (xmcap) and the hold's release. The highest lv terminal pair, the input pair's FB to TAIL early in the wake at ss_cold, rose by 92 mV. Every row holds with the figures above. The dip peak now meets its 1.32 V at every corner, but only by 3 mV at ff_hot, and the under-voltage lockout is meant to give it margin.
+Three margins were spent. The phase margin at ff_hot and 50 uA fell by 1.5 deg, because the light-load standing current is smaller and xmdb sees a little source resistance from xmcap. The wake at ss_cold is 0.1 us slower, from the larger gate area on IBIAS (xmcap) and the hold's release. The highest lv terminal pair, the input pair's FB to TAIL early in the wake at ss_cold, rose by 93 mV. Every row holds with the figures above. The dip peak now meets its 1.32 V at every corner, but only by 3 mV at ff_hot, and the under-voltage lockout is meant to give it margin.

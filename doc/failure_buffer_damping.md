@@ -10,7 +10,7 @@ The buffer is a two-node loop. The follower pole gm(xmf1)/C_X must lie well abov
 
 ## Fix
 
-The follower now carries more current than the shunt: 2 uA from xmfy plus half of the second-stage current through xmty, against 1 uA from xmfx, and the load-tracking copy into X (xmtx) was removed. xmf1 is in weak inversion, so its gm rises in proportion to the tracked current, while xmf2 in strong inversion sees it only as a square root. The buffer's phase at 63 MHz and 2 mA went from -30 to -18 deg, the gain margin on the extracted amplifier is 12.6 dB at worst, and X stays at 0.41 to 0.43 V at ss, 85 C, 1.62 V and 5 mA.
+The follower now carries more current than the shunt: 2 uA from xmfy plus half of the second-stage current through xmty, against 1 uA from xmfx, and the load-tracking copy into X (xmtx) was removed. xmf1 is in weak inversion, so its gm rises in proportion to the tracked current, while xmf2 in strong inversion sees it only as a square root. The buffer's phase at 63 MHz and 2 mA went from -30 to -18 deg, the gain margin on the extracted amplifier is 12.8 dB at worst, and X stays at 0.41 to 0.43 V at ss, 85 C, 1.62 V and 5 mA.
 
 ## Runs
 

@@ -10,7 +10,7 @@ Two changes of the circuit were missing from the model. The gate node's law has 
 
 ## Fix
 
-The gate node has a second diode of the same law, capped smoothly (`rb`, `icap`), and Cc is driven by VOUT less `xs ln(1 + isink / ix)`, fitted to X in the sweep of N1. The shift is referred to VOUT through the buffer's gain read at 1 MHz. The same tracking makes N1's own admittance smaller than c1 plus Cc, so c1 is taken from it with the model's own slope of the shift. A first version of that correction had the wrong sign and read c1 as -0.9 pF at ss_cold, which the bench refused. The model now reads the undershoot 7 to 15 % high.
+The gate node has a second diode of the same law, capped smoothly (`rb`, `icap`), and Cc is driven by VOUT less `xs ln(1 + isink / ix)`, fitted to X in the sweep of N1. The shift is referred to VOUT through the buffer's gain read at 1 MHz. The same tracking makes N1's own admittance smaller than c1 plus Cc, so c1 is taken from it with the model's own slope of the shift. A first version of that correction had the wrong sign and read c1 as -0.9 pF at ss_cold, which the bench refused. The model now reads the undershoot 13 to 15 % high in the CI run.
 
 `mirror_ratio` is now the pass current over both gate diodes at 5 mA. xmdb still adds a little above its cap, so the fitted ratio is 11.0 at tt, against 14 for xmdl alone. `make model-check` holds it to 11 within 12.5 %.
 

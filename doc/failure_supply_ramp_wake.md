@@ -10,10 +10,10 @@ With EN high the shutdown switches are open during the ramp, and the amplifier h
 
 ## Fix
 
-A bias-good detector holds N1 and Y at VIN, as in shutdown, until BN shows that the bias runs. xbgd pulls BG down against a 0.5 uA pull-up once BN rises, and the inverter releases xhn1 and xhy. X then starts at VSS and N1 at VIN, as after EN, and the ramp wake peaks at 1.24 V at ss_cold on the extracted amplifier.
+A bias-good detector holds N1 and Y at VIN, as in shutdown, until BN shows that the bias runs. xbgd pulls BG down against a 0.5 uA pull-up once BN rises, and the inverter releases xhn1 and xhy. X then starts at VSS and N1 at VIN, as after EN, and the ramp wake peaks at 1.22 V at ss_cold on the extracted amplifier.
 
-Three trials came first. Holding X at VSS alone let N1 stay low while VIN rose, so VOUT followed VIN (1.48 V). A strong N1 hold delayed the wake from EN to 1.74 us at ss_cold, because the wake boost could no longer pull N1 down before the bias ran. A pull-up gated by BN released late, at 1.71 us. The weak xhn1 (0.5 um by 16 um) lets the wake boost win after EN, and the wake from EN reads 1.64 us at ss_cold against 1.56 us for the first version.
+Three trials came first. Holding X at VSS alone let N1 stay low while VIN rose, so VOUT followed VIN (1.48 V). A strong N1 hold delayed the wake from EN to 1.74 us at ss_cold, because the wake boost could no longer pull N1 down before the bias ran. A pull-up gated by BN released late, at 1.71 us. The weak xhn1 (0.5 um by 16 um) lets the wake boost win after EN, and the wake from EN reads 1.66 us at ss_cold against 1.56 us for the first version.
 
 ## Runs
 
-`signoff sim signoff/ldo.toml wake` at the three corners on scratch copies of the cells, and a transient of the supply ramp with the inner nodes saved, outside CI and not kept. The 1.24 and 1.64 us figures are from the same command with the amplifier extracted.
+`signoff sim signoff/ldo.toml wake` at the three corners on scratch copies of the cells, and a transient of the supply ramp with the inner nodes saved, outside CI and not kept. The 1.22 V and 1.66 us figures are from `signoff run signoff/ldo.toml` as `.ci/run` calls it.

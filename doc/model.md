@@ -60,18 +60,18 @@ Figures from `signoff run signoff/ldo.toml` as `.ci/run` calls it, extracted err
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| undershoot_error_pct (limit 20 %) | 14.1 | 12.3 | 15.2 |
-| undershoot, transistors (mV) | 68.3 | 63.6 | 69.3 |
-| undershoot, model (mV) | 77.9 | 71.4 | 79.8 |
+| undershoot_error_pct (limit 20 %) | 14.5 | 12.6 | 15.4 |
+| undershoot, transistors (mV) | 67.9 | 63.2 | 68.8 |
+| undershoot, model (mV) | 77.7 | 71.2 | 79.4 |
 | N1 swing, transistors (mV) | 379 | 346 | 410 |
 | N1 swing, model (mV) | 369 | 335 | 401 |
 | itail (uA) | 3.85 | 2.58 | 5.42 |
 | vlin (mV) | 77.5 | 54.5 | 101.5 |
 | cc (pF) | 1.67 | 1.94 | 1.46 |
-| c1 (pF) | 0.93 | 0.83 | 0.99 |
+| c1 (pF) | 0.92 | 0.82 | 0.98 |
 | cg (pF) | 2.26 | 2.35 | 2.21 |
 | xs (mV) | 24.7 | 19.1 | 29.6 |
-| is2 (uA), vt2 (V) | 3.14, 0.612 | 3.73, 0.743 | 0.014, 0.483 |
+| is2 (uA), vt2 (V) | 3.14, 0.612 | 3.73, 0.743 | 0.013, 0.483 |
 | isp (mA), vtp (V), bp | 0.078, 0.549, 2.20 | 0.059, 0.684, 2.15 | 0.106, 0.421, 2.20 |
 | mirror_ratio | 10.98 | 11.25 | 10.48 |
 | rms error of the sink and pass fits (%) | 0.84, 0.17 | 0.79, 0.39 | 0.78, 0.13 |
@@ -80,7 +80,7 @@ The tanh bends within the undershoot. At ss_cold the trough error at FB is about
 
 ## Limits
 
-- The model reads the undershoot 12 to 15 % high at every corner. It leaves out the N2 mirror pole and treats the FVF buffer as a follower whose transfer is the measured Miller capacitance, shifted by the fitted log law of the second stage's current. With the first drive chain it read 6 to 13 % low (the note Model after the drive chain's second version).
+- The model reads the undershoot 13 to 15 % high at every corner. It leaves out the N2 mirror pole and treats the FVF buffer as a follower whose transfer is the measured Miller capacitance, shifted by the fitted log law of the second stage's current. With the first drive chain it read 6 to 13 % low (the note Model after the drive chain's second version).
 - ix fits at under 0.1 uA, far below the sink currents of the fit, so the shift is in effect a pure logarithm of the sink current over the fitted range.
 - The wake boost (xmk1 to xmk3) is not modelled, so N1 falls from VIN on the tail current alone and the model wakes later than the transistors (1.07 against 0.74 us in the duty-cycle record at tt).
 - The pass device's triode region comes from the EKV reverse term with the fitted slope, and was not fitted at low drain voltage, so dropout figures should come from the transistors.
