@@ -166,6 +166,27 @@ def fit_ekv(voltage, current):
     return scale, threshold, slope, error
 
 
+def _line_search(cost, grid, polish):
+    """The lowest cost over a grid of one variable, narrowed by a golden section between the best
+    point's neighbours. cost returns (error, payload). Returns (error, point, payload)."""
+    values = [cost(point) for point in grid]
+    index = min(range(len(grid)), key=lambda item: values[item][0])
+    best = (values[index][0], grid[index], values[index][1])
+    low, high = grid[max(index - 1, 0)], grid[min(index + 1, len(grid) - 1)]
+    golden = (math.sqrt(5) - 1) / 2
+    for _ in range(polish):
+        left, right = high - golden * (high - low), low + golden * (high - low)
+        value_left, value_right = cost(left), cost(right)
+        for point, value in ((left, value_left), (right, value_right)):
+            if value[0] < best[0]:
+                best = (value[0], point, value[1])
+        if value_left[0] < value_right[0]:
+            high = right
+        else:
+            low = left
+    return best
+
+
 def capped(current, cap):
     """Smooth minimum of a current and its cap, as the model's second gate diode."""
     ratio = np.asarray(current, dtype=float) / cap
@@ -198,24 +219,8 @@ def fit_capped_diode(voltage, current, knees=40, polish=20):
         if not np.all(shape > 0):
             return (np.inf, None)
         grid = np.log(np.geomspace(shape.min(), shape.max(), knees))
-        values = [at_knee(shape, math.exp(point)) for point in grid]
-        index = min(range(knees), key=lambda item: values[item][0])
-        if not np.isfinite(values[index][0]):
-            return (np.inf, None)
-        low, high = grid[max(index - 1, 0)], grid[min(index + 1, knees - 1)]
-        best = values[index]
-        golden = (math.sqrt(5) - 1) / 2
-        for _ in range(polish):
-            left, right = high - golden * (high - low), low + golden * (high - low)
-            value_left, value_right = at_knee(shape, math.exp(left)), at_knee(shape, math.exp(right))
-            for value in (value_left, value_right):
-                if value[0] < best[0]:
-                    best = value
-            if value_left[0] < value_right[0]:
-                high = right
-            else:
-                low = left
-        return best
+        error, _, payload = _line_search(lambda point: at_knee(shape, math.exp(point)), grid, polish)
+        return (error, payload) if np.isfinite(error) else (np.inf, None)
 
     span = float(voltage.max() - voltage.min())
     error, threshold, slope, (scale, second, constant, knee) = _refine(
@@ -242,22 +247,7 @@ def fit_buffer_shift(isink, x, points=200, polish=30):
         return float(np.sqrt(np.mean((basis @ coefficients - x) ** 2))), float(coefficients[1])
 
     grid = np.log(np.geomspace(top * 1e-4, top * 1e2, points))
-    values = [at_knee(point) for point in grid]
-    index = min(range(points), key=lambda item: values[item][0])
-    low, high = grid[max(index - 1, 0)], grid[min(index + 1, points - 1)]
-    best = (values[index][0], grid[index], values[index][1])
-    golden = (math.sqrt(5) - 1) / 2
-    for _ in range(polish):
-        left, right = high - golden * (high - low), low + golden * (high - low)
-        value_left, value_right = at_knee(left), at_knee(right)
-        for point, value in ((left, value_left), (right, value_right)):
-            if value[0] < best[0]:
-                best = (value[0], point, value[1])
-        if value_left[0] < value_right[0]:
-            high = right
-        else:
-            low = left
-    rms, log_knee, shift = best
+    rms, log_knee, shift = _line_search(at_knee, grid, polish)
     if shift < 0:
         raise ModelError("buffer shift fit: the buffer output rises with the sink current")
     return shift, math.exp(log_knee), rms
