@@ -43,3 +43,7 @@ The error amplifier is the extracted layout and the other blocks are on the sche
 The dropout at 5 mA also improved, from 255 to 288 mV to 176 to 197 mV (the datasheet's further figures). We did not examine why.
 
 Three margins were spent. The phase margin at ff_hot and 50 uA fell by 1.5 deg, because the light-load standing current is smaller and xmdb sees a little source resistance from xmcap. The wake at ss_cold is 0.1 us slower, from the larger gate area on IBIAS (xmcap) and the hold's release. The highest lv terminal pair, the input pair's FB to TAIL early in the wake at ss_cold, rose by 93 mV. Every row holds with the figures above. The dip peak now meets its 1.32 V at every corner, but only by 3 mV at ff_hot, and the under-voltage lockout is meant to give it margin.
+
+## Against the plan's budgets
+
+The plan gave the second version budgets beyond the rows. Met: the ground current at 5 mA (at most 800 uA at every corner), N1 at least 0.45 V at ss, 85 C, 1.62 V and 5 mA (0.47 V on the schematic), 40 dB of supply rejection at that crossing, 10 dB of gain margin, and the current limit's knee and short. Missed: the ground current at 50 uA is 70.6 uA against a 70 uA budget, the rejection at 10 kHz is 41.6 dB at ss_cold against 42 dB, and the extracted phase margin is 49.3 deg at ff_hot against 50 deg. The 500 uA goal at 5 mA was not reached (627 to 696 uA). The gate pole was not measured on its own at each load, so its budget of three times the crossover is covered only through the phase and gain margins.
