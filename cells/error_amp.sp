@@ -28,10 +28,10 @@ xmns N2 BN VSS VSS sg13_hv_nmos w=8u l=2u ng=2 as=2.04p ad=1.52p ps=13.4u pd=8.7
 * GATE DIODE
 * The pass device mirrors xmdl (N = 14) and, up to the current that xmcap allows, xmdb as well.
 * At light load both conduct and N is 3.2, which keeps the gate pole high. Once xmdb reaches
-* about 80 uA it adds little more, so the ground current at 5 mA is set mostly by xmdl.
+* about 90 uA it adds little more, so the ground current at 5 mA is set mostly by xmdl.
 xmdl GATE GATE VIN VIN sg13_hv_pmos w=64u l=0.45u ng=4 as=15.04p ad=12.16p ps=81.36u pd=64.76u  ; N = 14, sets the ground current at full load
 xmdb GATE GATE NB VIN sg13_hv_pmos w=217u l=0.45u ng=14 as=38.75p ad=42.8p ps=254.3u pd=260.3u  ; with xmdl, N = 3.2 at light load
-xmcap NB IBIAS VIN VIN sg13_hv_pmos w=65u l=0.5u ng=5 as=13.78p ad=14.82p ps=74.04u pd=80.06u    ; caps xmdb near 80 uA at tt; wide, so it adds little resistance below that
+xmcap NB IBIAS VIN VIN sg13_hv_pmos w=65u l=0.5u ng=5 as=13.78p ad=14.82p ps=74.04u pd=80.06u    ; holds xmdb to about 90 uA at 5 mA and tt (66 to 121 uA over corners); wide, so it adds little resistance below that
 xmpu GATE IBIAS VIN VIN sg13_hv_pmos w=5.5u l=0.5u as=1.87p ad=1.87p ps=12.0u pd=12.0u          ; about 8 uA that xmno must sink, for drive-chain gm at light load; short, because gate area on IBIAS slows the wake
 
 * FVF BUFFER

@@ -356,7 +356,7 @@ The review of the specification as built, and the third round on the revised pla
    * - K1
      - The drive chain spent 1.66 to 1.73 mA at 5 mA, a third of the load, and 77.9 of the 80 uA at 50 uA and tt.
      - major
-     - A second gate diode, capped near 80 uA, lets the mirror ratio rise from 3.2 at light load to near 14 at full load (the note Drive chain, second version). 0.63 to 0.70 mA at 5 mA, 70.6 uA at 50 uA.
+     - A second gate diode, capped near 90 uA, lets the mirror ratio rise from 3.2 at light load to near 14 at full load (the note Drive chain, second version). 0.63 to 0.70 mA at 5 mA, 70.6 uA at 50 uA.
      - ground_current_full_load (at most 800 uA, every corner) and ground_current, CI run
    * - H1
      - A higher mirror ratio alone lowers the gate pole at every load, and N near 14 leaves about 4 dB of gain margin.

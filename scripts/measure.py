@@ -580,7 +580,7 @@ SHORT_WINDOW = (3e-6, 4e-6)     # EN rises at 0.2 us, see benches/short.sp
 SHORT_DRIFT = 0.02          # largest change of the input current between the halves of the window
 SHORT_RIPPLE = 0.05         # largest peak-to-peak current in the short, as a fraction of its average
 SHORT_VOUT = 0.5            # a short that leaves VOUT above this is no short
-SHORT_SHARE = 0.5           # the drive chain draws about a third of the pass current on top
+SHORT_SHARE = 0.5           # the drive chain draws about a tenth of the pass current on top
 
 
 def bench_short(folder):

@@ -4,7 +4,7 @@ import math
 import sys
 from pathlib import Path
 
-DESIGN_MIRROR_RATIO = 11.0     # pass device 900 um over the 64 um gate diode and the capped 186 um one, at 5 mA
+DESIGN_MIRROR_RATIO = 11.0     # pass device 900 um over the 64 um gate diode and the capped 217 um one, at 5 mA
 TOLERANCE = 0.125
 
 

@@ -2,7 +2,7 @@
 
 Bostrel is a capacitor-less low-dropout regulator hard macro for IHP SG13G2. It takes 1.62 to 1.98 V, delivers 1.20 V for 50 uA to 5 mA with only 50 pF on chip, wakes from enable in under 2 us and draws a few nA in shutdown. It is meant for the 1.2 V analog domain of a duty-cycled sensor chip that sleeps between readouts.
 
-The error amplifier is a PMOS-input folded cascode followed by a common-source PMOS whose current an NMOS mirror delivers to the gate of an sg13_hv pass device. A small cap_cmim capacitor Cc is fed from VOUT through a flipped-voltage-follower (FVF) buffer into the first-stage output N1, with no nulling resistor. The buffer removes the right-half-plane zero, and because Cc touches neither the pass gate nor the output, the pass-gate pole stays high. The pass device mirrors two gate diodes, the second capped near 80 uA, so the mirror ratio rises from 3.2 at light load to near 14 at full load and the drive chain spends about 0.65 mA at 5 mA. Standing currents into the pass gate and out of the mirror input keep the drive chain fast at light load, and an overshoot boost pulls N1 towards VIN when FB rises more than about 20 mV above VREF, which unwinds the amplifier after dropout and on a load release. A current limit senses the pass current in a small replica of the pass device and pulls N1 towards VIN above about 10 mA, so a 1 Ohm short carries about 12 mA. A self-biased beta-multiplier feeds every block, and a soft-start ramp charged by the bias current enters the amplifier beside the reference.
+The error amplifier is a PMOS-input folded cascode followed by a common-source PMOS whose current an NMOS mirror delivers to the gate of an sg13_hv pass device. A small cap_cmim capacitor Cc is fed from VOUT through a flipped-voltage-follower (FVF) buffer into the first-stage output N1, with no nulling resistor. The buffer removes the right-half-plane zero, and because Cc touches neither the pass gate nor the output, the pass-gate pole stays high. The pass device mirrors two gate diodes, the second capped near 90 uA, so the mirror ratio rises from 3.2 at light load to near 14 at full load and the drive chain spends about 0.65 mA at 5 mA. Standing currents into the pass gate and out of the mirror input keep the drive chain fast at light load, and an overshoot boost pulls N1 towards VIN when FB rises more than about 20 mV above VREF, which unwinds the amplifier after dropout and on a load release. A current limit senses the pass current in a small replica of the pass device and pulls N1 towards VIN above about 10 mA, so a 1 Ohm short carries about 12 mA. A self-biased beta-multiplier feeds every block, and a soft-start ramp charged by the bias current enters the amplifier beside the reference.
 
 ```
              VIN ──────────────┬──────────────────────────────┐

@@ -2,7 +2,7 @@
 
 Bostrel is a capacitor-less low-dropout regulator hard macro for IHP SG13G2. It takes 1.62 to 1.98 V and delivers 1.20 V for loads of 50 uA to 5 mA, with only 50 pF of cap_cmim on chip at the output. It wakes from EN in under 2 us and draws a few nA with EN low, so it suits the 1.2 V analog domain of a duty-cycled sensor chip that sleeps between readouts.
 
-The error amplifier is a PMOS-input folded cascode followed by a common-source PMOS stage, whose current an NMOS mirror delivers to the gate of an sg13_hv pass device. The compensation capacitor Cc is fed from VOUT through a flipped-voltage-follower (FVF) buffer into the first-stage output, so there is no right-half-plane zero and the pass-gate pole stays high. The pass device mirrors two gate diodes, the second capped near 80 uA, so the drive chain spends little of a heavy load, and standing currents keep it fast at light load. A current limit in a replica of the pass device holds a shorted output near 12 mA, and an overshoot boost pulls the amplifier back when FB rises about 20 mV above VREF, after dropout and on a load release. A self-biased beta multiplier feeds every block, and a soft-start ramp enters the amplifier beside the reference.
+The error amplifier is a PMOS-input folded cascode followed by a common-source PMOS stage, whose current an NMOS mirror delivers to the gate of an sg13_hv pass device. The compensation capacitor Cc is fed from VOUT through a flipped-voltage-follower (FVF) buffer into the first-stage output, so there is no right-half-plane zero and the pass-gate pole stays high. The pass device mirrors two gate diodes, the second capped near 90 uA, so the drive chain spends little of a heavy load, and standing currents keep it fast at light load. A current limit in a replica of the pass device holds a shorted output near 12 mA, and an overshoot boost pulls the amplifier back when FB rises about 20 mV above VREF, after dropout and on a load release. A self-biased beta multiplier feeds every block, and a soft-start ramp enters the amplifier beside the reference.
 
 ## Block diagram
 

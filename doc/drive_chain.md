@@ -4,7 +4,7 @@ The drive chain carries the error amplifier's output from N1 to the pass gate: t
 
 ## Gate diodes
 
-The gate node has two diodes of the pass device's length. xmdl (64 um) always conducts, and xmdb (217 um) conducts beside it through xmcap, a PMOS current source on IBIAS that caps it near 80 uA at tt. At light load both conduct and the pass device mirrors their sum with N = 3.2, so the gate pole stays where the first version had it. Above about 1 mA xmdb stays near its cap, the pass device mirrors xmdl with N near 14 for every increment, and the ground current at 5 mA falls to 0.63 to 0.70 mA. xmcap still lets xmdb add a little above its cap, so the pass current over both diodes' current is 11 at 5 mA and tt.
+The gate node has two diodes of the pass device's length. xmdl (64 um) always conducts, and xmdb (217 um) conducts beside it through xmcap, a PMOS current source on IBIAS that holds it to about 90 uA at 5 mA and tt (66 to 121 uA over corners). At light load both conduct and the pass device mirrors their sum with N = 3.2, so the gate pole stays where the first version had it. Above about 1 mA xmdb stays near its cap, the pass device mirrors xmdl with N near 14 for every increment, and the ground current at 5 mA falls to 0.63 to 0.70 mA. xmcap still lets xmdb add a little above its cap, so the pass current over both diodes' current is 11 at 5 mA and tt.
 
 A higher N alone does not work (the note Mirror ratio raised alone). It lowers the gate conductance at every load, and at light load the gate pole falls below twice the crossover. The capped diode lets N rise only where the gate conductance, set by xmdl at several hundred uA, can afford it.
 

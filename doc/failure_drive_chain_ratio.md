@@ -16,7 +16,7 @@ Both ends of the load range suffer. At 50 uA the diode carries only I_pass / N, 
 
 ## Fix
 
-The ratio now rises with the load. A second gate diode, xmdb, conducts beside xmdl until its source device xmcap reaches about 80 uA, so N is 3.2 at light load and rises towards 14 at full load, where xmdl alone carries the increments. xmcs was narrowed from 60 to 40 um, which keeps its gm per unit current near the first version's at 5 mA, so the inner crossover stays near 45 MHz. A source resistor on xmcs gave the same margins on the schematic (1 kOhm rppd, 12.1 dB), but the narrower device needs no resistor in the drawn cell and gave the same supply rejection at ss, 85 C and 1.62 V.
+The ratio now rises with the load. A second gate diode, xmdb, conducts beside xmdl until its source device xmcap reaches about 90 uA, so N is 3.2 at light load and rises towards 14 at full load, where xmdl alone carries the increments. xmcs was narrowed from 60 to 40 um, which keeps its gm per unit current near the first version's at 5 mA, so the inner crossover stays near 45 MHz. A source resistor on xmcs gave the same margins on the schematic (1 kOhm rppd, 12.1 dB), but the narrower device needs no resistor in the drawn cell and gave the same supply rejection at ss, 85 C and 1.62 V.
 
 ## Runs
 

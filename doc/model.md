@@ -52,7 +52,7 @@ Every parameter comes from block runs at the corner, made by `scripts/model_benc
 | iq, ratio, rdiv | the operating point with N1 at VIN | |
 | ioff, goff | the shutdown point, and again with N1 50 mV below VIN | |
 
-The fits minimise the relative error on a narrowing grid of the threshold and slope, which a simplex then polishes, with the scale in closed form. The power of the pass law is searched from 1.5 to 3. It comes out at 2.15 to 2.2, and it brings the pass law from 1 % to under 0.4 % rms, which matters because the undershoot integrates the difference between the load and the pass current. The gate node's fit adds a scan of the knee of the capped diode, with the two diodes' scales and the standing current by least squares at each knee. The cap of xmdb is soft, so the fitted rb and icap follow the measured gate current rather than the drawn 217 over 64 um and 80 uA. The bench also prints `mirror_ratio`, the fitted pass current over both gate diodes' current at 5 mA, which is 11 for the drawn cells at tt. `make model-check` holds it to 11 within 12.5 % at tt, and a planted fault that halves the pass device must fail there (it reads 5.9). The bench then runs `benches/loadstep.sp` twice, once on the transistors and once with the model in place of `xdut`, and prints the absolute relative error of the undershoot, both undershoots, the swing of N1 in both and the main parameters.
+The fits minimise the relative error on a narrowing grid of the threshold and slope, which a simplex then polishes, with the scale in closed form. The power of the pass law is searched from 1.5 to 3. It comes out at 2.15 to 2.2, and it brings the pass law from 1 % to under 0.4 % rms, which matters because the undershoot integrates the difference between the load and the pass current. The gate node's fit adds a scan of the knee of the capped diode, with the two diodes' scales and the standing current by least squares at each knee. The cap of xmdb is soft, so the fitted rb and icap follow the measured gate current rather than the drawn 217 over 64 um and about 90 uA. The bench also prints `mirror_ratio`, the fitted pass current over both gate diodes' current at 5 mA, which is 11 for the drawn cells at tt. `make model-check` holds it to 11 within 12.5 % at tt, and a planted fault that halves the pass device must fail there (it reads 5.9). The bench then runs `benches/loadstep.sp` twice, once on the transistors and once with the model in place of `xdut`, and prints the absolute relative error of the undershoot, both undershoots, the swing of N1 in both and the main parameters.
 
 ## Agreement
 
