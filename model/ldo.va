@@ -51,6 +51,11 @@ module ldo(VIN, VSS, EN, VREF, VOUT);
     parameter real lambda = 0.1;
     parameter real vds_fit = 0.6;                   // VIN to VOUT where the pass device was fitted
 
+    // CURRENT LIMIT, the replica's sense voltage against VREF
+    parameter real ilim = 0 from [0:inf);           // current into N1 with the comparator fully tipped
+    parameter real rlim = 50 from (0:inf);          // sense voltage per unit pass current, the sense resistor over the replica ratio
+    parameter real slim = 0.04 from (0:inf);        // comparator width
+
     // OUTPUT, SUPPLY AND SOFT START
     parameter real rdiv = 120e3 from (0:inf);
     parameter real cout = 1e-12 from [0:inf);
@@ -60,7 +65,7 @@ module ldo(VIN, VSS, EN, VREF, VOUT);
     parameter real ramp_top = 1.05;
     parameter real goff = 1e-4 from (0:inf);        // shutdown switches
 
-    real on, tipped, vfb, vref_eff, error, iin, iboosted, vsg2, isink, vsg, vdg, idiode, iup, ipass, nslope;
+    real on, tipped, vfb, vref_eff, error, iin, iboosted, vsg2, isink, vsg, vdg, idiode, iup, ipass, nslope, ilimit;
 
     analog function real ekv;
         input vov, slope, exponent;
@@ -84,6 +89,18 @@ module ldo(VIN, VSS, EN, VREF, VOUT);
         isink = on * is2 * ekv(vsg2 - vt2, vs2, 2);
         I(gate, VSS) <+ isink;
 
+        // PASS DEVICE
+        vsg = V(VIN, gate);
+        nslope = vsp / (2 * $vt);
+        vdg = vsg - nslope * V(VIN, VOUT);
+        ipass = isp * (ekv(vsg - vtp, vsp, bp) - ekv(vdg - vtp, vsp, bp)) * (1 + lambda * (V(VIN, VOUT) - vds_fit));
+        I(VIN, VOUT) <+ ipass;
+
+        // CURRENT LIMIT
+        // The drain hold keeps the replica at the pass device's drain voltage, so SENSE follows the pass current.
+        ilimit = ilim * 0.5 * (1 + tanh((rlim * ipass - V(VREF, VSS)) / slim));
+        I(VIN, n1) <+ on * ilimit;
+
         // N1
         iin = itail * tanh(error / vlin) - gout1 * (V(n1, VSS) - vn1_fit);
         tipped = 0.5 * (1 + tanh(error / sboost)) - fboost;
@@ -94,16 +111,9 @@ module ldo(VIN, VSS, EN, VREF, VOUT);
         I(n1, VSS) <+ cc * ddt(V(n1, VSS) - V(VOUT, VSS) + xs * ln(1 + isink / ix));
 
         // GATE NODE
-        vsg = V(VIN, gate);
         idiode = isd * ekv(vsg - vtd, vsd, 2);
         iup = idiode + rb * idiode / pow(1 + pow(rb * idiode / icap, 4), 0.25) + on * ipu;
         I(VIN, gate) <+ iup + (1 - on) * goff * vsg + cg * ddt(vsg);
-
-        // PASS DEVICE
-        nslope = vsp / (2 * $vt);
-        vdg = vsg - nslope * V(VIN, VOUT);
-        ipass = isp * (ekv(vsg - vtp, vsp, bp) - ekv(vdg - vtp, vsp, bp)) * (1 + lambda * (V(VIN, VOUT) - vds_fit));
-        I(VIN, VOUT) <+ ipass;
 
         // OUTPUT AND SUPPLY
         I(VOUT, VSS) <+ V(VOUT, VSS) / rdiv + cout * ddt(V(VOUT, VSS));

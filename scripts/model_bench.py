@@ -2,6 +2,7 @@
 
 import math
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -13,10 +14,13 @@ import measure  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 LOADSTEP_DECK = ROOT / "benches" / "loadstep.sp"
+SHORT_DECK = ROOT / "benches" / "short.sp"
+MODEL_SOURCE = ROOT / "model" / "ldo.va"
 TOP_CELLS = ROOT / "cells" / "ldo.sp"
 MODEL_NAME = "ldo_fit"
 
 VOUT_NOMINAL = 1.2
+REFERENCE = 0.6                # VREF of the block decks
 LIGHT_LOAD = 50e-6
 HEAVY_LOAD = 5e-3
 FIT_MARGIN = (0.5, 1.5)        # the drive chain is fitted from half its lightest to 1.5 times its heaviest current
@@ -33,6 +37,8 @@ GATE_SWEEP_HEADROOM = 0.15
 SINK_SWEEP_START = 0.1         # N1 is swept from here to VIN
 PAIR_SWEEP = (0.4, 0.8)
 PAIR_SWEEP_STEP = 0.002
+LIMIT_FIT_MAX = 4.0            # the current limit is fitted up to this many times the heaviest load
+LIMIT_LEAST = 0.1e-6           # a limit whose output stays below this never acts, far under the first stage's tail
 RAMP_RUN = 6e-6
 SIMULATION_TIMEOUT = 1800
 FAILURE_SIGNS = ("error", "aborted", "timestep too small", "singular matrix", "too many iterations", "no convergence")
@@ -135,8 +141,14 @@ def _log_scale(shape, current):
 
 
 def _linear_scale(shape, current):
-    """The least-squares scale of a shape to current, with the rms error left."""
-    scale = float(shape @ current / (shape @ shape))
+    """The least-squares scale of a shape to current, with the rms error left.
+
+    A shape that is zero everywhere, far from its threshold, gives an infinite error.
+    """
+    norm = float(shape @ shape)
+    if not norm > 0:
+        return (np.inf, None)
+    scale = float(shape @ current) / norm
     return float(np.sqrt(np.mean((scale * shape - current) ** 2))), scale
 
 
@@ -287,6 +299,26 @@ def fit_boost(error, current):
     return max(height, 0.0), width, threshold
 
 
+def limit_law(ipass, height, threshold, width):
+    """Current of the limit into N1, a tanh of the replica's sense voltage against VREF."""
+    return height * 0.5 * (1 + np.tanh((np.asarray(ipass, dtype=float) - threshold) / width))
+
+
+def fit_limit(ipass, current, heavy):
+    """Fit the current limit's output against the pass current. Returns (height, threshold, width, rms / height)."""
+    ipass, current = _checked(ipass, current, "current limit fit")
+    if current.max() < LIMIT_LEAST:
+        raise ModelError(f"current limit fit: the limit puts no current into N1, at most {current.max() * 1e6:.3g} uA")
+
+    def cost(threshold, width):
+        return _linear_scale(limit_law(ipass, 1.0, threshold, width), current)
+
+    rms, threshold, width, height = _refine(cost, [(0.2 * heavy, LIMIT_FIT_MAX * heavy), (0.01 * heavy, heavy)])
+    if height <= 0:
+        raise ModelError("current limit fit: the output falls as the pass current rises")
+    return height, threshold, width, rms / height
+
+
 def fit_pass(vsg, current, vsd, thermal):
     """Fit the pass device's EKV law at one drain voltage, with its power.
 
@@ -334,12 +366,12 @@ def in_range(x, y, low, high, name):
 
 # FIGURE
 
-def undershoot_error_pct(model, transistors):
-    """Absolute relative error of the model's undershoot against the transistors', in percent."""
+def error_pct(model, transistors, what):
+    """Absolute relative error of a figure of the model against the transistors', in percent."""
     if not (math.isfinite(model) and math.isfinite(transistors)):
-        raise ModelError("an undershoot is not a number")
+        raise ModelError(f"a {what} is not a number")
     if transistors <= 0:
-        raise ModelError(f"the transistors' undershoot is {transistors * 1e3:.3g} mV, so there is no step to compare")
+        raise ModelError(f"the transistors' {what} is {transistors:.3g}, so there is nothing to compare")
     return abs(model - transistors) / transistors * 100
 
 
@@ -355,9 +387,9 @@ def block_deck(header, netlist, vdd, vgate, vn1, control):
 * N1 and GATE are held from outside, which opens the loop at both stages.
 vsup vin 0 {vdd}
 ven en 0 dc {vdd} pulse(0 {vdd} {ENABLE_STEP} 10n 10n 1 2)
-vref vref 0 0.6
+vref vref 0 {REFERENCE}
 xcore vin 0 en vref vout drain tap fb ldo_core
-vfb fb 0 dc 0.6 ac 0
+vfb fb 0 dc {REFERENCE} ac 0
 vout vout 0 dc {VOUT_NOMINAL} ac 0
 vdrain drain 0 dc {VOUT_NOMINAL} ac 0
 vgate xcore.gate 0 dc {vgate} ac 0
@@ -374,7 +406,7 @@ set wr_vecnames
 
 def first_control(vdd):
     low = VOUT_NOMINAL - LAMBDA_STEP
-    gate = f"dc vgate {GATE_SWEEP_START} {gate_sweep_stop(vdd)} {SWEEP_STEP}"
+    gate = gate_sweep(vdd)
     return f"""op
 wrdata quiescent.txt i(vsup) i(vgate) i(vdrain) i(vout) v(tap)
 {gate}
@@ -403,8 +435,13 @@ def gate_sweep_stop(vdd):
     return round(vdd - GATE_SWEEP_HEADROOM, 3)
 
 
+def gate_sweep(vdd):
+    return f"dc vgate {GATE_SWEEP_START} {gate_sweep_stop(vdd)} {SWEEP_STEP}"
+
+
 def second_control(vdd, vn1):
     pair = f"dc vfb {PAIR_SWEEP[0]} {PAIR_SWEEP[1]} {PAIR_SWEEP_STEP}"
+    gate = gate_sweep(vdd)
     return f"""dc vn1 {SINK_SWEEP_START} {vdd} {SWEEP_STEP}
 wrdata sink_sweep.txt i(vgate) i(vsup) v(xcore.xamp.x)
 alter vn1 dc={vn1}
@@ -414,7 +451,14 @@ alter vn1 dc={vn1 + N1_STEP:.4f}
 {pair}
 wrdata pair_sweep_high.txt i(vn1)
 alter vn1 dc={vn1}
-{admittances()}"""
+{admittances()}
+{gate}
+wrdata limit_sweep_regulating.txt i(vdrain) i(vn1)
+alter vout dc=0
+alter vdrain dc=0
+alter vfb dc=0
+{gate}
+wrdata limit_sweep.txt i(vdrain) i(vn1)"""
 
 
 ADMITTANCES = (("vn1", "cap_n1", "i(vn1)"), ("vout", "cap_miller", "i(vn1) i(vout) v(xcore.xamp.x)"),
@@ -461,6 +505,9 @@ def step_deck(bench, transistors, header, netlist, card):
 # RUNS
 
 def simulate(folder, name, text):
+    # A file left from an earlier run must never stand in for this one's output.
+    for output in set(re.findall(r"^\s*wrdata\s+(\S+)", text, re.MULTILINE)) | {f"{name}.log"}:
+        (folder / output).unlink(missing_ok=True)
     deck = folder / f"{name}.sp"
     deck.write_text(text)
     try:
@@ -583,6 +630,18 @@ def pair_parameters(error, pair, pair_high):
             "iboost": iboost, "sboost": sboost, "fboost": fboost}, pair_error
 
 
+def limit_parameters(ipass, held):
+    """The current limit from the current into the held N1 against the pass current, VOUT shorted.
+
+    The first stage's share of that current does not move with GATE, so the current at the
+    lightest pass current is taken off.
+    """
+    output = held - held[int(np.argmin(ipass))]
+    keep = ipass <= LIMIT_FIT_MAX * HEAVY_LOAD
+    height, threshold, width, error = fit_limit(ipass[keep], output[keep], HEAVY_LOAD)
+    return {"ilim": height, "rlim": REFERENCE / threshold, "slim": REFERENCE * width / threshold}, error
+
+
 def buffer_tracking(chain, vdd, vn1, step=1e-4):
     """How far the model's buffer output follows N1 at the held point, from the fitted stage and shift.
 
@@ -652,16 +711,39 @@ def fit(folder, header, netlist, vdd, temp):
                                     (FIT_MARGIN[0] * iup_light, FIT_MARGIN[1] * iup_heavy))
     vfb, pair = sweep(folder, "pair_sweep", ["i(vn1)"], *PAIR_SWEEP)
     _, pair_high = sweep(folder, "pair_sweep_high", ["i(vn1)"], *PAIR_SWEEP)
-    pair_fit, pair_error = pair_parameters(vfb - 0.6, pair, pair_high)
+    pair_fit, pair_error = pair_parameters(vfb - REFERENCE, pair, pair_high)
     parameters.update(chain, **pair_fit, vn1_fit=vdd / 2,
                       **node_capacitances(folder, buffer_tracking(chain, vdd, vdd / 2)))
     if parameters["goff"] <= 0:
         raise ModelError("the shutdown switch on N1 conducts nothing")
-    quality = {"pass": pass_error, "gate": gate_error, "sink": sink_error, "pair": pair_error, "mirror": mirror}
+
+    # CURRENT LIMIT
+    # The model takes the limit as fitted in the short. The fit with VOUT and the pass drain at 1.2 V
+    # shows how far the drain hold keeps the replica in step.
+    limit, limit_error = limit_parameters(*sweep(folder, "limit_sweep", ["i(vdrain)", "i(vn1)"], *gate_range)[1:])
+    regulating, _ = limit_parameters(*sweep(folder, "limit_sweep_regulating", ["i(vdrain)", "i(vn1)"], *gate_range)[1:])
+    parameters.update(limit)
+    quality = {"pass": pass_error, "gate": gate_error, "sink": sink_error, "pair": pair_error, "mirror": mirror,
+               "limit": limit_error, "rlim_regulating": regulating["rlim"]}
     return parameters, quality
 
 
-def model_card(parameters):
+def model_parameters(source=MODEL_SOURCE):
+    """Names of the parameters that the Verilog-A model declares."""
+    names = re.findall(r"^\s*parameter\s+real\s+(\w+)", Path(source).read_text(), re.MULTILINE)
+    if not names:
+        raise ModelError(f"{Path(source).name}: declares no parameter")
+    return names
+
+
+def model_card(parameters, source=MODEL_SOURCE):
+    """The fitted card, refused unless it sets every parameter of the model and nothing else."""
+    declared = model_parameters(source)
+    missing = [name for name in declared if name not in parameters]
+    unknown = [name for name in parameters if name not in declared]
+    if missing or unknown:
+        raise ModelError(f"the fitted card leaves out {', '.join(missing) or 'nothing'} "
+                         f"and sets unknown {', '.join(unknown) or 'nothing'}")
     body = " ".join(f"{name}={value:.6g}" for name, value in parameters.items())
     return f".model {MODEL_NAME} ldo {body}\n"
 
@@ -682,12 +764,25 @@ def step_results(time, vout, n1, name):
         raise ModelError(f"{name}: {error}") from None
 
 
+def short_results(folder):
+    """Current into the short and from VIN of one short run, refused unless the run is a settled short."""
+    try:
+        figures = dict(measure.bench_short(folder))
+    except measure.MeasureError as error:
+        raise ModelError(f"{folder.name}: {error}") from None
+    return figures["short_ma"] * 1e-3, figures["ishort_ma"] * 1e-3
+
+
 def comparison(transistors, model, parameters, quality):
-    """The figures of the bench from the two step runs, each (undershoot, N1 swing), and the fit."""
-    (under_t, swing_t), (under_m, swing_m) = transistors, model
-    return [("undershoot_error_pct", undershoot_error_pct(under_m, under_t)),
+    """The figures of the bench from the step and short runs, each (undershoot, N1 swing, current in
+    the short, current from VIN in the short), and the fit."""
+    (under_t, swing_t, short_t, drawn_t), (under_m, swing_m, short_m, drawn_m) = transistors, model
+    return [("undershoot_error_pct", error_pct(under_m, under_t, "undershoot")),
             ("undershoot_model_mv", under_m * 1e3), ("undershoot_transistors_mv", under_t * 1e3),
             ("n1_swing_model_mv", swing_m * 1e3), ("n1_swing_transistors_mv", swing_t * 1e3),
+            ("short_error_pct", error_pct(short_m, short_t, "current in the short")),
+            ("short_model_ma", short_m * 1e3), ("short_transistors_ma", short_t * 1e3),
+            ("ishort_model_ma", drawn_m * 1e3), ("ishort_transistors_ma", drawn_t * 1e3),
             ("itail_ua", parameters["itail"] * 1e6), ("vlin_mv", parameters["vlin"] * 1e3),
             ("cc_pf", parameters["cc"] * 1e12), ("c1_pf", parameters["c1"] * 1e12),
             ("cg_pf", parameters["cg"] * 1e12), ("is2_ua", parameters["is2"] * 1e6),
@@ -695,33 +790,42 @@ def comparison(transistors, model, parameters, quality):
             ("ipu_ua", parameters["ipu"] * 1e6), ("isp_ma", parameters["isp"] * 1e3),
             ("vtp_v", parameters["vtp"]), ("bp", parameters["bp"]), ("mirror_ratio", quality["mirror"]),
             ("iboost_ua", parameters["iboost"] * 1e6), ("gout1_ns", parameters["gout1"] * 1e9),
-            ("sink_fit_error_pct", quality["sink"] * 100), ("pass_fit_error_pct", quality["pass"] * 100)]
+            ("ilim_ua", parameters["ilim"] * 1e6), ("rlim_ohm", parameters["rlim"]),
+            ("rlim_regulating_ohm", quality["rlim_regulating"]), ("slim_mv", parameters["slim"] * 1e3),
+            ("sink_fit_error_pct", quality["sink"] * 100), ("pass_fit_error_pct", quality["pass"] * 100),
+            ("limit_fit_error_pct", quality["limit"] * 100)]
 
 
 def run(folder):
     header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
     if not header or not netlist:
         raise ModelError("SIGNOFF_HEADER and SIGNOFF_NETLIST must name the corner's header and netlist")
-    for path in (header, netlist, LOADSTEP_DECK, TOP_CELLS):
+    for path in (header, netlist, LOADSTEP_DECK, SHORT_DECK, TOP_CELLS, MODEL_SOURCE):
         if not Path(path).is_file():
             raise ModelError(f"{path}: no such file")
+    header, netlist = Path(header).resolve(), Path(netlist).resolve()
     try:
         vdd, temp = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
     except (KeyError, ValueError):
         raise ModelError("SIGNOFF_VDD and SIGNOFF_TEMP must hold the corner's supply and temperature") from None
 
     parameters, quality = fit(folder, header, netlist, vdd, temp)
-    card = folder / "model_card.sp"
+    card = folder.resolve() / "model_card.sp"
     card.write_text(model_card(parameters))
 
-    bench = LOADSTEP_DECK.read_text()
+    step_bench, short_bench = LOADSTEP_DECK.read_text(), SHORT_DECK.read_text()
     results = {}
     for transistors in (True, False):
-        name, text = step_deck(bench, transistors, header, netlist, card)
+        name, text = step_deck(step_bench, transistors, header, netlist, card)
         simulate(folder, name, text)
         probe = "v(xdut.xcore.n1)" if transistors else "v(ndut#n1)"
         time, vout, n1 = table(folder, name, ["time", "v(vout)", probe])
-        results[transistors] = step_results(time, vout, n1, name)
+
+        # The short bench writes short.txt, so each regulator runs it in a folder of its own.
+        shorted = folder / name.replace("step", "short")
+        shorted.mkdir(exist_ok=True)
+        simulate(shorted, "short", regulator_deck(short_bench, transistors, header, netlist, card, SHORT_DECK.name))
+        results[transistors] = step_results(time, vout, n1, name) + short_results(shorted)
     return comparison(results[True], results[False], parameters, quality)
 
 

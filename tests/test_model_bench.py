@@ -40,6 +40,10 @@ def test_fits_raise_no_numerical_warnings():
         warnings.simplefilter("error")
         scale, threshold, *_ = model_bench.fit_ekv(vsg, 3.14e-6 * model_bench.ekv(vsg - 0.612, 0.0388))
         model_bench.fit_capped_diode(np.linspace(0.4, 1.3, 181), capped_gate(np.linspace(0.4, 1.3, 181)))
+        # The limit as fitted at ss_cold, whose gate sweep ends below the top of the threshold grid.
+        ipass = np.linspace(1e-6, 18e-3, 300)
+        height, knee, *_ = model_bench.fit_limit(ipass, model_bench.limit_law(ipass, 3.58e-6, 10.9e-3, 1.21e-3), 5e-3)
+    assert height == pytest.approx(3.58e-6, rel=0.01) and knee == pytest.approx(10.9e-3, rel=0.005)
     assert scale == pytest.approx(3.14e-6, rel=0.02) and threshold == pytest.approx(0.612, abs=2e-3)
 
 
@@ -108,6 +112,36 @@ def test_boost_fit_recovers_height_width_and_threshold():
     assert threshold == pytest.approx(0.6, abs=0.01)
 
 
+def test_limit_fit_recovers_height_threshold_and_width():
+    ipass = np.linspace(2e-3, 20e-3, 181)
+    current = model_bench.limit_law(ipass, 6.7e-6, 11.7e-3, 1.6e-3)
+    height, threshold, width, error = model_bench.fit_limit(ipass, current, 5e-3)
+    assert height == pytest.approx(6.7e-6, rel=0.01)
+    assert threshold == pytest.approx(11.7e-3, rel=0.005)
+    assert width == pytest.approx(1.6e-3, rel=0.02)
+    assert error < 1e-3
+
+
+def test_limit_fit_refuses_a_limit_that_never_acts_or_falls():
+    ipass = np.linspace(2e-3, 20e-3, 181)
+    with pytest.raises(ModelError, match="no current"):
+        model_bench.fit_limit(ipass, np.full_like(ipass, 1e-12), 5e-3)
+    with pytest.raises(ModelError, match="no current"):
+        model_bench.fit_limit(ipass, -model_bench.limit_law(ipass, 6.7e-6, 11.7e-3, 1.6e-3), 5e-3)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_limit_parameters_take_off_the_first_stage_and_refer_the_threshold_to_vref(order):
+    # The gate sweep runs from the heaviest pass current down, the other order must give the same.
+    ipass = np.linspace(30e-3, 1e-6, 400)[::order]
+    held = -3.85e-6 + model_bench.limit_law(ipass, 6.7e-6, 12e-3, 1.5e-3)
+    limit, error = model_bench.limit_parameters(ipass, held)
+    assert limit["ilim"] == pytest.approx(6.7e-6, rel=0.01)
+    assert limit["rlim"] == pytest.approx(0.6 / 12e-3, rel=0.005)
+    assert limit["slim"] == pytest.approx(0.6 * 1.5e-3 / 12e-3, rel=0.02)
+    assert error < 1e-3
+
+
 @pytest.mark.parametrize("power", [2.0, 2.2])
 def test_pass_fit_recovers_a_known_device(power):
     thermal = model_bench.thermal_voltage(27)
@@ -153,22 +187,22 @@ def test_inverse_finds_the_argument_and_refuses_an_unreachable_target():
 
 def test_error_of_a_model_too_low_or_too_high_is_thirty_percent_and_fails_the_row():
     limit = row_limit("model_undershoot")
-    low = model_bench.undershoot_error_pct(0.7 * 0.121, 0.121)
-    high = model_bench.undershoot_error_pct(1.3 * 0.121, 0.121)
+    low = model_bench.error_pct(0.7 * 0.121, 0.121, "undershoot")
+    high = model_bench.error_pct(1.3 * 0.121, 0.121, "undershoot")
     assert low == pytest.approx(30, rel=1e-9) and high == pytest.approx(30, rel=1e-9)
     assert low > limit and high > limit
-    assert model_bench.undershoot_error_pct(0.110, 0.121) < limit
+    assert model_bench.error_pct(0.110, 0.121, "undershoot") < limit
 
 
 def test_error_is_relative_to_the_transistors():
-    assert model_bench.undershoot_error_pct(0.100, 0.130) == pytest.approx(23.0769, rel=1e-4)
-    assert model_bench.undershoot_error_pct(0.130, 0.100) == pytest.approx(30.0, rel=1e-9)
+    assert model_bench.error_pct(0.100, 0.130, "undershoot") == pytest.approx(23.0769, rel=1e-4)
+    assert model_bench.error_pct(0.130, 0.100, "undershoot") == pytest.approx(30.0, rel=1e-9)
 
 
 @pytest.mark.parametrize("model, transistors", [(0.1, 0.0), (0.1, -0.02), (math.nan, 0.1), (0.1, math.inf)])
 def test_error_refuses_a_missing_step_or_a_value_that_is_not_a_number(model, transistors):
-    with pytest.raises(ModelError):
-        model_bench.undershoot_error_pct(model, transistors)
+    with pytest.raises(ModelError, match="current in the short"):
+        model_bench.error_pct(model, transistors, "current in the short")
 
 
 # WAVEFORMS AND TABLES
@@ -370,9 +404,12 @@ def test_step_results_and_comparison_keep_model_and_transistors_apart():
     model = model_bench.step_results(*step_waveform(1.2, 0.108, 0.55), "step_model")
     assert transistors == pytest.approx((0.121, 0.57), rel=0.01)
     parameters = {name: 1.0 for name in ("itail", "vlin", "cc", "c1", "cg", "is2", "vt2", "vs2", "ipu", "isp",
-                                         "vtp", "bp", "iboost", "gout1")}
-    figures = dict(model_bench.comparison(transistors, model, parameters,
-                                          {"sink": 0.004, "pass": 0.002, "mirror": 3.9}))
+                                         "vtp", "bp", "iboost", "gout1", "ilim", "rlim", "slim")}
+    figures = dict(model_bench.comparison(transistors + (11.9e-3, 13.1e-3), model + (12.5e-3, 13.6e-3), parameters,
+                                          {"sink": 0.004, "pass": 0.002, "mirror": 3.9, "limit": 0.001, "rlim_regulating": 50.0}))
+    assert figures["short_error_pct"] == pytest.approx(100 * 0.6 / 11.9, rel=1e-6)
+    assert figures["short_model_ma"] == pytest.approx(12.5) and figures["short_transistors_ma"] == pytest.approx(11.9)
+    assert figures["ishort_model_ma"] == pytest.approx(13.6) and figures["ishort_transistors_ma"] == pytest.approx(13.1)
     assert figures["undershoot_error_pct"] == pytest.approx(100 * 13 / 121, rel=0.01)
     assert figures["undershoot_model_mv"] == pytest.approx(108, rel=0.01)
     assert figures["undershoot_transistors_mv"] == pytest.approx(121, rel=0.01)
@@ -395,6 +432,22 @@ def test_simulate_fails_on_a_failed_analysis_that_exits_cleanly(tmp_path, monkey
     monkeypatch.setenv("PATH", f"{tools}:{os.environ['PATH']}")
     with pytest.raises(ModelError, match="Timestep too small"):
         model_bench.simulate(tmp_path, "deck", "* deck\n.end\n")
+
+
+def test_simulate_deletes_an_old_output_before_its_run(tmp_path, monkeypatch):
+    tools = tmp_path / "tools"
+    tools.mkdir()
+    fake = tools / "ngspice"
+    fake.write_text("#!/bin/sh\necho 'a run that writes nothing'\nexit 0\n")
+    fake.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tools}:{os.environ['PATH']}")
+    (tmp_path / "limit_sweep.txt").write_text("v-sweep i(vdrain) i(vn1)\n")
+    (tmp_path / "other.txt").write_text("kept\n")
+    model_bench.simulate(tmp_path, "deck", "* deck\n.control\n  wrdata limit_sweep.txt i(vdrain) i(vn1)\n.endc\n.end\n")
+    assert not (tmp_path / "limit_sweep.txt").exists()
+    assert (tmp_path / "other.txt").read_text() == "kept\n"
+    with pytest.raises(ModelError, match="limit_sweep.txt: no such file"):
+        model_bench.table(tmp_path, "limit_sweep", ["i(vn1)"])
 
 
 # DECKS
@@ -422,9 +475,41 @@ def test_step_deck_fails_on_a_bench_it_cannot_place_the_model_in():
         model_bench.step_deck(bench, False, "h", "n", "c")
 
 
-def test_model_card_lists_every_parameter():
-    card = model_bench.model_card({"itail": 3.85e-6, "lambda": 0.088})
+def test_model_card_lists_every_parameter(tmp_path):
+    source = tmp_path / "ldo.va"
+    source.write_text("    parameter real itail = 4e-6 from (0:inf);\n    parameter real lambda = 0.1;\n")
+    card = model_bench.model_card({"itail": 3.85e-6, "lambda": 0.088}, source)
     assert card == f".model {model_bench.MODEL_NAME} ldo itail=3.85e-06 lambda=0.088\n"
+
+
+def test_model_card_refuses_a_parameter_left_out_or_unknown():
+    declared = model_bench.model_parameters()
+    assert {"ilim", "rlim", "slim", "itail", "isp", "ramp_rate"} <= set(declared)
+    assert len(declared) == len(set(declared)) > 40
+    full = {name: 1.0 for name in declared}
+    assert model_bench.model_card(full).count("=") == len(declared)
+    with pytest.raises(ModelError, match="leaves out rlim and sets unknown nothing"):
+        model_bench.model_card({name: 1.0 for name in declared if name != "rlim"})
+    with pytest.raises(ModelError, match="sets unknown ilimit"):
+        model_bench.model_card({**full, "ilimit": 1.0})
+
+
+def test_model_parameters_refuse_a_source_without_parameters(tmp_path):
+    source = tmp_path / "ldo.va"
+    source.write_text("module ldo(VIN, VSS);\nendmodule\n")
+    with pytest.raises(ModelError, match="declares no parameter"):
+        model_bench.model_parameters(source)
+
+
+def test_short_results_read_the_short_bench_and_refuse_a_missing_run(tmp_path):
+    time = np.linspace(0, 4e-6, 2001)
+    enable = np.where(time > 0.2e-6, 1.0, 0.3)
+    lines = [" time v(ensrc) v(vout) i(vsup) i(vshort)"]
+    lines += [f" {point:.6e} {level:.3f} 0.0119 -0.0131 0.0119" for point, level in zip(time, enable)]
+    (tmp_path / "short.txt").write_text("\n".join(lines) + "\n")
+    assert model_bench.short_results(tmp_path) == pytest.approx((11.9e-3, 13.1e-3), rel=1e-6)
+    with pytest.raises(ModelError, match="short.txt: no such file"):
+        model_bench.short_results(tmp_path / "none")
 
 
 # COMMAND
@@ -557,3 +642,14 @@ print real(v(nreg#n1)) imag(v(nreg#n1))
     transconductance = CARD["itail"] / CARD["vlin"] * 0.5
     expected = (1j * omega * 1.77e-12 + transconductance) / (1j * omega * 2.3e-12 + 1e-7)
     assert response == pytest.approx(expected, rel=0.01)
+
+
+def test_model_limit_holds_a_short_where_its_output_meets_the_tail(compiled):
+    limit = {"ilim": 6.7e-6, "rlim": 50.0, "slim": 0.08}
+    shorted = run_model(compiled, 1.8, 1.2, **limit)
+    ipass = shorted["v(vout)"] / 1.0 + shorted["v(vout)"] / CARD["rdiv"]
+    expected = (0.6 + limit["slim"] * math.atanh(2 * CARD["itail"] / limit["ilim"] - 1)) / limit["rlim"]
+    assert ipass == pytest.approx(expected, rel=2e-3)
+    assert shorted["v(vout)"] < 0.02
+    unlimited = run_model(compiled, 1.8, 1.2, **{**limit, "ilim": 0.0})
+    assert unlimited["v(vout)"] > 2 * shorted["v(vout)"]
