@@ -18,6 +18,7 @@ RUNS = {
     "psrr_slow_hot": "signoff sim benches/datasheet.toml rejection -j 1 --samples 0 --corner ss_cold --at temp=85 --out build/datasheet/psrr_slow_hot",
     "ground": "signoff sim benches/datasheet.toml ground -j 2 --samples 0 --corner tt,ss_cold,ff_hot --at iload=50u,200u,1m,2m,5m --out build/datasheet/ground",
     "short": "signoff sim benches/datasheet.toml short -j 2 --samples 0 --corner tt,ss_cold,ff_hot --out build/datasheet/short",
+    "limit": "signoff sim benches/datasheet.toml limit -j 2 --samples 0 --corner tt,ss_cold,ff_hot --out build/datasheet/limit",
     "dropout": "signoff sim benches/datasheet.toml dropout -j 2 --samples 0 --corner tt,ss_cold,ff_hot --out build/datasheet/dropout",
     "noise": "signoff sim benches/datasheet.toml noise -j 2 --samples 0 --corner tt,ss_cold,ff_hot --out build/datasheet/noise",
 }
@@ -236,6 +237,45 @@ def plot_short(pyplot, runs):
     return figure, None, ["short"]
 
 
+LIMIT_RAMP = (6e-6, 36e-6)      # the load ramps from 5 to 20 mA, see benches/limit.sp
+
+
+def limit_curve(folder):
+    """Load current in mA and VOUT over the load ramp of one limit run."""
+    time, vout, load_current = measure.load(folder, "limit.txt", ["time", "v(vout)", "i(vload)"])
+    start, stop = LIMIT_RAMP
+    if time[0] > start or time[-1] < stop:
+        raise PlotError(f"{folder}: limit.txt runs from {time[0] * 1e6:g} to {time[-1] * 1e6:g} us, not over the whole ramp")
+    ramp = (time >= start) & (time <= stop)
+    return load_current[ramp] * 1e3, vout[ramp]
+
+
+def short_point(folder):
+    """Current in the short in mA and VOUT averaged over the window of the short run."""
+    short_ma = figure_value(checked("short", folder), "short_ma")
+    time, vout = measure.load(folder, "short.txt", ["time", "v(vout)"])
+    return short_ma, measure.windowed_average(time, vout, *measure.SHORT_WINDOW)
+
+
+def plot_limit(pyplot, runs):
+    traces = []
+    for corner, (label, colour) in CORNERS.items():
+        folder = run_folder(runs, "limit", "limit", corner)
+        knee = figure_value(checked("limit", folder), "knee_ma")
+        current, vout = limit_curve(folder)
+        shorted = short_point(run_folder(runs, "short", "short", corner))
+        traces.append((current, vout, shorted, colour, f"{label}, knee {knee:.2f} mA, short {shorted[0]:.2f} mA"))
+
+    figure, axes = pyplot.subplots(figsize=SIZE)
+    for current, vout, shorted, colour, label in traces:
+        axes.plot(current, vout, color=colour, label=label)
+        axes.plot(*shorted, "o", color=colour, markersize=4)
+    axes.set_xlabel("load current (mA)")
+    axes.set_ylabel("VOUT (V)")
+    axes.set_title("Output against load, ramped from 5 to 20 mA in 30 us, dots for a 1 Ohm short")
+    return figure, axes, ["limit", "short"]
+
+
 def plot_noise(pyplot, runs):
     traces = []
     for corner, (label, colour) in CORNERS.items():
@@ -262,16 +302,17 @@ PLOTS = {
     "ground": plot_ground,
     "dropout": plot_dropout,
     "short": plot_short,
+    "limit": plot_limit,
     "noise": plot_noise,
 }
 
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 2:
-        print("usage: datasheet_plots.py RUNS OUT (for example build/datasheet doc/datasheet)", file=sys.stderr)
+    if len(argv) < 2 or any(name not in PLOTS for name in argv[2:]):
+        print(f"usage: datasheet_plots.py RUNS OUT [{{{','.join(PLOTS)}}} ...] (for example build/datasheet doc/datasheet)", file=sys.stderr)
         return 2
-    runs, out = Path(argv[0]), Path(argv[1])
+    runs, out, chosen = Path(argv[0]), Path(argv[1]), argv[2:] or list(PLOTS)
 
     # Imported here, so that the unit tests run in CI without matplotlib
     import matplotlib
@@ -281,9 +322,9 @@ def main(argv=None):
 
     out.mkdir(parents=True, exist_ok=True)
     failed = []
-    for name, plot in PLOTS.items():
+    for name in chosen:
         try:
-            figure, axes, names = plot(pyplot, runs)
+            figure, axes, names = PLOTS[name](pyplot, runs)
         except (PlotError, measure.MeasureError) as error:
             print(f"error: {name}: {error}", file=sys.stderr)
             failed.append(name)
