@@ -388,6 +388,21 @@ The review of the specification as built, and the third round on the revised pla
      - major
      - The threshold is VREF across rppd, which spreads mainly with the sheet resistance. The knee reads 10.35 to 10.65 mA.
      - current_limit, CI run; benches/blocks/current_limit.sp for the loop gain in the short
+   * - K5
+     - The overshoot boost switched on and off around its threshold during a 1 us release edge, with 23 to 35 mV of ripple near 5 MHz.
+     - minor
+     - The damped FVF buffer (K3) now carries N1 up through the edge, and the ripple during the edge is under 3 mV at every corner. The boost still acts after the edge. Its loop gain while it conducts (H3) is not changed here and belongs with the anti-windup.
+     - the load-step curve of the datasheet (``make datasheet-runs``, outside CI); no row yet
+   * - K6
+     - The datasheet called figures "extracted" where only the error amplifier is extracted and signoff labels them "on the schematic".
+     - minor
+     - The Source column of the datasheet reads "amplifier extracted", and README and the datasheet say that the other blocks are on the schematic.
+     - the datasheet and README
+   * - K8
+     - The model bench did not delete a deck's outputs before its run, so a stale file could stand in for a failed run, and no test held the fitted card to the parameters of the model.
+     - minor
+     - Every deck's ``wrdata`` files are deleted before it runs, and the card must set every parameter that ``model/ldo.va`` declares and nothing else, or the bench fails.
+     - tests/test_model_bench.py; model bench at every corner, CI run
    * - N1
      - With the capped diode, a supply ramp with EN high peaked at 1.54 V at ss_cold, because the amplifier ran unbiased while VIN rose.
      - major

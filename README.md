@@ -28,7 +28,7 @@ The error amplifier is a PMOS-input folded cascode followed by a common-source P
 
 ## Results
 
-Every figure below comes from `signoff run signoff/ldo.toml` as `.ci/run` calls it. The error amplifier, with Cc and the FVF buffer, is the extracted layout (C only) of `layout/error_amp.tcl`. The other blocks are on the schematic, with junction areas and the estimated wire loads of the nets between blocks. signoff labels such rows 'on the schematic' because not every block is drawn. The vout_accuracy and release_peak rows use 30 fixed-seed mismatch samples at each corner, vout_accuracy at every combination of supply, temperature and load. The model row compares the Verilog-A model, fitted at each corner, with the same transistors.
+Every figure below comes from `signoff run signoff/ldo.toml` as `.ci/run` calls it. The error amplifier, with Cc and the FVF buffer, is the extracted layout (C only) of `layout/error_amp.tcl`. The other blocks are on the schematic, with junction areas and the estimated wire loads of the nets between blocks. signoff labels such rows 'on the schematic' because not every block is drawn. The vout_accuracy and release_peak rows use 30 fixed-seed mismatch samples at each corner, vout_accuracy at every combination of supply, temperature and load. The two model rows compare the Verilog-A model, fitted at each corner, with the same transistors.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -52,10 +52,22 @@ Every figure below comes from `signoff run signoff/ldo.toml` as `.ci/run` calls 
 | short_current (project row, current into a 1 Ohm short) | at most 15 mA | 11.87 | 11.47 | 12.67 | met |
 | release_peak (project row, highest VOUT after the 5 mA to 50 uA release in 1 us, worst of 30 samples) | at most 1.32 V | 1.267 | 1.265 | 1.272 | met |
 | wake_time_slow_cold_high_supply (project row, ss and -40 C at 1.98 V) | at most 2 us | | 1.33 | | met |
+| wake_time_full_load (project row, stretch, 5 mA load) | at most 2 us | 1.08 | 1.86 | 0.74 | met, gates nothing |
 | dip_peak (project row, VIN dips to 1.1 V for 4 us with EN high, 1 mA) | at most 1.32 V | 1.309 | 1.296 | 1.317 | met |
 | psrr_10k_slow_hot (project row, ss and 85 C at 1.62 V, 5 mA) | at least 40 dB | | 40.9 | | met |
+| model_short_current (project row, current into a 1 Ohm short of the model against the transistors) | at most 10 % | 0.46 | 0.02 | 0.79 | met |
 
-Both configurations end in SIGNOFF PASS. The rows on the ground current at full load, the gain margin, the current limit and the short are new with the drive chain's second version and the current limit.
+Both configurations end in SIGNOFF PASS. The rows on the ground current at full load, the gain margin, the current limit, the short, the wake into full load and the model's short are new with the drive chain's second version and the current limit.
+
+The drive chain's second version was designed to targets beyond the rows. Three of them are missed by less than a unit, and they stand in `signoff/pending`:
+
+| Design target | Target | tt | ss_cold | ff_hot | Margin at the worst corner |
+|---|---|---|---|---|---|
+| ground current at 50 uA (ground_current, limit 80 uA) | at most 70 uA | 70.6 | | | -0.6 uA, missed |
+| supply rejection at 10 kHz (psrr_10k, limit 40 dB) | at least 42 dB | 43.9 | 41.6 | 45.9 | -0.4 dB at ss_cold, missed |
+| phase margin (phase_margin, limit 45 deg) | at least 50 deg | 54.4 | 58.0 | 49.3 | -0.7 deg at ff_hot, missed |
+| ground current at 5 mA (ground_current_full_load, limit 800 uA) | at most 800 uA, goal 500 uA | 654 | 627 | 696 | 104 uA, met, goal missed |
+| gain margin (gain_margin) | at least 10 dB | 13.0 | 13.0 | 12.8 | 2.8 dB at ff_hot, met |
 
 The Bostrel LDO datasheet in `doc/` gives these figures with their sources, and adds the curves, the dropout, short-circuit and noise figures and the conditions of use.
 
@@ -66,7 +78,7 @@ Conditions of use and known limits:
 - An EN-low pulse of any length restarts the soft start, so VOUT falls and ramps again.
 - A supply dip into dropout with EN high ends in an overshoot when VIN returns (dip_peak above), which now meets its 1.32 V by only 3 mV at ff_hot.
 - Load edges must be 1 us or slower. With 100 ns edges at tt the 5 mA step pulls VOUT down by 0.94 V and the release peaks at 1.41 V, and at ss with 85 C and 1.62 V by 1.04 V and at 1.54 V (`signoff sim benches/datasheet.toml loadstep_fast --corner tt` and `--corner ss_cold --at temp=85`, extracted amplifier, outside CI). The 50 pF cannot carry the step until the loop responds.
-- A wake-up into a 5 mA load takes 1.85 us at ss_cold and 1.08 us at tt (`signoff sim signoff/ldo.toml wake -j 2 --samples 0 --corner ss_cold,tt --at iload=5m`, extracted amplifier, outside CI).
+- A wake-up into a 5 mA load takes up to 1.86 us, at ss_cold (wake_time_full_load above), against 1.66 us at 1 mA.
 - A 1 Ohm short on VOUT draws 12.7 to 14.0 mA from VIN at the three corners (short_current above holds the current in the short). The pass current peaks at 30 to 61 mA for a few tenths of a microsecond before the limit acts (the note Crossings). Self-heating of the pass device is not modelled.
 - The ground current at 50 uA is 84 to 86 uA at fast or bcs crossings at 85 C (the note Crossings). The specification holds it at typical only.
 
@@ -99,7 +111,7 @@ make test       # unit tests of the scripts, make kit-rules, then signoff run on
 make model-records  # the duty-cycle record on the model fitted at tt, written into the datasheet in doc/
 ```
 
-The model bench (`model` in `signoff/ldo.toml`) fits every parameter of `model/ldo.va` from block runs at the corner on the extracted amplifier and compares the model's load-step undershoot with the transistors'. the note Behavioural model gives its equations, the fit and the agreement at each corner.
+The model bench (`model` in `signoff/ldo.toml`) fits every parameter of `model/ldo.va` from block runs at the corner on the extracted amplifier and compares the model's load-step undershoot and the current it puts into a short with the transistors'. The note Behavioural model gives its equations, the fit and the agreement at each corner.
 
 `make kit-rules` measures LU.b and the wide-line spacing rules (M1.e, M1.f, M2.e to M5.f and TM2.bR) on the flattened error amplifier with the project's own script rather than the kit's deck. It prints the violation count of each rule with the location of every violation, and it fails on any violation and on a file it cannot measure. With the GDS that `make layout` builds now, `make kit-rules` counts 0 for every rule and puts the farthest N+ Activ 10.8 um from a substrate tie. The amplifier has no TopMetal2, so TM2.bR finds nothing to measure.
 

@@ -58,6 +58,8 @@ The block testbench (`benches/blocks/current_limit.sp`, the amplifier on its sch
 
 At the knee the limit has only begun to act and its loop gain is below 1. In the short the loop has one dominant pole at N1. The second drive chain raised the gain from N1 to the pass current at full load, so the crossover in the short moved from 0.78 to 4.95 MHz at tt, with the phase margin still above 90 deg.
 
+The Verilog-A model carries the limit as the comparator's output against the pass current, fitted in the short at each corner (the note Behavioural model). Its current into a 1 Ohm short is within 0.8 % of the transistors' at every corner, which the project row model_short_current holds to 10 %.
+
 ## Not run
 
 - Mismatch. From its area the replica's own mismatch is estimated at about 3 % at one sigma, so a 3-sigma short at ff_hot would come near 14 mA. This was not simulated.

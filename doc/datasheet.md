@@ -51,31 +51,33 @@ The three corners are those of the specification:
 | ss_cold | ss | wcs | 1.62 V | -40 C |
 | ff_hot | ff | bcs | 1.98 V | 85 C |
 
-Every figure in the table below is from the last CI run, `signoff run signoff/ldo.toml` as `.ci/run` calls it. In that run the error amplifier, with Cc and the FVF buffer, is the extracted layout (C only), and the other blocks are on the schematic with junction areas and estimated wire loads. The Source column says "extracted" for this mix. vout_accuracy and release_peak use 30 fixed-seed mismatch samples at each corner.
+Every figure in the table below is from the last CI run, `signoff run signoff/ldo.toml` as `.ci/run` calls it. In that run the error amplifier, with Cc and the FVF buffer, is the extracted layout (C only), and the other blocks are on the schematic with junction areas and estimated wire loads. The Source column names that mix "amplifier extracted". signoff itself labels the same rows "on the schematic", because not every block is drawn yet. vout_accuracy and release_peak use 30 fixed-seed mismatch samples at each corner.
 
 | Parameter | Conditions | Limit | tt | ss_cold | ff_hot | Unit | Source | Status |
 |---|---|---|---|---|---|---|---|---|
-| Output voltage (function) | at each settled checkpoint of wake, load step and sleep | 1.164 to 1.236 | 1.1998 to 1.2001 | 1.1998 to 1.2000 | 1.1997 to 1.2001 | V | extracted | met |
-| Output accuracy (vout_accuracy) | mean and 3 sigma over 1.62 and 1.98 V, -40 and 85 C, 50 uA and 5 mA | 1.164 to 1.236 | 1.1862 to 1.2134 | 1.1862 to 1.2134 | 1.1862 to 1.2135 | V | extracted | met |
-| Wake time (wake_time) | EN edge to within 2 % of final, 1 mA | at most 2 | 0.95 | 1.66 | 0.64 | us | extracted | met |
-| Wake time at 1.98 V (wake_time_slow_cold_high_supply) | ss and -40 C at 1.98 V, 1 mA | at most 2 | | 1.33 | | us | extracted | met |
-| Wake peak (wake_peak) | after EN and after a VIN ramp, 1 mA | at most 1.32 | 1.222 | 1.222 | 1.268 | V | extracted | met |
-| Load undershoot (load_undershoot) | 50 uA to 5 mA in 1 us | at most 250 | 68 | 63 | 69 | mV | extracted | met |
-| Release peak (release_peak) | highest VOUT after 5 mA to 50 uA in 1 us, worst of 30 samples | at most 1.32 | 1.267 | 1.265 | 1.272 | V | extracted | met |
-| Phase margin (phase_margin) | worst of 7 loads from 50 uA to 5 mA and of breaks at VOUT and FB | at least 45 | 54.4 | 58.0 | 49.3 | deg | extracted | met |
-| Gain margin (gain_margin) | worst of the same loads and breaks | at least 10 | 13.0 | 13.0 | 12.8 | dB | extracted | met |
-| Ground current (ground_current) | 50 uA load | at most 80 | 70.6 | | | uA | extracted | met |
-| Ground current at full load (ground_current_full_load) | 5 mA load | at most 800 | 654 | 627 | 696 | uA | extracted | met |
-| Shutdown current (shutdown_current) | EN low, 85 C and 1.98 V | at most 200 | 5.0 | 2.4 | 13.3 | nA | extracted | met |
-| Supply rejection at 10 kHz (psrr_10k) | 5 mA | at least 40 | 43.9 | 41.6 | 45.9 | dB | extracted | met |
-| Supply rejection at 10 kHz, slow and hot (psrr_10k_slow_hot) | ss and 85 C at 1.62 V, 5 mA | at least 40 | | 40.9 | | dB | extracted | met |
-| Supply rejection at 1 MHz (psrr_1m, stretch) | 5 mA | at least 20 | 4.4 | 2.9 | 6.0 | dB | extracted | missed, gates nothing |
-| Supply dip peak (dip_peak) | VIN dips to 1.1 V for 4 us with EN high, 1 mA | at most 1.32 | 1.309 | 1.296 | 1.317 | V | extracted | met |
-| Current-limit knee (current_limit) | load at which VOUT has fallen 5 %, load ramped from 5 to 20 mA in 30 us | at least 7.5 | 10.35 | 10.41 | 10.65 | mA | extracted | met |
-| Current in a short (short_current) | VOUT to VSS through 1 Ohm, from 3 to 4 us after EN | at most 15 | 11.87 | 11.47 | 12.67 | mA | extracted | met |
-| lv device stress (lv_stress) | highest terminal-pair voltage of any sg13_lv device, 1.98 V | at most 1.32 | 1.057 | 1.185 | 0.979 | V | extracted | met |
-| Bias start-up (bias_startup) | to 90 % of nominal after EN and after a VIN ramp | at most 1 | 0.013 | 0.158 | 0.010 | us | extracted | met |
-| Model agreement (model_undershoot) | load-step undershoot of the model, fitted at the corner, against the transistors | at most 20 | 14.5 | 12.6 | 15.4 | % | model against extracted | met |
+| Output voltage (function) | at each settled checkpoint of wake, load step and sleep | 1.164 to 1.236 | 1.1998 to 1.2001 | 1.1998 to 1.2000 | 1.1997 to 1.2001 | V | amplifier extracted | met |
+| Output accuracy (vout_accuracy) | mean and 3 sigma over 1.62 and 1.98 V, -40 and 85 C, 50 uA and 5 mA | 1.164 to 1.236 | 1.1862 to 1.2134 | 1.1862 to 1.2134 | 1.1862 to 1.2135 | V | amplifier extracted | met |
+| Wake time (wake_time) | EN edge to within 2 % of final, 1 mA | at most 2 | 0.95 | 1.66 | 0.64 | us | amplifier extracted | met |
+| Wake time into full load (wake_time_full_load, stretch) | EN edge to within 2 % of final, 5 mA | at most 2 | 1.08 | 1.86 | 0.74 | us | amplifier extracted | met, gates nothing |
+| Wake time at 1.98 V (wake_time_slow_cold_high_supply) | ss and -40 C at 1.98 V, 1 mA | at most 2 | | 1.33 | | us | amplifier extracted | met |
+| Wake peak (wake_peak) | after EN and after a VIN ramp, 1 mA | at most 1.32 | 1.222 | 1.222 | 1.268 | V | amplifier extracted | met |
+| Load undershoot (load_undershoot) | 50 uA to 5 mA in 1 us | at most 250 | 68 | 63 | 69 | mV | amplifier extracted | met |
+| Release peak (release_peak) | highest VOUT after 5 mA to 50 uA in 1 us, worst of 30 samples | at most 1.32 | 1.267 | 1.265 | 1.272 | V | amplifier extracted | met |
+| Phase margin (phase_margin) | worst of 7 loads from 50 uA to 5 mA and of breaks at VOUT and FB | at least 45 | 54.4 | 58.0 | 49.3 | deg | amplifier extracted | met |
+| Gain margin (gain_margin) | worst of the same loads and breaks | at least 10 | 13.0 | 13.0 | 12.8 | dB | amplifier extracted | met |
+| Ground current (ground_current) | 50 uA load | at most 80 | 70.6 | | | uA | amplifier extracted | met |
+| Ground current at full load (ground_current_full_load) | 5 mA load | at most 800 | 654 | 627 | 696 | uA | amplifier extracted | met |
+| Shutdown current (shutdown_current) | EN low, 85 C and 1.98 V | at most 200 | 5.0 | 2.4 | 13.3 | nA | amplifier extracted | met |
+| Supply rejection at 10 kHz (psrr_10k) | 5 mA | at least 40 | 43.9 | 41.6 | 45.9 | dB | amplifier extracted | met |
+| Supply rejection at 10 kHz, slow and hot (psrr_10k_slow_hot) | ss and 85 C at 1.62 V, 5 mA | at least 40 | | 40.9 | | dB | amplifier extracted | met |
+| Supply rejection at 1 MHz (psrr_1m, stretch) | 5 mA | at least 20 | 4.4 | 2.9 | 6.0 | dB | amplifier extracted | missed, gates nothing |
+| Supply dip peak (dip_peak) | VIN dips to 1.1 V for 4 us with EN high, 1 mA | at most 1.32 | 1.309 | 1.296 | 1.317 | V | amplifier extracted | met |
+| Current-limit knee (current_limit) | load at which VOUT has fallen 5 %, load ramped from 5 to 20 mA in 30 us | at least 7.5 | 10.35 | 10.41 | 10.65 | mA | amplifier extracted | met |
+| Current in a short (short_current) | VOUT to VSS through 1 Ohm, from 3 to 4 us after EN | at most 15 | 11.87 | 11.47 | 12.67 | mA | amplifier extracted | met |
+| lv device stress (lv_stress) | highest terminal-pair voltage of any sg13_lv device, 1.98 V | at most 1.32 | 1.057 | 1.185 | 0.979 | V | amplifier extracted | met |
+| Bias start-up (bias_startup) | to 90 % of nominal after EN and after a VIN ramp | at most 1 | 0.013 | 0.158 | 0.010 | us | amplifier extracted | met |
+| Model agreement (model_undershoot) | load-step undershoot of the model, fitted at the corner, against the transistors | at most 20 | 14.5 | 12.6 | 15.4 | % | model against amplifier extracted | met |
+| Model agreement in a short (model_short_current) | current into a 1 Ohm short, model against transistors | at most 10 | 0.46 | 0.02 | 0.79 | % | model against amplifier extracted | met |
 
 No row is pending. The wake rows were taken at the corner's own supply, so ss_cold and ff_hot wake at 1.62 and 1.98 V.
 
@@ -98,11 +100,10 @@ These figures come from the datasheet runs of `make datasheet-runs`, outside CI,
 | Gain margin, break at VOUT | 50 uA | 18.1 | 18.3 | 17.4 | dB |
 | Gain margin, break at VOUT | 5 mA | 15.4 | 16.6 | 14.6 | dB |
 | Ground current at 5 mA | 5 mA load | 654 | 627 | 696 | uA |
-| Wake-up into 5 mA | EN edge to within 2 % of final | 1.08 | 1.85 | | us |
 
 The dropout bench (`benches/dropout.sp`) wakes the regulator at the corner's supply, moves VIN to 1.98 V and then lowers it to 1.2 V at 10 mV/us, so the output leaves regulation rather than recovering from dropout. The reference output at 1.62 V is read on the same ramp, and this cancels most of the small offset that the ramp itself causes. The figures are printed by `python3 scripts/measure.py dropout`.
 
-With the output shorted, FB falls to VSS and the drive chain turns fully on, until the current limit pulls N1 up at about 11 to 13 mA. The drive chain draws about a tenth of the pass current on top, so the input current exceeds the current in the short. The current in the short and the knee of the limit are rows of the CI run (short_current and current_limit in the table above), and the short bench's input current is printed beside them. The wake into 5 mA is from `signoff sim signoff/ldo.toml wake -j 2 --samples 0 --corner ss_cold,tt --at iload=5m`, outside CI. Self-heating of the pass device is not modelled, so the short-circuit figures hold only for a short that lasts microseconds.
+With the output shorted, FB falls to VSS and the drive chain turns fully on, until the current limit pulls N1 up at about 11 to 13 mA. The drive chain draws about a tenth of the pass current on top, so the input current exceeds the current in the short. The current in the short and the knee of the limit are rows of the CI run (short_current and current_limit in the table above), and the short bench's input current is printed beside them. Self-heating of the pass device is not modelled, so the short-circuit figures hold only for a short that lasts microseconds.
 
 Ground current against load, from the ground runs below, in uA.
 
@@ -180,6 +181,14 @@ On the ramp VOUT moves by less than 1.4 mV from 1.98 to 1.62 V. Below the dropou
 
 Input current with VOUT shorted to VSS through 1 Ohm after EN. Generated by scripts/datasheet_plots.py from `signoff sim benches/datasheet.toml short -j 2 --samples 0 --corner tt,ss_cold,ff_hot --out build/datasheet/short`.
 
+### Output against load current
+
+![VOUT against load current up to the short](datasheet/limit.png)
+
+VOUT against load current with the load ramped from 5 to 20 mA in 30 us, and a dot of the same colour for VOUT shorted to VSS through 1 Ohm. Generated by scripts/datasheet_plots.py from `signoff sim benches/datasheet.toml limit -j 2 --samples 0 --corner tt,ss_cold,ff_hot --out build/datasheet/limit` and `signoff sim benches/datasheet.toml short -j 2 --samples 0 --corner tt,ss_cold,ff_hot --out build/datasheet/short`.
+
+VOUT stays within 5 mV of its value at 5 mA up to 8.6 to 9.4 mA and is 5 % low at the knee, 10.35 mA at tt (10.41 mA at ss_cold, 10.65 mA at ff_hot). It collapses through 0.6 V at 11.9 mA at tt (11.8 and 12.6 mA). After a brief peak the current ends the ramp within 1 % below the current in the short, 11.87 mA at tt (11.46 and 12.67 mA), so the limit holds its current down to the short and does not fold back. Each curve ends at 0.20 to 0.30 V, where the bench's mirrored sink, out of saturation, carries the limited current, so that end is set by the bench and not by the regulator.
+
 ### Output noise
 
 ![Output noise density at 1 mA](datasheet/noise.png)
@@ -188,7 +197,7 @@ Output noise density at 1 mA with its integral over the shaded 10 Hz to 100 kHz 
 
 ## Behavioural model and duty-cycle record
 
-`model/ldo.va` is a Verilog-A model of the regulator with the same pins, for system simulations and for records too long for transistors. Its parameters are fitted at each corner from block runs on the extracted amplifier by the model bench, which `signoff run signoff/ldo.toml` runs at every corner. Its equations, the fit and the agreement are in the note Behavioural model. The model reads the load-step undershoot 13 to 15 % high, wakes later than the transistors because the wake boost is not modelled, and has no mismatch or noise.
+`model/ldo.va` is a Verilog-A model of the regulator with the same pins, for system simulations and for records too long for transistors. Its parameters are fitted at each corner from block runs on the extracted amplifier by the model bench, which `signoff run signoff/ldo.toml` runs at every corner. Its equations, the fit and the agreement are in the note Behavioural model. The model reads the load-step undershoot 13 to 15 % high, wakes later than the transistors because the wake boost is not modelled, and has no mismatch or noise. It carries the current limit, and the current that it puts into a 1 Ohm short is within 0.8 % of the transistors' at every corner (model_short_current above).
 
 A sensor duty cycle of 100 us, run for 1 ms on the model, gives these figures:
 
@@ -214,7 +223,7 @@ The charge per cycle on the model is within 0.3 % of the transistors'. The aslee
 - An EN-low pulse of any length restarts the soft start, so VOUT falls and ramps again.
 - A supply dip into dropout with EN high ends in an overshoot when VIN returns, to 1.296 to 1.317 V (dip_peak above), within 3 mV of its limit at ff_hot.
 - Load edges must be 1 us or slower. With 100 ns edges at tt the 5 mA step pulls VOUT down by 0.94 V and the release peaks at 1.41 V, and at ss with 85 C and 1.62 V by 1.04 V and at 1.54 V (`signoff sim benches/datasheet.toml loadstep_fast --corner tt` and `--corner ss_cold --at temp=85`, extracted amplifier, outside CI). The 50 pF cannot carry the step until the loop responds.
-- A wake-up into a 5 mA load takes 1.85 us at ss_cold and 1.08 us at tt (the further figures above).
+- A wake-up into a 5 mA load takes 1.86 us at ss_cold, 1.08 us at tt and 0.74 us at ff_hot (wake_time_full_load above, a stretch row of the CI run), so it leaves less of the 2 us than the 1 mA wake.
 - The ground current at 50 uA is 84 to 86 uA at fast or bcs crossings at 85 C, as the Crossings note gives it. The specification holds it at typical only.
 - The 23 to 35 mV ripple that the first drive chain showed during a 1 us release edge, while the overshoot boost switched, is gone. The damped FVF buffer now carries N1 up through the edge, and the ripple is under 3 mV (the load-step curve above). The boost still acts after the edge.
 - A 1 Ohm short carries 11.5 to 12.7 mA and draws 12.7 to 14.0 mA from VIN. The pass current peaks at 30 to 61 mA for a few tenths of a microsecond before the limit acts (the note Crossings). The limit was not run with mismatch, and self-heating of the pass device is not modelled.
