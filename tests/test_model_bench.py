@@ -423,24 +423,24 @@ def test_step_results_refuse_a_regulator_off_target():
         model_bench.step_results(*step_waveform(0.9, 0.11, 0.55), "step_model")
 
 
-def test_simulate_fails_on_a_failed_analysis_that_exits_cleanly(tmp_path, monkeypatch):
-    tools = tmp_path / "tools"
+def fake_ngspice(folder, monkeypatch, *lines):
+    """An ngspice on PATH that prints the given lines, writes nothing and exits 0."""
+    tools = folder / "tools"
     tools.mkdir()
     fake = tools / "ngspice"
-    fake.write_text("#!/bin/sh\necho 'doAnalyses: TRAN:  Timestep too small'\necho 'tran simulation(s) aborted'\nexit 0\n")
+    fake.write_text("#!/bin/sh\n" + "".join(f"echo '{line}'\n" for line in lines) + "exit 0\n")
     fake.chmod(0o755)
     monkeypatch.setenv("PATH", f"{tools}:{os.environ['PATH']}")
+
+
+def test_simulate_fails_on_a_failed_analysis_that_exits_cleanly(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, "doAnalyses: TRAN:  Timestep too small", "tran simulation(s) aborted")
     with pytest.raises(ModelError, match="Timestep too small"):
         model_bench.simulate(tmp_path, "deck", "* deck\n.end\n")
 
 
 def test_simulate_deletes_an_old_output_before_its_run(tmp_path, monkeypatch):
-    tools = tmp_path / "tools"
-    tools.mkdir()
-    fake = tools / "ngspice"
-    fake.write_text("#!/bin/sh\necho 'a run that writes nothing'\nexit 0\n")
-    fake.chmod(0o755)
-    monkeypatch.setenv("PATH", f"{tools}:{os.environ['PATH']}")
+    fake_ngspice(tmp_path, monkeypatch, "a run that writes nothing")
     (tmp_path / "limit_sweep.txt").write_text("v-sweep i(vdrain) i(vn1)\n")
     (tmp_path / "other.txt").write_text("kept\n")
     model_bench.simulate(tmp_path, "deck", "* deck\n.control\n  wrdata limit_sweep.txt i(vdrain) i(vn1)\n.endc\n.end\n")
