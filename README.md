@@ -59,7 +59,7 @@ Every figure below comes from `signoff run signoff/ldo.toml` as `.ci/run` calls 
 
 Both configurations end in SIGNOFF PASS. The rows on the ground current at full load, the gain margin, the current limit, the short, the wake into full load and the model's short are new with the drive chain's second version and the current limit.
 
-The drive chain's second version was designed to targets beyond the rows. Three of them are missed by less than a unit, and they stand in `signoff/pending`:
+The drive chain's second version was designed to targets beyond the rows. Three are missed by under 1 uA, dB or deg, and they stand in `signoff/pending` with the 500 uA goal at 5 mA and the model's goal of 10 % undershoot error:
 
 | Design target | Target | tt | ss_cold | ff_hot | Margin at the worst corner |
 |---|---|---|---|---|---|
