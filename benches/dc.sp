@@ -32,9 +32,12 @@ vload vout sink 0
 .save v(vout)
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 2n 5u
+
+* The print step also caps the time step. At 2 ns it cost four times the CPU time for the same VOUT.
+tran 50n 5u
 if time[length(time)-1] ge 4.99u
   wrdata dc.txt v(vout)
 else

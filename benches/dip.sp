@@ -1,4 +1,4 @@
-Bostrel recovery from a supply dip into dropout with EN high, 1 mA load
+Bostrel supply dip with EN high, by default to 1.1 V at 1 mA
 .lib cornerMOShv.lib mos_tt
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
@@ -6,11 +6,12 @@ Bostrel recovery from a supply dip into dropout with EN high, 1 mA load
 .include ../cells/ldo.sp
 .param vdd=1.8
 .param iload=1m
+.param vdip=1.1
 .option method=gear reltol=1e-4
 
 * SUPPLY AND REFERENCE
-* VIN dips from vdd to 1.1 V between 6 and 7 us, stays there to 11 us and returns by 12 us.
-vsup vsrc 0 pwl(0 {vdd} 6u {vdd} 7u 1.1 11u 1.1 12u {vdd})
+* VIN dips from vdd to vdip between 6 and 7 us, stays there to 11 us and returns by 12 us.
+vsup vsrc 0 pwl(0 {vdd} 6u {vdd} 7u {vdip} 11u {vdip} 12u {vdd})
 rsup vsrc vin 0.1
 vref vrsrc 0 0.6
 rref vrsrc vref 10k
@@ -33,6 +34,7 @@ vload vout sink 0
 .save v(vout)
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran 2n 20u

@@ -36,6 +36,7 @@ vload vout sink 0
 .save v(vin) v(vout) i(vload)
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran 10n 86u

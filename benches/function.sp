@@ -34,6 +34,7 @@ vload vout sink 0
 .save v(vout)
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran 2n 29u

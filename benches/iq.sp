@@ -32,6 +32,7 @@ vload vout sink 0
 .save v(vout) i(vsup) i(vload)
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran 2n 8u

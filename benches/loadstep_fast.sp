@@ -33,6 +33,7 @@ vload vout sink 0
 .save v(vout)
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran 2n 14u

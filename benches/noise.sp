@@ -36,6 +36,7 @@ xsink sink nref 0 0 sg13_hv_nmos w=800u l=2u ng=20 as=164p ad=152p ps=888.2u pd=
 vload vout sink 0
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 

@@ -36,6 +36,7 @@ vload vout sink 0
 .save v(ensrc) v(vout) i(vsup) i(vshort)
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran 2n 4u

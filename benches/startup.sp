@@ -18,7 +18,7 @@ ren ensrc en 1k
 
 * ENABLE AND BIAS
 xen vin 0 en eni enb enable
-xbias vin 0 eni enb ibamp ibss iblim bias
+xbias vin 0 eni enb ibamp ibss iblim ibuv ibff bias
 
 * BIAS LOADS
 * Each output sinks from the diode-connected PMOS that its user has, through an ammeter.
@@ -27,12 +27,15 @@ vamp ampdiode ibamp 0
 xssload ssdiode ssdiode vin vin sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 vsoft ssdiode ibss 0
 xlimload iblim iblim vin vin sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xuvload ibuv ibuv vin vin sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xffload ibff ibff vin vin sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 .save v(ensrc) v(vin) i(vamp)
 
 * The nominal current is IBAMP averaged over the last microsecond of each run (scripts/measure.py),
 * so each transient must run on well past the start-up.
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 

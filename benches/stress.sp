@@ -37,8 +37,11 @@ vload vout sink 0
 * the netlist and fails if one of its nets is missing here, so a new lv device must be added.
 .save v(xdut.xcore.xamp.tail) v(xdut.xcore.xamp.ff) v(xdut.xcore.xamp.fr) v(xdut.fb)
 .save v(xdut.xcore.ramp) v(vref) v(xdut.xcore.xamp.ot) v(xdut.xcore.xamp.oz)
+.save v(xdut.xcore.xuv.tail) v(xdut.xcore.xuv.left) v(xdut.xcore.xuv.right) v(xdut.xcore.xuv.tap)
+.save v(xdut.xcore.xuv.vri)
 
 .control
+set num_threads=1
 set filetype=ascii
 tran 2n 40u
 if time[length(time)-1] ge 39.99u

@@ -35,6 +35,7 @@ vload vout sink 0
 .save v(ensrc) v(vout)
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 

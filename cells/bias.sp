@@ -1,4 +1,4 @@
-.subckt bias VIN VSS ENI ENB IBAMP IBSS IBLIM
+.subckt bias VIN VSS ENI ENB IBAMP IBSS IBLIM IBUV IBFF
 
 * CORE
 * The unit NMOS runs near 0.25 uA per square, at the edge of weak inversion,
@@ -20,7 +20,7 @@ xr5 tap4 VSS VSS rppd w=0.5u l=19.75u b=0 ; five units of about 10 kOhm set 1.00
 
 * CASCODE BIAS
 * The strong-inversion diode holds each output foot 0.26 to 0.41 V above VSS over corners,
-* which keeps the output units saturated and still lets IBAMP, IBSS and IBLIM fall to 0.5 V.
+* which keeps the output units saturated and still lets every output fall to 0.5 V.
 xm5 casc pbias VIN VIN sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; half the core current
 xmcd casc casc VSS VSS sg13_hv_nmos w=0.3u l=6u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; narrow and long for about 0.4 V above nbias
 
@@ -31,6 +31,10 @@ xo2 ss_foot nbias VSS VSS sg13_hv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=
 xc2 IBSS casc ss_foot VSS sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; small gate keeps casc fast
 xo3 lim_foot nbias VSS VSS sg13_hv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u ; copy of xm1
 xc3 IBLIM casc lim_foot VSS sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; small gate keeps casc fast
+xo4 uv_foot nbias VSS VSS sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; a quarter of xm1, 0.25 uA for the lockout's 3 uA budget
+xc4 IBUV casc uv_foot VSS sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; a quarter of xc1
+xo5 ff_foot nbias VSS VSS sg13_hv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; half of xm1, 0.5 uA
+xc5 IBFF casc ff_foot VSS sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; small gate keeps casc fast
 
 * START-UP
 * In shutdown kick is precharged to VIN, so the core starts as soon as ENI opens xse.

@@ -28,7 +28,16 @@ xmf LD VREF TAIL VIN sg13_hv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xnd LD LD VSS VSS sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u            ; small, so the LD pole stays far above the limit loop's crossover
 xno LP LD VSS VSS sg13_hv_nmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u          ; gain 8
 xmd LP LP VIN VIN sg13_hv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u            ; output mirror input
+xlk LP VSS VIN VIN sg13_hv_pmos w=0.3u l=80u as=0.102p ad=0.102p ps=1.28u pd=1.28u        ; 0.05 to 0.2 uA, so LP sits at VIN, not at leakage, while the limit and the clamp are idle; gated from IBIAS it stalled the wake at ff and -40 C
 xmo N1 LP VIN VIN sg13_hv_pmos w=5u l=1u as=1.7p ad=1.7p ps=10.68u pd=10.68u            ; gain 5, 10 uA into N1 at full tail against the 4 uA first-stage tail
+
+* SATURATION CLAMP
+* xrc and xrd rebuild N2 at a twentieth of the second stage's current. Once GATE is a threshold below
+* it, xmno has left saturation and a lower N1 gives no more drive, so xsat feeds the output mirror and
+* N1 winds no further in a short or in dropout.
+xrc N2R N1 VIN VIN sg13_hv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u            ; a twentieth of xmcs
+xrd N2R N2R VSS VSS sg13_hv_nmos w=0.4u l=0.5u as=0.136p ad=0.136p ps=1.48u pd=1.48u      ; a fifteenth of xmnd, so N2R sits below N2 and the limit acts first at ss, -40 C
+xsat LP N2R GATE VSS sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u         ; same threshold as xmno, whose triode edge it marks
 
 * SHUTDOWN
 xsb IBIAS ENI VIN VIN sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u       ; tail off

@@ -1,4 +1,4 @@
-.subckt error_amp VIN VSS VREF RAMP FB FBC IBIAS ENI ENB GATE N1
+.subckt error_amp VIN VSS VREF RAMP FB FBC IBIAS ENI ENB GATE N1 RUN
 
 * BIAS DISTRIBUTION
 xmpb IBIAS IBIAS VIN VIN sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u        ; 1 uA reference, 0.5 uA/sq
@@ -54,12 +54,14 @@ xcc4 N1 X cap_cmim w=19.1u l=19.1u
 * and VOUT near 1.2 V keeps it off in regulation, where a leak at ff_hot would otherwise cost loop gain.
 xmk1 N1 N2 BK VIN sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u              ; sized for wake-time margin at ss_cold
 xmk3 BK FBC BK2 VIN sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u          ; wake window, off once VOUT is within a threshold of N1
-xmk2 BK2 ENI VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u         ; no path from VIN in shutdown
+xmk2 BK2 RUN VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u         ; off in shutdown and while the lockout holds
 
 * OVERSHOOT BOOST
 * A second lv pair compares FB with VREF. Its VREF side must carry more than the 3 uA sink of xoth,
 * about 21 mV of FB above VREF at tt and 17 mV at -40 C, before xod conducts, so the path is off in regulation, dropout
-* and undershoot. Above that the excess is mirrored into N1, which unwinds N1 after dropout and on a load release.
+* and undershoot. Above that the excess, less the 0.25 uA of xokeep, is mirrored at half into N1, at most about 0.9 uA.
+* Keep the output gain near this value. A 20:1 mirror added twelve times gm1 of loop gain and rang at about 5 MHz after
+* a 1 us release, and even 1:1 left only 10.4 dB of gain margin at ff_hot while the path conducts.
 xot OT IBIAS VIN VIN sg13_hv_pmos w=20u l=2u ng=5 as=4.76p ad=4.08p ps=29.52u pd=24.08u          ; 5 uA, five IBIAS units
 xoa VSS FB OT OT sg13_lv_pmos w=20u l=1u as=6.8p ad=6.8p ps=40.68u pd=40.68u                     ; lv as xmif, weak inversion for a sharp trip; FB at most VOUT/2, OT one Vsg above the lower gate
 xob OZ VREF OT OT sg13_lv_pmos w=20u l=1u as=6.8p ad=6.8p ps=40.68u pd=40.68u                    ; lv, matches xoa; VREF is 0.6 V or 0 in every mode, OZ at most one NMOS Vgs
@@ -67,10 +69,10 @@ xotr OD IBIAS VIN VIN sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xotd OD OD VSS VSS sg13_hv_nmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=16.68u                 ; large, because the threshold ratio sets the trip point
 xoth OZ OD VSS VSS sg13_hv_nmos w=24u l=4u ng=3 as=5.44p ad=4.08p ps=33.36u pd=24.72u            ; 3 uA threshold, three xotd units, 0.6 of the tail
 xod OZ OZ VSS VSS sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u                    ; takes only the excess above the threshold
-xom OP OZ VSS VSS sg13_hv_nmos w=10u l=1u ng=5 as=2.04p ad=1.36p ps=14.04u pd=9.36u              ; five xod units
+xom OP OZ VSS VSS sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u                     ; one xod unit
 xokeep OP IBIAS VIN VIN sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u               ; 0.25 uA holds OP at VIN, because the diode alone settles too slowly after a VIN ramp
-xopd OP OP VIN VIN sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u                 ; output mirror input
-xopm N1 OP VIN VIN sg13_hv_pmos w=8u l=0.5u ng=4 as=1.7p ad=1.36p ps=11.7u pd=9.36u              ; four xopd units; eight set up a limit cycle in the dip recovery
+xopd OP OP VIN VIN sg13_hv_pmos w=4u l=0.5u ng=2 as=0.88p ad=0.76p ps=6.76u pd=4.76u           ; output mirror input, two xopm units
+xopm N1 OP VIN VIN sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u                 ; half of xopd
 
 * BIAS GOOD
 * With EN high while VIN ramps, the buffer and the first stage have no bias until about 1.45 V,
@@ -86,7 +88,7 @@ xhn1 N1 BGB VIN VIN sg13_hv_pmos w=0.5u l=16u as=0.17p ad=0.17p ps=1.68u pd=1.68
 xhy Y BGB VIN VIN sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u            ; xmf2 then holds X at VSS
 
 * SHUTDOWN
-xsn1 N1 ENI VIN VIN sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u          ; second stage off
+xsn1 N1 RUN VIN VIN sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u          ; second stage off, also while the lockout holds
 xsn2 N2 ENB VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u          ; mirror off
 xst TAIL ENB VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u          ; input pair and folding nodes defined, lv pairs at most VREF
 xsb IBIAS ENI VIN VIN sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u          ; current sources hard off

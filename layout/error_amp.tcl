@@ -26,9 +26,9 @@ set p_row {
     xsb       sg13_hv_pmos  1     0.45  1   IBIAS  ENI    VIN
     xsp       sg13_hv_pmos  1     0.45  1   OP     ENI    VIN
     xokeep    sg13_hv_pmos  1     2     1   OP     IBIAS  VIN
-    xopd      sg13_hv_pmos  2     0.5   1   OP     OP     VIN
-    xopm      sg13_hv_pmos  2     0.5   4   VIN    OP     N1
-    xsn1      sg13_hv_pmos  1     0.45  1   N1     ENI    VIN
+    xopd      sg13_hv_pmos  2     0.5   2   VIN    OP     OP
+    xopm      sg13_hv_pmos  2     0.5   1   VIN    OP     N1
+    xsn1      sg13_hv_pmos  1     0.45  1   N1     RUN    VIN
     xmk3      sg13_hv_pmos  1     0.45  1   BK     FBC    BK2
     xmk1      sg13_hv_pmos  4     2     1   N1     N2     BK
     xbgu      sg13_hv_pmos  0.5   20    1   VIN    ENB    BG
@@ -57,7 +57,7 @@ set n_row {
     xst       sg13_hv_nmos  1     0.45  1   TAIL   ENB    VSS
     xso       sg13_hv_nmos  1     0.45  1   OZ     ENB    VSS
     xod       sg13_hv_nmos  2     1     1   OZ     OZ     VSS
-    xom       sg13_hv_nmos  2     1     5   VSS    OZ     OP
+    xom       sg13_hv_nmos  2     1     1   VSS    OZ     OP
     tie
     dummy_n1  sg13_hv_nmos  4     2     1   VSS    VSS    VSS
     xmnb      sg13_hv_nmos  4     2     1   BN     BN     VSS
@@ -77,7 +77,7 @@ set n_row {
     xmnf_b    sg13_hv_nmos  4     2     2   VSS    BN     FF
     dummy_n4  sg13_hv_nmos  4     2     1   VSS    VSS    VSS
     tie
-    xmk2      sg13_hv_nmos  1     0.45  1   BK2    ENI    VSS
+    xmk2      sg13_hv_nmos  1     0.45  1   BK2    RUN    VSS
     xsn2      sg13_hv_nmos  1     0.45  1   N2     ENB    VSS
     xmnd      sg13_hv_nmos  6     0.5   1   N2     N2     VSS
     xmno      sg13_hv_nmos  6     0.5   4   VSS    N2     GATE
@@ -123,7 +123,7 @@ set boost_gates {{0 0 OT} {1 2 FB} {3 4 VREF} {5 6 VREF} {7 8 FB} {9 9 OT}}
 set n_first {X}
 
 # PORTS
-set ports {VIN VSS VREF RAMP FB FBC IBIAS ENI ENB GATE N1}
+set ports {VIN VSS VREF RAMP FB FBC IBIAS ENI ENB GATE N1 RUN}
 
 # GEOMETRY
 # Finger pitch is L + 0.38 and every offset below is the generators' own.

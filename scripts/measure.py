@@ -2,7 +2,6 @@
 
 import math
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -417,6 +416,7 @@ def bench_budget(folder):
 
 WAKE_FINAL = 6e-6           # average from here to the end is the final value
 WAKE_BAND = 0.02
+WAKE_REACHED = 1.176        # 98 % of 1.2 V, after which a supply-ramp wake must not droop
 
 
 def bench_wake(folder):
@@ -429,7 +429,13 @@ def bench_wake(folder):
     time, vout = load(folder, "wake_supply.txt", ["time", "v(vout)"])
     check_regulating(windowed_average(time, vout, time[-1] - 1e-6, time[-1]), "at the end of the supply ramp run")
     figures.append(("vout_peak", peak(time, vout, time[0])))
+    figures.append(("supply_low_v", low_after_reaching(time, vout, WAKE_REACHED)))
     return figures
+
+
+def low_after_reaching(time, vout, level):
+    """Lowest VOUT from its first rise through level to the end of the run."""
+    return trough(time, vout, first_crossing(time, vout, level))
 
 
 DIP_START = 6e-6            # VIN starts to fall, see benches/dip.sp
@@ -440,11 +446,63 @@ def bench_dip(folder):
     check_settled(time, vout, DIP_START - 1e-6, DIP_START)
     check_regulating(windowed_average(time, vout, DIP_START - 1e-6, DIP_START), "before the dip")
     check_regulating(windowed_average(time, vout, time[-1] - 1e-6, time[-1]), "at the end of the dip run")
-    return [("vout_peak", peak(time, vout, DIP_START))]
+    return [("vout_peak", peak(time, vout, DIP_START)),
+            ("vout_extreme", trough(time, vout, DIP_START)),
+            ("vout_extreme", peak(time, vout, DIP_START))]
+
+
+RECOVERY_SHORT = 5e-6       # the short closes, see benches/recovery.sp
+RECOVERY_OPEN = 15e-6       # its resistance starts to rise
+
+
+def bench_recovery(folder):
+    figures = []
+    for file_name, name in (("recovery_slow.txt", "peak_v"), ("recovery_fast.txt", "peak_at_once_v")):
+        time, vout = load(folder, file_name, ["time", "v(vout)"])
+        check_settled(time, vout, RECOVERY_SHORT - 1.1e-6, RECOVERY_SHORT - 0.1e-6)
+        check_regulating(windowed_average(time, vout, RECOVERY_SHORT - 1.1e-6, RECOVERY_SHORT - 0.1e-6), f"before the short in {file_name}")
+        check_regulating(windowed_average(time, vout, time[-1] - 1e-6, time[-1]), f"at the end of {file_name}")
+        figures.append((name, peak(time, vout, RECOVERY_OPEN)))
+    return figures
 
 
 LOADSTEP_STEP = 4e-6
 LOADSTEP_RELEASE = 9e-6
+LOADSTEP_END = 14e-6
+TURN = 1e-3                 # a reversal of VOUT smaller than this is solver noise, not a peak or a trough
+
+
+def turning_point(time, value, start, kind="max"):
+    """Time of the first maximum (or minimum) after start from which value reverses by more than TURN.
+
+    A minimum that is never left by TURN is taken as the lowest point to the end of
+    the run, so a signal that settles has its turning point where it settles. A
+    maximum that is never left by TURN fails, because the signal is still rising.
+    """
+    if kind not in ("max", "min"):
+        raise ValueError(f"kind {kind}")
+    times, values = _window(time, value, start, time[-1])
+    sign = 1 if kind == "max" else -1
+    extreme = np.maximum.accumulate(sign * values)
+    reversed_by = np.nonzero(extreme - sign * values > TURN)[0]
+    if not len(reversed_by):
+        if kind == "max":
+            raise MeasureError(f"no peak after {start * 1e6:g} us, the signal is still rising at the end of the run")
+        return float(times[np.argmin(values)])
+    return float(times[np.argmax(sign * values[:reversed_by[0]])])
+
+
+def ripple_after_peak(time, value, start, stop):
+    """Peak-to-peak value from the first trough after the first peak past start to stop.
+
+    The fall from the first peak is the response to the step, not ripple, so the window
+    opens where that fall first turns.
+    """
+    first_peak = turning_point(time, value, start, "max")
+    first_trough = turning_point(time, value, first_peak, "min")
+    if first_trough >= stop:
+        return 0.0
+    return spread(time, value, first_trough, stop)
 
 
 def bench_loadstep(folder):
@@ -454,7 +512,8 @@ def bench_loadstep(folder):
         check_regulating(sample_at(time, vout, edge), f"at {edge * 1e6:g} us")
     return [("undershoot_mv", undershoot(time, vout, LOADSTEP_STEP, LOADSTEP_RELEASE) * 1e3),
             ("overshoot_mv", overshoot(time, vout, LOADSTEP_RELEASE, time[-1]) * 1e3),
-            ("release_peak_v", peak(time, vout, LOADSTEP_RELEASE, time[-1]))]
+            ("release_peak_v", peak(time, vout, LOADSTEP_RELEASE, time[-1])),
+            ("release_ripple_mv", ripple_after_peak(time, vout, LOADSTEP_RELEASE, LOADSTEP_END) * 1e3)]
 
 
 IQ_WINDOW = (6e-6, 8e-6)
@@ -493,6 +552,7 @@ def bench_shutdown(folder):
 
 
 def bench_psrr(folder):
+    check_no_transient_op(folder)
     (vout,) = load(folder, "psrr_op.txt", ["vout_op"], minimum_rows=1)
     check_regulating(float(vout[0]), "at the operating point")
     freq, v_in, v_out = load(folder, "psrr_ac.txt", ["frequency", "v(vin)", "v(vout)"])
@@ -641,6 +701,91 @@ def bench_limit(folder):
             ("vout_limited", windowed_average(time, vout, *LIMIT_HOLD))]
 
 
+LOCKOUT_HOLD_VIN = 1.4           # below this VIN the lock must hold whatever the bias does
+LOCKOUT_HELD = 0.1               # highest RUN allowed there
+LOCKOUT_BIAS = (0.1e-6, 2e-6)    # a final IBUV outside this is a dead or runaway bias
+
+
+def sweep_threshold(vin, run, direction, file_name):
+    """VIN where RUN crosses half of VIN in a DC sweep, which must happen once and the given way."""
+    if len(vin) < 2:
+        raise MeasureError(f"{file_name}: the sweep has {len(vin)} points")
+    high = run > vin / 2
+    turns = np.nonzero(high[:-1] != high[1:])[0]
+    expected_start = direction == "fall"
+    if high[0] != expected_start:
+        raise MeasureError(f"{file_name}: RUN starts {'high' if high[0] else 'low'} at VIN = {vin[0]:.3g} V, "
+                           f"so the sweep cannot see it {'fall' if direction == 'fall' else 'rise'}")
+    if len(turns) == 0:
+        raise MeasureError(f"{file_name}: RUN never {'falls' if direction == 'fall' else 'rises'} between "
+                           f"{vin[0]:.3g} and {vin[-1]:.3g} V")
+    if len(turns) > 1:
+        raise MeasureError(f"{file_name}: RUN turns {len(turns)} times, at VIN = "
+                           + ", ".join(f"{vin[index]:.4g}" for index in turns) + " V")
+    index = turns[0]
+    margin = run[index:index + 2] - vin[index:index + 2] / 2
+    return float(np.interp(0.0, *_ordered(margin, vin[index:index + 2])))
+
+
+def bench_lockout(folder):
+    vin, run, supply = load(folder, "lockout_current.txt", ["v(vin_ramp)", "v(run_ramp)", "i(vsense_ramp)"], minimum_rows=1)
+    if run[0] < vin[0] / 2:
+        raise MeasureError(f"RUN is low at VIN = {vin[0]:.3g} V with EN high, so the lock never released")
+    figures = []
+    for file_name, direction, name in (("lockout_down.txt", "fall", "falling_v"), ("lockout_up.txt", "rise", "rising_v")):
+        sweep_vin, sweep_run = load(folder, file_name, ["v(vin_ramp)", "v(run_ramp)"])
+        figures.append((name, sweep_threshold(sweep_vin, sweep_run, direction, file_name)))
+    hysteresis = (figures[1][1] - figures[0][1]) * 1e3
+    return figures + [("hysteresis_mv", hysteresis), ("i_ua", float(supply[0]) * 1e6)]
+
+
+def held_level(vin, run, what):
+    """Highest RUN while VIN is below LOCKOUT_HOLD_VIN, refused if it passes LOCKOUT_HELD there."""
+    low = vin < LOCKOUT_HOLD_VIN
+    if not np.any(low):
+        raise MeasureError(f"VIN never lies below {LOCKOUT_HOLD_VIN:g} V in {what}")
+    released = low & (run > LOCKOUT_HELD)
+    if np.any(released):
+        raise MeasureError(f"RUN is high at VIN = {vin[released][0]:.3g} V in {what}, so the lock does not hold")
+    return float(np.max(run[low]))
+
+
+def bench_lockout_hold(folder):
+    _, vin_low, run_low, vin_ramp, run_ramp = load(folder, "lockout_hold.txt", ["time", "v(vin_low)", "v(run_low)", "v(vin_supply)", "v(run_supply)"])
+    if np.max(run_ramp) < np.max(vin_ramp) / 2:
+        raise MeasureError("RUN never rises on the supply ramp, so the lock never released")
+    return [("hold_max_v", max(held_level(vin_low, run_low, "the hold at low VIN"), held_level(vin_ramp, run_ramp, "the supply ramp")))]
+
+
+def bias_good_time(time, current, start):
+    """Time from start after which IBUV stays at 90 % of its final current or more.
+
+    The final current is the average over the last BIAS_FINAL and must lie in LOCKOUT_BIAS.
+    The enable edge couples a spike into IBUV that can pass 90 % early, so the last
+    crossing counts, not the first.
+    """
+    final = windowed_average(time, current, time[-1] - BIAS_FINAL, time[-1])
+    low, high = LOCKOUT_BIAS
+    if not low <= final <= high:
+        raise MeasureError(f"IBUV ends at {final * 1e9:.4g} nA, outside {low * 1e6:g} to {high * 1e6:g} uA, so the bias is not running")
+    times, values = _window(time, current, start, time[-1])
+    short = np.nonzero(values < 0.9 * final)[0]
+    if len(short) == 0:
+        return 0.0
+    last = short[-1]
+    if last == len(values) - 1:
+        raise MeasureError("IBUV ends below 90 % of its final current")
+    return float(np.interp(0.9 * final, values[last:last + 2], times[last:last + 2])) - start
+
+
+def bench_lockout_wake(folder):
+    time, enable, run, bias = load(folder, "lockout_wake.txt", ["time", "v(ensrc)", "v(run)", "i(vbias)"])
+    edge = edge_time(time, enable)
+    good = edge + bias_good_time(time, bias, edge)
+    released = first_crossing(time, run, np.max(run) / 2, start=edge)
+    return [("t_release_us", (released - good) * 1e6)]
+
+
 NOISE_BAND = (10.0, 100e3)
 NOISE_SPOTS = ((100.0, "density_100hz_nv"), (10e3, "density_10khz_nv"))
 
@@ -654,12 +799,21 @@ def bench_noise(folder):
     return figures + [("noise_uvrms", total * 1e6)]
 
 
-LOOP_FILE = re.compile(r"loop_(?P<point>[a-z0-9]+)_(?P<load>[0-9.]+[munp]?)\.txt")
-SUFFIX = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12}
+LOOP_LOADS = ("50u", "100u", "200u", "300u", "350u", "450u", "600u", "800u", "1m", "2m", "3.5m", "5m")  # as in benches/loop.sp
+LOOP_BREAKS = ("fb", "vout")
+
+
+def check_no_transient_op(folder):
+    """Refuse a run whose ngspice log shows an operating point found only by the transient fallback."""
+    path = Path(folder) / "run.log"
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    if "Transient op" in path.read_text(errors="replace"):
+        raise MeasureError("an operating point converged only by ngspice's transient fallback, see run.log")
 
 
 def bench_loop(folder):
-    """pm_deg, gm_db and crossover_mhz for every load and break in the folder, by load, then break name.
+    """pm_deg, gm_db and crossover_mhz for every load of LOOP_LOADS and both breaks, by load, then break name.
 
     The loop deck writes, for each break and load, loop_<break>_<load>.txt (for
     example loop_vout_50u.txt) with the complex columns vinj and vret (v(INJ) and
@@ -667,25 +821,53 @@ def bench_loop(folder):
     each load loop_op_<load>.txt with vout_op, VOUT at the operating point.
     """
     folder = Path(folder)
-    runs = []
-    for path in folder.glob("loop_*.txt"):
-        match = LOOP_FILE.fullmatch(path.name)
-        if match and match["point"] != "op":
-            number, suffix = re.fullmatch(r"([0-9.]+)([munp]?)", match["load"]).groups()
-            runs.append((float(number) * SUFFIX[suffix], match["point"], match["load"], path.name))
-    if not runs:
-        raise MeasureError(f"no loop_<break>_<load>.txt file in {folder}")
+    check_no_transient_op(folder)
     figures = []
-    for _, point, load_name, file_name in sorted(runs):
+    for load_name in LOOP_LOADS:
         (vout,) = load(folder, f"loop_op_{load_name}.txt", ["vout_op"], minimum_rows=1)
         check_regulating(float(vout[0]), f"at the operating point for {load_name}A")
-        freq, v_inj, v_ret, i_probe = load(folder, file_name, ["frequency", "vinj", "vret", "iprobe"])
-        loop_gain = tian_loop_gain(v_inj, v_ret, i_probe)
-        try:
-            crossover, margin = phase_margin(freq, loop_gain)
-            figures += [("pm_deg", margin), ("gm_db", gain_margin(freq, loop_gain)), ("crossover_mhz", crossover / 1e6)]
-        except MeasureError as error:
-            raise MeasureError(f"{file_name}: {error}") from None
+        for point in LOOP_BREAKS:
+            file_name = f"loop_{point}_{load_name}.txt"
+            freq, v_inj, v_ret, i_probe = load(folder, file_name, ["frequency", "vinj", "vret", "iprobe"])
+            loop_gain = tian_loop_gain(v_inj, v_ret, i_probe)
+            try:
+                crossover, margin = phase_margin(freq, loop_gain)
+                figures += [("pm_deg", margin), ("gm_db", gain_margin(freq, loop_gain)), ("crossover_mhz", crossover / 1e6)]
+            except MeasureError as error:
+                raise MeasureError(f"{file_name}: {error}") from None
+    return figures
+
+
+LOOP_HOLDS = ("1u", "1.5u", "2u")
+HOLD_PAST_TRIP_MV = 25      # FB above VREF at the largest hold, beyond the boost's trip point at every corner
+
+
+def bench_loop_release(folder):
+    """pm_deg, gm_db and fb_offset_mv for every hold of LOOP_HOLDS and both breaks, by hold, then break name.
+
+    The deck writes the same Tian files as the loop bench, named by the DC sink on N1
+    instead of the load, and loop_op_<hold>.txt with vout_op, offset_mv (FB less VREF)
+    and path_vsg. A run whose largest hold leaves FB short of the trip point measured
+    the plain loop, and is refused.
+    """
+    folder = Path(folder)
+    check_no_transient_op(folder)
+    figures = []
+    for hold in LOOP_HOLDS:
+        vout, offset, _ = load(folder, f"loop_op_{hold}.txt", ["vout_op", "offset_mv", "path_vsg"], minimum_rows=1)
+        check_regulating(float(vout[0]), f"at the operating point for a hold of {hold}A")
+        figures.append(("fb_offset_mv", float(offset[0])))
+        for point in LOOP_BREAKS:
+            file_name = f"loop_{point}_{hold}.txt"
+            freq, v_inj, v_ret, i_probe = load(folder, file_name, ["frequency", "vinj", "vret", "iprobe"])
+            loop_gain = tian_loop_gain(v_inj, v_ret, i_probe)
+            try:
+                figures += [("pm_deg", phase_margin(freq, loop_gain)[1]), ("gm_db", gain_margin(freq, loop_gain))]
+            except MeasureError as error:
+                raise MeasureError(f"{file_name}: {error}") from None
+    if figures[-(1 + 2 * len(LOOP_BREAKS))][1] < HOLD_PAST_TRIP_MV:
+        raise MeasureError(f"FB is only {figures[-(1 + 2 * len(LOOP_BREAKS))][1]:.1f} mV above VREF at the largest hold, "
+                           f"short of {HOLD_PAST_TRIP_MV} mV, so the boost may not conduct")
     return figures
 
 
@@ -701,10 +883,15 @@ BENCHES = {
     "psrr": bench_psrr,
     "startup": bench_startup,
     "loop": bench_loop,
+    "loop_release": bench_loop_release,
     "dropout": bench_dropout,
     "short": bench_short,
+    "recovery": bench_recovery,
     "limit": bench_limit,
     "noise": bench_noise,
+    "lockout": bench_lockout,
+    "lockout_wake": bench_lockout_wake,
+    "lockout_hold": bench_lockout_hold,
 }
 
 

@@ -396,6 +396,7 @@ vgate xcore.gate 0 dc {vgate} ac 0
 vn1 xcore.n1 0 dc {vn1} ac 0
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 {control}

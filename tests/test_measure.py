@@ -423,11 +423,36 @@ def test_wake_bench(tmp_path):
     vout = step_response(time, 5e-6, 1e-6) + 0.08 * np.exp(-((time - 13e-6) / 0.3e-6) ** 2)
     write_wrdata(tmp_path / "wake_supply.txt", {"time": time, "v(vsrc)": np.minimum(time / 10e-6, 1) * 1.8, "v(vout)": vout})
     result = measure.bench_wake(tmp_path)
-    assert [name for name, _ in result] == ["t_wake_us", "vout_peak", "vout_peak"]
+    assert [name for name, _ in result] == ["t_wake_us", "vout_peak", "vout_peak", "supply_low_v"]
     # The 50 mV bump at 3 us keeps VOUT outside 24 mV until 3 us + 0.1 us sqrt(ln(50/24)).
     assert result[0][1] == pytest.approx(2.0 + 0.1 * math.sqrt(math.log(50 / 24)), abs=2e-3)
     assert result[1][1] == pytest.approx(1.25, abs=1e-4)
     assert result[2][1] == pytest.approx(1.28, abs=1e-3)
+    # A monotonic rise has its lowest point after 98 % at the crossing itself.
+    assert result[3][1] == pytest.approx(1.176, abs=1e-4)
+
+
+@pytest.mark.parametrize("dips", [((9e-6, 0.3), (12e-6, 0.1)), ((9e-6, 0.1), (12e-6, 0.3))])
+def test_wake_bench_takes_the_lowest_droop_after_reaching_98_percent(tmp_path, dips):
+    time = np.linspace(0, 7e-6, 3501)
+    write_wrdata(tmp_path / "wake_enable.txt", {"time": time, "v(ensrc)": enable_source(time, 1e-6),
+                                                "v(vout)": step_response(time, 1.2e-6, 0.1e-6)})
+    time = np.linspace(0, 16e-6, 3201)
+    vout = step_response(time, 5e-6, 0.3e-6)
+    for at, depth in dips:
+        vout = vout - depth * np.exp(-((time - at) / 0.3e-6) ** 2)
+    write_wrdata(tmp_path / "wake_supply.txt", {"time": time, "v(vout)": vout})
+    assert measure.bench_wake(tmp_path)[3] == ("supply_low_v", pytest.approx(0.9, abs=2e-3))
+
+
+def test_wake_bench_fails_when_the_supply_ramp_never_reaches_98_percent(tmp_path):
+    time = np.linspace(0, 7e-6, 3501)
+    write_wrdata(tmp_path / "wake_enable.txt", {"time": time, "v(ensrc)": enable_source(time, 1e-6),
+                                                "v(vout)": step_response(time, 1.2e-6, 0.1e-6)})
+    time = np.linspace(0, 16e-6, 3201)
+    write_wrdata(tmp_path / "wake_supply.txt", {"time": time, "v(vout)": step_response(time, 5e-6, 0.3e-6, 1.17)})
+    with pytest.raises(MeasureError, match="never rises through 1.176"):
+        measure.bench_wake(tmp_path)
 
 
 def dip_response(time, bumps):
@@ -441,13 +466,21 @@ def dip_response(time, bumps):
 def test_dip_bench_takes_the_highest_bump(tmp_path, bumps):
     time = np.linspace(0, 20e-6, 10001)
     write_wrdata(tmp_path / "dip.txt", {"time": time, "v(vout)": dip_response(time, bumps)})
-    assert measure.bench_dip(tmp_path) == [("vout_peak", pytest.approx(1.5, abs=1e-3))]
+    assert measure.bench_dip(tmp_path)[0] == ("vout_peak", pytest.approx(1.5, abs=1e-3))
+
+
+@pytest.mark.parametrize("bumps", [((12.5e-6, -0.2), (15e-6, 0.1)), ((12.5e-6, 0.1), (15e-6, -0.2))])
+def test_dip_bench_gives_the_lowest_and_highest_output_after_the_dip_starts(tmp_path, bumps):
+    time = np.linspace(0, 20e-6, 10001)
+    write_wrdata(tmp_path / "dip.txt", {"time": time, "v(vout)": dip_response(time, bumps)})
+    assert measure.bench_dip(tmp_path)[1:] == [("vout_extreme", pytest.approx(1.0, abs=1e-3)),
+                                               ("vout_extreme", pytest.approx(1.3, abs=1e-3))]
 
 
 def test_dip_bench_ignores_the_wake_before_the_dip(tmp_path):
     time = np.linspace(0, 20e-6, 10001)
     write_wrdata(tmp_path / "dip.txt", {"time": time, "v(vout)": dip_response(time, ((2e-6, 0.4), (13e-6, 0.05)))})
-    assert measure.bench_dip(tmp_path) == [("vout_peak", pytest.approx(1.25, abs=1e-3))]
+    assert measure.bench_dip(tmp_path)[0] == ("vout_peak", pytest.approx(1.25, abs=1e-3))
 
 
 def test_dip_bench_fails_on_a_dead_regulator(tmp_path):
@@ -583,15 +616,20 @@ def test_psrr_bench(tmp_path):
     freq = np.logspace(3, 8, 101)
     v_in = np.ones_like(freq) * (1 + 0j)
     v_out = 10 ** (-50 / 20) * (1 + 1j * freq / 1e5)     # 50 dB, falling 20 dB/decade above 100 kHz
+    write_run_log(tmp_path)
     write_wrdata(tmp_path / "psrr_op.txt", {"vsrc": [1.8], "vout_op": [1.199]})
     write_wrdata(tmp_path / "psrr_ac.txt", {"frequency": freq, "v(vin)": v_in, "v(vout)": v_out})
     (low, high) = [value for _, value in measure.bench_psrr(tmp_path)]
     assert low == pytest.approx(50 - 10 * math.log10(1.01), abs=1e-3)
     assert high == pytest.approx(50 - 10 * math.log10(101), abs=2e-2)
+    write_run_log(tmp_path, transient_op=True)
+    with pytest.raises(MeasureError, match="transient fallback"):
+        measure.bench_psrr(tmp_path)
 
 
 def test_psrr_bench_fails_off_the_regulating_point(tmp_path):
     freq = np.logspace(3, 8, 101)
+    write_run_log(tmp_path)
     write_wrdata(tmp_path / "psrr_op.txt", {"vsrc": [1.8], "vout_op": [0.02]})
     write_wrdata(tmp_path / "psrr_ac.txt", {"frequency": freq, "v(vin)": freq * 0 + 1j, "v(vout)": freq * 0 + 1e-3j})
     with pytest.raises(MeasureError, match="not regulating"):
@@ -707,7 +745,8 @@ def test_loadstep_bench(tmp_path, first, second):
     write_wrdata(tmp_path / "loadstep.txt", {"time": time, "v(vout)": vout})
     assert measure.bench_loadstep(tmp_path) == [("undershoot_mv", pytest.approx(203, abs=0.5)),
                                                 ("overshoot_mv", pytest.approx(153, abs=0.5)),
-                                                ("release_peak_v", pytest.approx(1.35, abs=1e-3))]
+                                                ("release_peak_v", pytest.approx(1.35, abs=1e-3)),
+                                                ("release_ripple_mv", pytest.approx(0, abs=1e-6))]
 
 
 @pytest.mark.parametrize("earlier, release", [(0.25, 0.1), (0.1, 0.25)])
@@ -726,17 +765,86 @@ def test_loadstep_bench_fails_without_its_file(tmp_path):
         measure.bench_loadstep(tmp_path)
 
 
-def write_loop_case(folder, loads, vout_op=1.2):
+def write_run_log(folder, transient_op=False):
+    """An ngspice log, with the lines of the transient fallback if asked."""
+    lines = ["Doing analysis at TEMP = 27.000000 and TNOM = 27.000000", "Note: Starting dynamic gmin stepping",
+             "Note: Dynamic gmin stepping completed"]
+    if transient_op:
+        lines += ["Note: Transient op started", "Note: Transient op finished successfully"]
+    (folder / "run.log").write_text("\n".join(lines + ["No. of Data Rows : 1"]) + "\n")
+
+
+def release_run(time, peak=0.06, ring=0.004, bump=0.0, dip=0.0, noise=0.2e-3):
+    """VOUT through the release: an optional bump at 9.3 us, the peak at 10 us, a dip at 10.4 us and 5 MHz ring from 10.5 us.
+
+    The noise is a 0.2 mV, 100 MHz wiggle over the whole run, below TURN.
+    """
+    ringing = ring * np.sin(2 * np.pi * 5e6 * (time - 10.5e-6)) * (time > 10.5e-6)
+    return (1.2 + bump * np.exp(-((time - 9.3e-6) / 0.05e-6) ** 2) + peak * np.exp(-((time - 10e-6) / 0.15e-6) ** 2)
+            - dip * np.exp(-((time - 10.4e-6) / 0.05e-6) ** 2) + ringing + noise * np.sin(2 * np.pi * 1e8 * time))
+
+
+def write_release(folder, stop=14e-6, **options):
+    time = np.linspace(0, stop, round(stop / 2e-9) + 1)
+    write_wrdata(folder / "loadstep.txt", {"time": time, "v(vout)": release_run(time, **options)})
+
+
+@pytest.mark.parametrize("ring", [0.004, 0.008])
+def test_release_ripple_after_the_first_peak(tmp_path, ring):
+    # The fall from the 60 mV peak is the response, so only the ring counts, at twice its amplitude.
+    write_release(tmp_path, ring=ring)
+    assert dict(measure.bench_loadstep(tmp_path))["release_ripple_mv"] == pytest.approx(2 * ring * 1e3, abs=0.5)
+
+
+def test_release_ripple_counts_an_undershoot_after_the_peak(tmp_path):
+    write_release(tmp_path, ring=0.0, dip=0.006)
+    assert dict(measure.bench_loadstep(tmp_path))["release_ripple_mv"] == pytest.approx(6, abs=0.5)
+
+
+def test_release_ripple_starts_at_the_first_peak_not_the_highest(tmp_path):
+    # A 10 mV bump before the 40 mV peak is the first peak, so the whole later peak is ripple.
+    write_release(tmp_path, peak=0.04, ring=0.0, bump=0.01)
+    assert dict(measure.bench_loadstep(tmp_path))["release_ripple_mv"] == pytest.approx(40, abs=0.5)
+    write_release(tmp_path, peak=0.04, ring=0.0, bump=0.0)
+    assert dict(measure.bench_loadstep(tmp_path))["release_ripple_mv"] == pytest.approx(0, abs=0.5)
+
+
+def test_release_ripple_fails_on_a_short_run_or_a_rising_output(tmp_path):
+    write_release(tmp_path, stop=12e-6)
+    with pytest.raises(MeasureError, match="outside the run"):
+        measure.bench_loadstep(tmp_path)
+    time = np.linspace(0, 14e-6, 7001)
+    vout = 1.2 + 0.01 * np.clip(time - 9e-6, 0, None) / 1e-6
+    with pytest.raises(MeasureError, match="no peak after 9 us"):
+        measure.ripple_after_peak(time, vout, 9e-6, 14e-6)
+
+
+def test_release_ripple_fails_on_garbled_input(tmp_path):
+    write_release(tmp_path)
+    lines = (tmp_path / "loadstep.txt").read_text().splitlines()
+    lines[5000] = lines[5000].replace("e+00", "e+0x", 1)
+    (tmp_path / "loadstep.txt").write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasureError, match="loadstep.txt:5001: a value is not a number"):
+        measure.bench_loadstep(tmp_path)
+    time = np.linspace(0, 14e-6, 7001)
+    write_wrdata(tmp_path / "loadstep.txt", {"time": time, "v(out)": release_run(time)})
+    with pytest.raises(MeasureError, match="no column v\\(vout\\)"):
+        measure.bench_loadstep(tmp_path)
+
+
+def write_loop_case(folder, vout_op=1.2):
     """Loop runs whose transconductor has two poles, so each loop passes -180 deg below 1 GHz.
 
-    Returns the phase and gain margins of each break and load, from the loop gain itself.
+    The first pole moves up with the load, so every load has its own margins. Returns the
+    phase and gain margins of each break and load, from the loop gain itself.
     """
     freq = np.logspace(2, 9, 141)
     s = 2j * np.pi * freq
     margins = {}
-    for index, load in enumerate(loads):
+    write_run_log(folder)
+    for index, load in enumerate(measure.LOOP_LOADS):
         write_wrdata(folder / f"loop_op_{load}.txt", {"vout_op": [vout_op]})
-        for point, pole in (("vout", 10e6 * (index + 1)), ("fb", 25e6)):
+        for point, pole in (("vout", 10e6 * (1 + index / 4)), ("fb", 33e6)):
             gm = 5e-3 / ((1 + s / (2 * np.pi * pole)) * (1 + s / (2 * np.pi * 8 * pole)))
             v_inj, v_ret, i_probe = transconductor_runs(freq, gm, 1e-9 + s * 1e-13, 1e-7 + s * 2e-11)
             write_wrdata(folder / f"loop_{point}_{load}.txt", {"frequency": freq, "vinj": v_inj, "vret": v_ret, "iprobe": i_probe})
@@ -746,21 +854,22 @@ def write_loop_case(folder, loads, vout_op=1.2):
 
 
 def test_loop_bench_prints_every_load_and_break(tmp_path):
-    margins = write_loop_case(tmp_path, ["5m", "50u", "500u"])
+    margins = write_loop_case(tmp_path)
     result = measure.bench_loop(tmp_path)
-    order = [(point, load) for load in ("50u", "500u", "5m") for point in ("fb", "vout")]
+    order = [(point, load) for load in measure.LOOP_LOADS for point in ("fb", "vout")]
     phase = [margins[key][0] for key in order]
     gain = [margins[key][1] for key in order]
+    assert len(measure.LOOP_LOADS) >= 10
     assert [value for name, value in result if name == "pm_deg"] == pytest.approx(phase, abs=1e-6)
     assert [value for name, value in result if name == "gm_db"] == pytest.approx(gain, abs=1e-6)
-    assert len(set(round(value, 3) for value in phase)) == 4
-    assert len(set(round(value, 3) for value in gain)) == 4
+    assert len(set(round(value, 3) for value in phase)) == len(measure.LOOP_LOADS) + 1
+    assert len(set(round(value, 3) for value in gain)) == len(measure.LOOP_LOADS) + 1
 
 
 def test_loop_bench_gain_margin_of_a_known_loop(tmp_path):
     # Poles at 0.8 kHz, 10 MHz and 80 MHz and a gain of 5e4: the phase passes -180 deg near 28 MHz,
     # where |T| is about 0.45, so the margin is near 7 dB. The reference is found on a fine grid.
-    write_loop_case(tmp_path, ["50u"])
+    write_loop_case(tmp_path)
     result = [value for name, value in measure.bench_loop(tmp_path) if name == "gm_db"]
     freq = np.logspace(6, 9, 300001)
     s = 2j * np.pi * freq
@@ -773,22 +882,34 @@ def test_loop_bench_gain_margin_of_a_known_loop(tmp_path):
 
 
 def test_loop_bench_fails_where_the_phase_never_reaches_minus_180(tmp_path):
-    write_loop_case(tmp_path, ["50u"])
+    write_loop_case(tmp_path)
     freq = np.logspace(2, 7, 101)
     s = 2j * np.pi * freq
     gm = 1e-5 / (1 + s / (2 * np.pi * 5e6))
     v_inj, v_ret, i_probe = transconductor_runs(freq, gm, 1e-9 + s * 1e-13, 1e-7 + s * 2e-11)
-    write_wrdata(tmp_path / "loop_vout_50u.txt", {"frequency": freq, "vinj": v_inj, "vret": v_ret, "iprobe": i_probe})
-    with pytest.raises(MeasureError, match="loop_vout_50u.txt: the phase never passes -180"):
+    write_wrdata(tmp_path / "loop_vout_350u.txt", {"frequency": freq, "vinj": v_inj, "vret": v_ret, "iprobe": i_probe})
+    with pytest.raises(MeasureError, match="loop_vout_350u.txt: the phase never passes -180"):
         measure.bench_loop(tmp_path)
 
 
 def test_loop_bench_checks_the_operating_point(tmp_path):
-    write_loop_case(tmp_path, ["50u"], vout_op=0.0)
+    write_loop_case(tmp_path, vout_op=0.0)
     with pytest.raises(MeasureError, match="not regulating"):
         measure.bench_loop(tmp_path)
-    with pytest.raises(MeasureError, match="no loop"):
+    write_loop_case(tmp_path)
+    write_run_log(tmp_path, transient_op=True)
+    with pytest.raises(MeasureError, match="transient fallback"):
+        measure.bench_loop(tmp_path)
+    with pytest.raises(MeasureError, match="run.log: no such file"):
         measure.bench_loop(tmp_path / "empty")
+
+
+@pytest.mark.parametrize("missing", ["loop_op_600u.txt", "loop_fb_5m.txt", "loop_vout_50u.txt"])
+def test_loop_bench_fails_on_a_missing_load(tmp_path, missing):
+    write_loop_case(tmp_path)
+    (tmp_path / missing).unlink()
+    with pytest.raises(MeasureError, match=f"{missing}: no such file"):
+        measure.bench_loop(tmp_path)
 
 
 def dropout_run(time, knee=0.25, bump=None, vdd=1.8):
@@ -1064,10 +1185,10 @@ def test_noise_bench_fails_off_the_regulating_point_or_without_files(tmp_path):
 # COMMAND LINE
 
 def test_command_line_prints_figures(tmp_path):
-    write_loop_case(tmp_path, ["1m"])
+    write_loop_case(tmp_path)
     result = run_cli("loop", folder=tmp_path)
     assert result.returncode == 0, result.stderr
-    assert [name for name, _ in figures(result.stdout)] == ["pm_deg", "gm_db", "crossover_mhz"] * 2
+    assert [name for name, _ in figures(result.stdout)] == ["pm_deg", "gm_db", "crossover_mhz"] * 2 * len(measure.LOOP_LOADS)
 
 
 def test_command_line_fails_loudly(tmp_path):
@@ -1077,3 +1198,221 @@ def test_command_line_fails_loudly(tmp_path):
     assert "iq.txt: no such file" in result.stderr
     assert run_cli("iq").returncode == 2
     assert run_cli("nonsense", str(tmp_path)).returncode == 2
+
+
+def write_lockout(folder, falling=1.50, rising=1.56, current=2.2e-6, released_at_top=True, extra_turn=None):
+    """The DC sweeps of the lockout deck: RUN at VIN above the threshold of each direction, 0 below."""
+    down = np.round(np.arange(1.65, 1.4495, -1e-3), 6)
+    up = down[::-1]
+    run_down = np.where(down > falling, down, 0.0)
+    run_up = np.where(up >= rising, up, 0.0)
+    if extra_turn is not None:
+        run_down[np.abs(down - extra_turn) < 1.5e-3] = 0.0
+    write_wrdata(folder / "lockout_down.txt", {"v-sweep": down, "v(vin_ramp)": down, "v(run_ramp)": run_down})
+    write_wrdata(folder / "lockout_up.txt", {"v-sweep": up, "v(vin_ramp)": up, "v(run_ramp)": run_up})
+    write_wrdata(folder / "lockout_current.txt", {"vrsrc": [0.6], "v(vin_ramp)": [1.8],
+                                                  "v(run_ramp)": [1.8 if released_at_top else 0.0], "i(vsense_ramp)": [current]})
+
+
+@pytest.mark.parametrize("falling, rising", [(1.50, 1.56), (1.49, 1.59)])
+def test_lockout_bench(tmp_path, falling, rising):
+    write_lockout(tmp_path, falling, rising)
+    result = dict(measure.bench_lockout(tmp_path))
+    # RUN turns between the last point above the threshold and the first below, half a step off.
+    assert result["falling_v"] == pytest.approx(falling + 0.5e-3, abs=0.6e-3)
+    assert result["rising_v"] == pytest.approx(rising - 0.5e-3, abs=0.6e-3)
+    assert result["hysteresis_mv"] == pytest.approx((rising - falling) * 1e3 - 1, abs=1.2)
+    assert result["i_ua"] == pytest.approx(2.2, rel=1e-6)
+
+
+def test_lockout_bench_fails_on_swapped_sweeps_or_a_second_turn(tmp_path):
+    write_lockout(tmp_path)
+    down, up = tmp_path / "lockout_down.txt", tmp_path / "lockout_up.txt"
+    down_text, up_text = down.read_text(), up.read_text()
+    down.write_text(up_text)
+    up.write_text(down_text)
+    with pytest.raises(MeasureError, match="RUN starts low at VIN = 1.45 V"):
+        measure.bench_lockout(tmp_path)
+    write_lockout(tmp_path, extra_turn=1.60)
+    with pytest.raises(MeasureError, match="RUN turns 3 times"):
+        measure.bench_lockout(tmp_path)
+
+
+def test_lockout_bench_fails_when_a_threshold_is_outside_the_sweep(tmp_path):
+    write_lockout(tmp_path, rising=1.70)
+    with pytest.raises(MeasureError, match="lockout_up.txt: RUN never rises"):
+        measure.bench_lockout(tmp_path)
+    write_lockout(tmp_path, falling=1.40)
+    with pytest.raises(MeasureError, match="lockout_down.txt: RUN never falls"):
+        measure.bench_lockout(tmp_path)
+
+
+def test_lockout_bench_fails_when_the_lock_never_releases(tmp_path):
+    write_lockout(tmp_path, released_at_top=False)
+    with pytest.raises(MeasureError, match="lock never released"):
+        measure.bench_lockout(tmp_path)
+
+
+def test_lockout_bench_fails_on_missing_or_garbled_files(tmp_path):
+    with pytest.raises(MeasureError, match="lockout_current.txt: no such file"):
+        measure.bench_lockout(tmp_path)
+    write_lockout(tmp_path)
+    (tmp_path / "lockout_up.txt").unlink()
+    with pytest.raises(MeasureError, match="lockout_up.txt: no such file"):
+        measure.bench_lockout(tmp_path)
+    write_lockout(tmp_path)
+    (tmp_path / "lockout_down.txt").write_text(" v-sweep v(vin_ramp) v(run_ramp)\n 1.65 1.65\n")
+    with pytest.raises(MeasureError, match="lockout_down.txt:2: 2 values for 3 columns"):
+        measure.bench_lockout(tmp_path)
+
+
+def write_lockout_hold(folder, held=0.0, released=True):
+    time = np.linspace(0, 12e-6, 2401)
+    ramp = np.interp(time, [0, 1e-6, 11e-6], [0, 0, 1.8])
+    run = np.where(ramp > 1.56, ramp, 0.0) if released else np.zeros_like(time)
+    write_wrdata(folder / "lockout_hold.txt", {"time": time, "v(vin_low)": np.full_like(time, 1.1),
+                                               "v(run_low)": np.full_like(time, held),
+                                               "v(vin_supply)": ramp, "v(run_supply)": run})
+
+
+def test_lockout_hold_bench(tmp_path):
+    write_lockout_hold(tmp_path, held=0.05)
+    assert measure.bench_lockout_hold(tmp_path) == [("hold_max_v", pytest.approx(0.05))]
+    write_lockout_hold(tmp_path, held=0.2)
+    with pytest.raises(MeasureError, match="at VIN = 1.1 V in the hold at low VIN, so the lock does not hold"):
+        measure.bench_lockout_hold(tmp_path)
+
+
+def test_lockout_hold_bench_fails_on_an_early_release_on_the_ramp(tmp_path):
+    write_lockout_hold(tmp_path)
+    data = measure.read_wrdata(tmp_path / "lockout_hold.txt")
+    ramp = data["v(vin_supply)"]
+    run = np.where(ramp > 1.2, ramp, 0.0)
+    write_wrdata(tmp_path / "lockout_hold.txt", {"time": data["time"], "v(vin_low)": data["v(vin_low)"],
+                                                 "v(run_low)": data["v(run_low)"], "v(vin_supply)": ramp, "v(run_supply)": run})
+    with pytest.raises(MeasureError, match="in the supply ramp, so the lock does not hold"):
+        measure.bench_lockout_hold(tmp_path)
+
+
+def test_lockout_hold_bench_fails_when_the_ramp_never_releases(tmp_path):
+    write_lockout_hold(tmp_path, released=False)
+    with pytest.raises(MeasureError, match="never rises on the supply ramp"):
+        measure.bench_lockout_hold(tmp_path)
+
+
+def write_lockout_wake(folder, released=1.15e-6, bias_final=1e-6):
+    """EN at 1 us, IBUV ramping to its final current by 1.1 us with a spike at the edge, RUN at released."""
+    time = np.linspace(0, 3e-6, 3001)
+    enable = np.where(time < 1e-6, 0.0, 1.0)
+    bias = np.where(time < 1e-6, 0.0, bias_final * np.clip((time - 1e-6) / 0.1e-6, 0, 1))
+    bias[(time > 1.005e-6) & (time < 1.015e-6)] = 2 * bias_final
+    write_wrdata(folder / "lockout_wake.txt", {"time": time, "v(ensrc)": enable,
+                                               "v(run)": np.where(time < released, 0.0, 1.62), "i(vbias)": bias})
+
+
+def test_lockout_wake_bench_times_the_release_from_the_settled_bias(tmp_path):
+    # The spike at the enable edge passes 90 % at once; the ramp reaches it at 1.09 us.
+    write_lockout_wake(tmp_path, bias_final=0.25e-6)
+    assert measure.bench_lockout_wake(tmp_path) == [("t_release_us", pytest.approx(0.06, abs=5e-3))]
+    write_lockout_wake(tmp_path, released=1.05e-6)
+    assert measure.bench_lockout_wake(tmp_path) == [("t_release_us", pytest.approx(-0.04, abs=5e-3))]
+    write_lockout_wake(tmp_path, released=1.29e-6)
+    assert measure.bench_lockout_wake(tmp_path) == [("t_release_us", pytest.approx(0.2, abs=5e-3))]
+
+
+def test_lockout_wake_bench_fails_on_a_dead_bias_or_a_missing_file(tmp_path):
+    write_lockout_wake(tmp_path, bias_final=0.02e-6)
+    with pytest.raises(MeasureError, match="bias is not running"):
+        measure.bench_lockout_wake(tmp_path)
+    (tmp_path / "lockout_wake.txt").unlink()
+    with pytest.raises(MeasureError, match="lockout_wake.txt: no such file"):
+        measure.bench_lockout_wake(tmp_path)
+
+
+def recovery_response(time, peak):
+    """Regulating from 2 us, shorted from 5 to 15 us, then back with a bump of the given height near 15.5 us."""
+    vout = step_response(time, 0.5e-6, 0.2e-6)
+    vout = np.where((time > 5e-6) & (time < 15e-6), 0.01, vout)
+    return vout + (peak - 1.2) * np.exp(-((time - 15.5e-6) / 0.1e-6) ** 2)
+
+
+@pytest.mark.parametrize("peaks", [(1.30, 1.35), (1.35, 1.30)])
+def test_recovery_bench_keeps_the_two_releases_apart(tmp_path, peaks):
+    time = np.linspace(0, 25e-6, 12501)
+    write_wrdata(tmp_path / "recovery_slow.txt", {"time": time, "v(vout)": recovery_response(time, peaks[0])})
+    write_wrdata(tmp_path / "recovery_fast.txt", {"time": time, "v(vout)": recovery_response(time, peaks[1])})
+    assert measure.bench_recovery(tmp_path) == [("peak_v", pytest.approx(peaks[0], abs=1e-3)),
+                                                ("peak_at_once_v", pytest.approx(peaks[1], abs=1e-3))]
+
+
+def test_recovery_bench_ignores_the_wake_before_the_short(tmp_path):
+    time = np.linspace(0, 25e-6, 12501)
+    vout = recovery_response(time, 1.25) + 0.2 * np.exp(-((time - 1.5e-6) / 0.2e-6) ** 2)
+    for name in ("recovery_slow.txt", "recovery_fast.txt"):
+        write_wrdata(tmp_path / name, {"time": time, "v(vout)": vout})
+    assert measure.bench_recovery(tmp_path)[0] == ("peak_v", pytest.approx(1.25, abs=1e-3))
+
+
+def test_recovery_bench_fails_when_the_output_stays_shorted(tmp_path):
+    time = np.linspace(0, 25e-6, 12501)
+    vout = np.where(time > 5e-6, 0.01, step_response(time, 0.5e-6, 0.2e-6))
+    for name in ("recovery_slow.txt", "recovery_fast.txt"):
+        write_wrdata(tmp_path / name, {"time": time, "v(vout)": vout})
+    with pytest.raises(MeasureError, match="at the end of recovery_slow.txt"):
+        measure.bench_recovery(tmp_path)
+
+
+def test_recovery_bench_fails_without_the_fast_release(tmp_path):
+    time = np.linspace(0, 25e-6, 12501)
+    write_wrdata(tmp_path / "recovery_slow.txt", {"time": time, "v(vout)": recovery_response(time, 1.3)})
+    with pytest.raises(MeasureError, match="recovery_fast.txt: no such file"):
+        measure.bench_recovery(tmp_path)
+
+
+def write_release_loop_case(folder, offsets=(20.0, 30.0, 40.0)):
+    """The loop_release runs, one two-pole loop per hold whose second pole falls as the hold grows."""
+    freq = np.logspace(2, 9, 141)
+    s = 2j * np.pi * freq
+    margins = {}
+    write_run_log(folder)
+    for index, (hold, offset) in enumerate(zip(measure.LOOP_HOLDS, offsets)):
+        write_wrdata(folder / f"loop_op_{hold}.txt", {"vout_op": [1.2], "offset_mv": [offset], "path_vsg": [0.5]})
+        for point, pole in (("vout", 10e6 / (1 + index)), ("fb", 33e6)):
+            gm = 5e-3 / ((1 + s / (2 * np.pi * pole)) * (1 + s / (2 * np.pi * 8 * pole)))
+            v_inj, v_ret, i_probe = transconductor_runs(freq, gm, 1e-9 + s * 1e-13, 1e-7 + s * 2e-11)
+            write_wrdata(folder / f"loop_{point}_{hold}.txt", {"frequency": freq, "vinj": v_inj, "vret": v_ret, "iprobe": i_probe})
+            loop = gm / (1.01e-7 + s * 2.01e-11)
+            margins[point, hold] = measure.phase_margin(freq, loop)[1], measure.gain_margin(freq, loop)
+    return margins
+
+
+def test_loop_release_bench_prints_every_hold_and_break(tmp_path):
+    margins = write_release_loop_case(tmp_path)
+    result = measure.bench_loop_release(tmp_path)
+    order = [(point, hold) for hold in measure.LOOP_HOLDS for point in ("fb", "vout")]
+    assert [value for name, value in result if name == "gm_db"] == pytest.approx([margins[key][1] for key in order], abs=1e-6)
+    assert [value for name, value in result if name == "pm_deg"] == pytest.approx([margins[key][0] for key in order], abs=1e-6)
+    assert [value for name, value in result if name == "fb_offset_mv"] == [20.0, 30.0, 40.0]
+    # The falling pole lowers the VOUT break's gain margin hold by hold.
+    vout_gain = [margins["vout", hold][1] for hold in measure.LOOP_HOLDS]
+    assert vout_gain[0] > vout_gain[1] > vout_gain[2]
+
+
+def test_loop_release_bench_refuses_a_hold_short_of_the_trip_point(tmp_path):
+    write_release_loop_case(tmp_path, offsets=(10.0, 15.0, 18.0))
+    with pytest.raises(MeasureError, match="only 18.0 mV above VREF"):
+        measure.bench_loop_release(tmp_path)
+
+
+def test_loop_release_bench_fails_on_a_missing_hold(tmp_path):
+    write_release_loop_case(tmp_path)
+    (tmp_path / "loop_fb_1.5u.txt").unlink()
+    with pytest.raises(MeasureError, match="loop_fb_1.5u.txt: no such file"):
+        measure.bench_loop_release(tmp_path)
+
+
+def test_loop_release_bench_refuses_a_transient_operating_point(tmp_path):
+    write_release_loop_case(tmp_path)
+    write_run_log(tmp_path, transient_op=True)
+    with pytest.raises(MeasureError, match="transient fallback"):
+        measure.bench_loop_release(tmp_path)

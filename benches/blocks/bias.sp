@@ -14,23 +14,27 @@ ven en_source 0 pwl(0 0 2u 0 2.01u 1.0 6u 1.0 6.01u 0)
 ren en_source en 1k
 xenable vin 0 en eni enb enable
 vsense_bias vin vin_bias 0
-xbias vin_bias 0 eni enb ibamp ibss iblim bias
+xbias vin_bias 0 eni enb ibamp ibss iblim ibuv ibff bias
 vsense_amp vin vin_amp 0
 xload_amp vin_amp ibamp ibamp vin_amp sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 vsense_ss vin vin_ss 0
 xload_ss vin_ss ibss ibss vin_ss sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 vsense_lim vin vin_lim 0
 xload_lim vin_lim iblim iblim vin_lim sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xload_uv vin ibuv ibuv vin sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xload_ff vin ibff ibff vin sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * RAMP CASE
 * ENI is tied to the supply and ENB to ground, as when EN is held high through a power-up.
 vramp ramp_source 0 pwl(0 0 10u {vdd})
 rramp ramp_source vin_ramp 0.1
-xbias_ramp vin_ramp 0 vin_ramp 0 ibamp_ramp ibss_ramp iblim_ramp bias
+xbias_ramp vin_ramp 0 vin_ramp 0 ibamp_ramp ibss_ramp iblim_ramp ibuv_ramp ibff_ramp bias
 vsense_ramp vin_ramp vin_amp_ramp 0
 xload_amp_ramp vin_amp_ramp ibamp_ramp ibamp_ramp vin_amp_ramp sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xload_ss_ramp vin_ramp ibss_ramp ibss_ramp vin_ramp sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xload_lim_ramp vin_ramp iblim_ramp iblim_ramp vin_ramp sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xload_uv_ramp vin_ramp ibuv_ramp ibuv_ramp vin_ramp sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xload_ff_ramp vin_ramp ibff_ramp ibff_ramp vin_ramp sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 .control
 set num_threads=1

@@ -22,7 +22,7 @@ veni eni 0 {vdd}
 venb enb 0 0
 
 * LOOP
-xamp vin 0 vref ramp fb vout ibias eni enb gate n1 error_amp
+xamp vin 0 vref ramp fb vout ibias eni enb gate n1 eni error_amp
 xpass vin gate drain eni pass_device
 vpass drain vout 0
 xdiv vout fb 0 divider

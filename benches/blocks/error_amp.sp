@@ -19,7 +19,7 @@ veni eni 0 {vdd}
 venb enb 0 0
 
 * LOOP
-xamp vin 0 vref vin fb vout ibias eni enb gate n1 error_amp
+xamp vin 0 vref vin fb vout ibias eni enb gate n1 eni error_amp
 xpass vin gate vout eni pass_device
 xdiv vout fb 0 divider
 rload vout 0 1.2k

@@ -29,7 +29,7 @@ xnbref nbias nbias 0 0 sg13_hv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68
 xnbout ibias nbias 0 0 sg13_hv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * LOOP
-xamp vin 0 vref ramp fb vout ibias eni enb gate n1 error_amp
+xamp vin 0 vref ramp fb vout ibias eni enb gate n1 eni error_amp
 xpass vin gate vout eni pass_device
 xdiv vout fb 0 divider
 xcl vout 0 cap_cmim w=182.6u l=182.6u

@@ -32,6 +32,7 @@ vload vout sink 0
 .save v(vout) v(vref) v(xdut.fb)
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran 2n 5u

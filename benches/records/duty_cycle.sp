@@ -33,6 +33,7 @@ vload vout sink 0
 .save v(vout) i(vsup) i(vload)
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran 5n 1m

@@ -1,0 +1,92 @@
+.subckt lockout VIN VSS VREF IBIAS ENI ENB RUN RUNB
+
+* BIAS
+xmb IBIAS IBIAS VIN VIN sg13_hv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; 0.25 uA reference from IBUV; small, because IBIAS carries the 10 fF wire as well
+xmt TAIL IBIAS VIN VIN sg13_hv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xkb IBIAS ENB cap_cmim w=2.2u l=2.2u ; ENB falling pulls IBIAS part of the way down, short of conduction
+
+* WAKE BOOST
+* For about 0.5 us after EN the tail gets four more units, which charge TAIL and the load
+* diodes while the bias settles. Timed from EN rather than from RUN, so that the tail
+* current does not change at a decision on a slow ramp.
+xmw WK IBIAS VIN VIN sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xws TAIL TMR WK VIN sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xwc TMR IBIAS VIN VIN sg13_hv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xct TMR VSS cap_cmim w=8u l=8u ; 0.1 pF
+xwr TMR ENB VSS VSS sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* DIVIDER
+* Running, the tap is 15.83/39.31 of VIN and falls through VREF at 1.490 V. Locked, xhs shorts
+* xrh, the tap is 15/38.48 of VIN and rises through VREF at 1.539 V. The slow ramp of the
+* testbench reads both about 10 and 25 mV higher, from the comparator's offset and delay.
+xsw TOP ENB VIN VIN sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xrt1 TOP RT1 VSS rppd w=0.5u l=435.25u b=0 ; about 220 kOhm, four above the tap and three below, few and long because each instance costs simulation time
+xrt2 RT1 RT2 VSS rppd w=0.5u l=435.25u b=0
+xrt3 RT2 RT3 VSS rppd w=0.5u l=435.25u b=0
+xrt4 RT3 TAP VSS rppd w=0.5u l=435.25u b=0 ; trims the falling threshold
+xrb1 TAP RB1 VSS rppd w=0.5u l=375u b=0
+xrb2 RB1 RB2 VSS rppd w=0.5u l=375u b=0
+xrb3 RB2 HYS VSS rppd w=0.5u l=375u b=0
+xrh HYS VSS VSS rppd w=0.5u l=62u b=0 ; sets the hysteresis
+xhs HYS RUNB VSS VSS sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* REFERENCE REPLICA
+* VREF reaches the comparator through a copy of the tap's surroundings, so the charge that
+* TAIL couples into both gates at wake moves them together. It carries no current.
+xqt1 VREF QT1 VSS rppd w=0.5u l=435.25u b=0
+xqt2 QT1 QT2 VSS rppd w=0.5u l=435.25u b=0
+xqt3 QT2 QT3 VSS rppd w=0.5u l=435.25u b=0
+xqt4 QT3 VRI VSS rppd w=0.5u l=435.25u b=0
+xqb1 VRI QB1 VSS rppd w=0.5u l=375u b=0
+xqb2 QB1 QB2 VSS rppd w=0.5u l=375u b=0
+xqb3 QB2 VREF VSS rppd w=0.5u l=375u b=0
+
+* COMPARATOR
+xma LEFT TAP TAIL TAIL sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; lv for headroom at 1.48 V and ss_cold; TAIL stays one Vsg above the lower gate
+xmr RIGHT VRI TAIL TAIL sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xdl LEFT LEFT VSS VSS sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xdr RIGHT RIGHT VSS VSS sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xcl LEFT RIGHT VSS VSS sg13_hv_nmos w=1.2u l=4u as=0.408p ad=0.408p ps=3.08u pd=3.08u ; cross-coupled at 0.6 of the diodes, for gain without hysteresis
+xcr RIGHT LEFT VSS VSS sg13_hv_nmos w=1.2u l=4u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+
+* OUTPUT STAGE
+* REL is pulled up by twice the RIGHT diode current and down by twice the LEFT one.
+* Without tail current both are zero, and the hold below keeps REL low.
+xnr PD RIGHT VSS VSS sg13_hv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpd PD PD VIN VIN sg13_hv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xpu REL PD VIN VIN sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xol REL LEFT VSS VSS sg13_hv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* HOLD
+* A bias-free sink on REL, from a long PMOS into a diode: about 25 nA at 1.62 V and 50 nA
+* at 1.98 V, and still a few nA at 1.1 V, far above any leakage into REL.
+xhw HS ENB VIN VIN sg13_hv_pmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xh1 H1 VSS HS VIN sg13_hv_pmos w=0.3u l=40u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; four devices, since one 160 um gate stopped the transient at tt
+xh2 H2 VSS H1 VIN sg13_hv_pmos w=0.3u l=40u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xh3 H3 VSS H2 VIN sg13_hv_pmos w=0.3u l=40u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xh4 HG VSS H3 VIN sg13_hv_pmos w=0.3u l=40u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xhd HG HG VSS VSS sg13_hv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xhn REL HG VSS VSS sg13_hv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* OUTPUT
+* xpv passes the RUN pull-up only once VIN is a PMOS threshold above VREF, below the falling
+* threshold at every corner. Lower down no transistor conducts enough to hold a node on a
+* supply ramp, and xcu keeps RUN at VSS.
+xpa NX REL VIN VIN sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpe NX ENI VIN VIN sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xna NX REL NAND VSS sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xne NAND ENI VSS VSS sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xpv RG VREF VIN VIN sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xpo RUN NX RG RG sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; bulk on RG, so RUN sees no well tied to VIN
+xno RUN NX VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xcu RUN VSS cap_cmim w=4u l=4u ; 24 fF
+xpb RUNB RUN VIN VIN sg13_hv_pmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xnb RUNB RUN VSS VSS sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* SHUTDOWN
+xsb IBIAS ENI VIN VIN sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xst TAIL ENB VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsp PD ENI VIN VIN sg13_hv_pmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xsr REL ENB VSS VSS sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+.ends lockout
