@@ -16,14 +16,14 @@ xct TMR VSS cap_cmim w=8u l=8u ; 0.1 pF
 xwr TMR ENB VSS VSS sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * DIVIDER
-* Running, the tap is 15.83/39.31 of VIN and falls through VREF at 1.490 V. Locked, xhs shorts
-* xrh, the tap is 15/38.48 of VIN and rises through VREF at 1.539 V. The slow ramp of the
-* testbench reads both about 10 and 25 mV higher, from the comparator's offset and delay.
+* In 75 um units, the tap is 15.83/39.05 of VIN while running and falls through VREF at 1.480 V.
+* Locked, xhs shorts xrh, the tap is 15/38.21 of VIN and rises through VREF at 1.528 V. The
+* comparator's offset lifts both by about 18 mV in the DC sweep of the testbench.
 xsw TOP ENB VIN VIN sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xrt1 TOP RT1 VSS rppd w=0.5u l=435.25u b=0 ; about 220 kOhm, four above the tap and three below, few and long because each instance costs simulation time
+xrt1 TOP RT1 VSS rppd w=0.5u l=435.25u b=0 ; about 220 kOhm
 xrt2 RT1 RT2 VSS rppd w=0.5u l=435.25u b=0
 xrt3 RT2 RT3 VSS rppd w=0.5u l=435.25u b=0
-xrt4 RT3 TAP VSS rppd w=0.5u l=435.25u b=0 ; trims the falling threshold
+xrt4 RT3 TAP VSS rppd w=0.5u l=435.25u b=0
 xrb1 TAP RB1 VSS rppd w=0.5u l=375u b=0
 xrb2 RB1 RB2 VSS rppd w=0.5u l=375u b=0
 xrb3 RB2 HYS VSS rppd w=0.5u l=375u b=0
@@ -43,7 +43,7 @@ xqb3 QB2 VREF VSS rppd w=0.5u l=375u b=0
 
 * COMPARATOR
 xma LEFT TAP TAIL TAIL sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; lv for headroom at 1.48 V and ss_cold; TAIL stays one Vsg above the lower gate
-xmr RIGHT VRI TAIL TAIL sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmr RIGHT VRI TAIL TAIL sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; lv, matches xma; VRI is VREF or 0 in every mode and xst holds TAIL at VSS in shutdown
 xdl LEFT LEFT VSS VSS sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xdr RIGHT RIGHT VSS VSS sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xcl LEFT RIGHT VSS VSS sg13_hv_nmos w=1.2u l=4u as=0.408p ad=0.408p ps=3.08u pd=3.08u ; cross-coupled at 0.6 of the diodes, for gain without hysteresis
