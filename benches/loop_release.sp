@@ -47,7 +47,13 @@ ihold xdut.n1 0 dc {hold}
 +ns57=0 ns58=0 ns59=0 ns60=0 ns61=0 ns62=0 ns63=0 ns64=0 ns65=0 ns66=0 ns67=0 ns68=0 ns69=0 ns70=0
 +ns71=0 ns72=0 ns73=0 ns74=0 ns75=0 ns76=0 ns77=0 ns78=0 ns79=0 ns80=0 ns81=0 ns82=0 ns83=0 ns84=0
 +ns85=0 ns86=0 ns87=0 ns88=0 ns89=0 ns90=0 ns91=0 ns92=0 ns93=0 ns94=0 ns95=0 ns96=0 ns97=0 ns98=0
-+ns99=0 ns100=0 ns101=0 ns102=0 ns103=0 ns104=0 ns105=0 ns106=0 ns107=0 ns108=0 ns109=0
++ns99=0 ns100=0 ns101=0 ns102=0 ns103=0 ns104=0 ns105=0 ns106=0 ns107=0 ns108=0 ns109=0 ns110=0
++ns111=0 ns112=0 ns113=0 ns114=0 ns115=0 ns116=0 ns117=0 ns118=0 ns119=0 ns120=0 ns121=0 ns122=0
++ns123=0 ns124=0 ns125=0 ns126=0 ns127=0 ns128=0 ns129=0 ns130=0 ns131=0 ns132=0 ns133=0 ns134=0
++ns135=0 ns136=0 ns137=0 ns138=0 ns139=0 ns140=0 ns141=0 ns142=0 ns143=0 ns144=0 ns145=0 ns146=0
++ns147=0 ns148=0 ns149=0 ns150=0 ns151=0 ns152=0 ns153=0 ns154=0 ns155=0 ns156=0 ns157=0 ns158=0
++ns159=0 ns160=0 ns161=0 ns162=0 ns163=0 ns164=0 ns165=0 ns166=0 ns167=0 ns168=0 ns169=0 ns170=0
++ns171=0 ns172=0 ns173=0
 .nodeset v(vsrc)={ns1} v(vin)={ns2} v(vrsrc)={ns3} v(vref)={ns4} v(ensrc)={ns5} v(en)={ns6}
 +v(vout)={ns7} v(nref)={ns8} v(sink)={ns9} v(drain)={ns10} v(tap)={ns11} v(fb)={ns12}
 +v(xdut.eni)={ns13} v(xdut.enb)={ns14} v(xdut.xen.sense_n)={ns15} v(xdut.xen.sense)={ns16}
@@ -69,13 +75,30 @@ ihold xdut.n1 0 dc {hold}
 +v(xdut.xdiv.u2)={ns73} v(xdut.xdiv.u3)={ns74} v(xdut.xdiv.l1)={ns75} v(xdut.xdiv.l2)={ns76}
 +v(xdut.xdiv.l3)={ns77} v(xdut.xuv.tail)={ns78} v(xdut.xuv.wk)={ns79} v(xdut.xuv.tmr)={ns80}
 +v(xdut.xuv.top)={ns81} v(xdut.xuv.rt1)={ns82} v(xdut.xuv.rt2)={ns83} v(xdut.xuv.rt3)={ns84}
-+v(xdut.xuv.tap)={ns85} v(xdut.xuv.rb1)={ns86} v(xdut.xuv.rb2)={ns87} v(xdut.xuv.hys)={ns88}
-+v(xdut.xuv.qt1)={ns89} v(xdut.xuv.qt2)={ns90} v(xdut.xuv.qt3)={ns91} v(xdut.xuv.vri)={ns92}
-+v(xdut.xuv.qb1)={ns93} v(xdut.xuv.qb2)={ns94} v(xdut.xuv.left)={ns95} v(xdut.xuv.right)={ns96}
-+v(xdut.xuv.pd)={ns97} v(xdut.xuv.rel)={ns98} v(xdut.xuv.hs)={ns99} v(xdut.xuv.h1)={ns100}
-+v(xdut.xuv.h2)={ns101} v(xdut.xuv.h3)={ns102} v(xdut.xuv.hg)={ns103} v(xdut.xuv.nx)={ns104}
-+v(xdut.xuv.nand)={ns105} v(xdut.xuv.rg)={ns106} v(xdut.xff.bm)={ns107} v(xdut.xff.bf)={ns108}
-+v(xdut.xff.fs)={ns109}
++v(xdut.xuv.rt4)={ns85} v(xdut.xuv.rt5)={ns86} v(xdut.xuv.rt6)={ns87} v(xdut.xuv.rt7)={ns88}
++v(xdut.xuv.rt8)={ns89} v(xdut.xuv.rt9)={ns90} v(xdut.xuv.rt10)={ns91} v(xdut.xuv.rt11)={ns92}
++v(xdut.xuv.rt12)={ns93} v(xdut.xuv.rt13)={ns94} v(xdut.xuv.rt14)={ns95} v(xdut.xuv.rt15)={ns96}
++v(xdut.xuv.rt16)={ns97} v(xdut.xuv.rt17)={ns98} v(xdut.xuv.rt18)={ns99} v(xdut.xuv.rt19)={ns100}
++v(xdut.xuv.rt20)={ns101} v(xdut.xuv.rt21)={ns102} v(xdut.xuv.rt22)={ns103}
++v(xdut.xuv.rt23)={ns104} v(xdut.xuv.tap)={ns105} v(xdut.xuv.rb1)={ns106} v(xdut.xuv.rb2)={ns107}
++v(xdut.xuv.rb3)={ns108} v(xdut.xuv.rb4)={ns109} v(xdut.xuv.rb5)={ns110} v(xdut.xuv.rb6)={ns111}
++v(xdut.xuv.rb7)={ns112} v(xdut.xuv.rb8)={ns113} v(xdut.xuv.rb9)={ns114} v(xdut.xuv.rb10)={ns115}
++v(xdut.xuv.rb11)={ns116} v(xdut.xuv.rb12)={ns117} v(xdut.xuv.rb13)={ns118}
++v(xdut.xuv.rb14)={ns119} v(xdut.xuv.hys)={ns120} v(xdut.xuv.qt1)={ns121} v(xdut.xuv.qt2)={ns122}
++v(xdut.xuv.qt3)={ns123} v(xdut.xuv.qt4)={ns124} v(xdut.xuv.qt5)={ns125} v(xdut.xuv.qt6)={ns126}
++v(xdut.xuv.qt7)={ns127} v(xdut.xuv.qt8)={ns128} v(xdut.xuv.qt9)={ns129} v(xdut.xuv.qt10)={ns130}
++v(xdut.xuv.qt11)={ns131} v(xdut.xuv.qt12)={ns132} v(xdut.xuv.qt13)={ns133}
++v(xdut.xuv.qt14)={ns134} v(xdut.xuv.qt15)={ns135} v(xdut.xuv.qt16)={ns136}
++v(xdut.xuv.qt17)={ns137} v(xdut.xuv.qt18)={ns138} v(xdut.xuv.qt19)={ns139}
++v(xdut.xuv.qt20)={ns140} v(xdut.xuv.qt21)={ns141} v(xdut.xuv.qt22)={ns142}
++v(xdut.xuv.qt23)={ns143} v(xdut.xuv.vri)={ns144} v(xdut.xuv.qb1)={ns145} v(xdut.xuv.qb2)={ns146}
++v(xdut.xuv.qb3)={ns147} v(xdut.xuv.qb4)={ns148} v(xdut.xuv.qb5)={ns149} v(xdut.xuv.qb6)={ns150}
++v(xdut.xuv.qb7)={ns151} v(xdut.xuv.qb8)={ns152} v(xdut.xuv.qb9)={ns153} v(xdut.xuv.qb10)={ns154}
++v(xdut.xuv.qb11)={ns155} v(xdut.xuv.qb12)={ns156} v(xdut.xuv.qb13)={ns157}
++v(xdut.xuv.qb14)={ns158} v(xdut.xuv.left)={ns159} v(xdut.xuv.right)={ns160} v(xdut.xuv.pd)={ns161}
++v(xdut.xuv.rel)={ns162} v(xdut.xuv.hs)={ns163} v(xdut.xuv.h1)={ns164} v(xdut.xuv.h2)={ns165}
++v(xdut.xuv.h3)={ns166} v(xdut.xuv.hg)={ns167} v(xdut.xuv.nx)={ns168} v(xdut.xuv.nand)={ns169}
++v(xdut.xuv.rg)={ns170} v(xdut.xff.bm)={ns171} v(xdut.xff.bf)={ns172} v(xdut.xff.fs)={ns173}
 .control
 set num_threads=1
 set wr_singlescale
@@ -93,11 +116,22 @@ set nets = ( $nets xdut.xamp.oz xdut.xamp.od xdut.xamp.op xdut.xamp.bg xdut.xamp
 set nets = ( $nets xdut.xlim.rd xdut.xlim.hg xdut.xlim.nh xdut.xlim.sense xdut.xlim.r1 xdut.xlim.ld )
 set nets = ( $nets xdut.xlim.lp xdut.xlim.n2r xdut.xdiv.u1 xdut.xdiv.u2 xdut.xdiv.u3 xdut.xdiv.l1 )
 set nets = ( $nets xdut.xdiv.l2 xdut.xdiv.l3 xdut.xuv.tail xdut.xuv.wk xdut.xuv.tmr xdut.xuv.top )
-set nets = ( $nets xdut.xuv.rt1 xdut.xuv.rt2 xdut.xuv.rt3 xdut.xuv.tap xdut.xuv.rb1 xdut.xuv.rb2 )
-set nets = ( $nets xdut.xuv.hys xdut.xuv.qt1 xdut.xuv.qt2 xdut.xuv.qt3 xdut.xuv.vri xdut.xuv.qb1 )
-set nets = ( $nets xdut.xuv.qb2 xdut.xuv.left xdut.xuv.right xdut.xuv.pd xdut.xuv.rel xdut.xuv.hs )
-set nets = ( $nets xdut.xuv.h1 xdut.xuv.h2 xdut.xuv.h3 xdut.xuv.hg xdut.xuv.nx xdut.xuv.nand )
-set nets = ( $nets xdut.xuv.rg xdut.xff.bm xdut.xff.bf xdut.xff.fs )
+set nets = ( $nets xdut.xuv.rt1 xdut.xuv.rt2 xdut.xuv.rt3 xdut.xuv.rt4 xdut.xuv.rt5 xdut.xuv.rt6 )
+set nets = ( $nets xdut.xuv.rt7 xdut.xuv.rt8 xdut.xuv.rt9 xdut.xuv.rt10 xdut.xuv.rt11 xdut.xuv.rt12 )
+set nets = ( $nets xdut.xuv.rt13 xdut.xuv.rt14 xdut.xuv.rt15 xdut.xuv.rt16 xdut.xuv.rt17 xdut.xuv.rt18 )
+set nets = ( $nets xdut.xuv.rt19 xdut.xuv.rt20 xdut.xuv.rt21 xdut.xuv.rt22 xdut.xuv.rt23 xdut.xuv.tap )
+set nets = ( $nets xdut.xuv.rb1 xdut.xuv.rb2 xdut.xuv.rb3 xdut.xuv.rb4 xdut.xuv.rb5 xdut.xuv.rb6 )
+set nets = ( $nets xdut.xuv.rb7 xdut.xuv.rb8 xdut.xuv.rb9 xdut.xuv.rb10 xdut.xuv.rb11 xdut.xuv.rb12 )
+set nets = ( $nets xdut.xuv.rb13 xdut.xuv.rb14 xdut.xuv.hys xdut.xuv.qt1 xdut.xuv.qt2 xdut.xuv.qt3 )
+set nets = ( $nets xdut.xuv.qt4 xdut.xuv.qt5 xdut.xuv.qt6 xdut.xuv.qt7 xdut.xuv.qt8 xdut.xuv.qt9 )
+set nets = ( $nets xdut.xuv.qt10 xdut.xuv.qt11 xdut.xuv.qt12 xdut.xuv.qt13 xdut.xuv.qt14 xdut.xuv.qt15 )
+set nets = ( $nets xdut.xuv.qt16 xdut.xuv.qt17 xdut.xuv.qt18 xdut.xuv.qt19 xdut.xuv.qt20 xdut.xuv.qt21 )
+set nets = ( $nets xdut.xuv.qt22 xdut.xuv.qt23 xdut.xuv.vri xdut.xuv.qb1 xdut.xuv.qb2 xdut.xuv.qb3 )
+set nets = ( $nets xdut.xuv.qb4 xdut.xuv.qb5 xdut.xuv.qb6 xdut.xuv.qb7 xdut.xuv.qb8 xdut.xuv.qb9 )
+set nets = ( $nets xdut.xuv.qb10 xdut.xuv.qb11 xdut.xuv.qb12 xdut.xuv.qb13 xdut.xuv.qb14 xdut.xuv.left )
+set nets = ( $nets xdut.xuv.right xdut.xuv.pd xdut.xuv.rel xdut.xuv.hs xdut.xuv.h1 xdut.xuv.h2 )
+set nets = ( $nets xdut.xuv.h3 xdut.xuv.hg xdut.xuv.nx xdut.xuv.nand xdut.xuv.rg xdut.xff.bm )
+set nets = ( $nets xdut.xff.bf xdut.xff.fs )
 
 * FIRST SOLUTION
 * A wake from EN at the first load, as in the transient benches. Its initial operating point is

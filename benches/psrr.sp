@@ -45,7 +45,13 @@ vload vout sink 0
 +ns57=0 ns58=0 ns59=0 ns60=0 ns61=0 ns62=0 ns63=0 ns64=0 ns65=0 ns66=0 ns67=0 ns68=0 ns69=0 ns70=0
 +ns71=0 ns72=0 ns73=0 ns74=0 ns75=0 ns76=0 ns77=0 ns78=0 ns79=0 ns80=0 ns81=0 ns82=0 ns83=0 ns84=0
 +ns85=0 ns86=0 ns87=0 ns88=0 ns89=0 ns90=0 ns91=0 ns92=0 ns93=0 ns94=0 ns95=0 ns96=0 ns97=0 ns98=0
-+ns99=0 ns100=0 ns101=0 ns102=0 ns103=0 ns104=0 ns105=0 ns106=0 ns107=0
++ns99=0 ns100=0 ns101=0 ns102=0 ns103=0 ns104=0 ns105=0 ns106=0 ns107=0 ns108=0 ns109=0 ns110=0
++ns111=0 ns112=0 ns113=0 ns114=0 ns115=0 ns116=0 ns117=0 ns118=0 ns119=0 ns120=0 ns121=0 ns122=0
++ns123=0 ns124=0 ns125=0 ns126=0 ns127=0 ns128=0 ns129=0 ns130=0 ns131=0 ns132=0 ns133=0 ns134=0
++ns135=0 ns136=0 ns137=0 ns138=0 ns139=0 ns140=0 ns141=0 ns142=0 ns143=0 ns144=0 ns145=0 ns146=0
++ns147=0 ns148=0 ns149=0 ns150=0 ns151=0 ns152=0 ns153=0 ns154=0 ns155=0 ns156=0 ns157=0 ns158=0
++ns159=0 ns160=0 ns161=0 ns162=0 ns163=0 ns164=0 ns165=0 ns166=0 ns167=0 ns168=0 ns169=0 ns170=0
++ns171=0
 .nodeset v(vsrc)={ns1} v(vin)={ns2} v(vrsrc)={ns3} v(vref)={ns4} v(ensrc)={ns5} v(en)={ns6}
 +v(vout)={ns7} v(xdut.fb)={ns8} v(xdut.xcore.eni)={ns9} v(xdut.xcore.enb)={ns10}
 +v(xdut.xcore.xen.sense_n)={ns11} v(xdut.xcore.xen.sense)={ns12} v(xdut.xcore.xen.drive_n)={ns13}
@@ -72,16 +78,37 @@ vload vout sink 0
 +v(xdut.xcore.xdiv.u3)={ns70} v(xdut.xcore.xdiv.l1)={ns71} v(xdut.xcore.xdiv.l2)={ns72}
 +v(xdut.xcore.xdiv.l3)={ns73} v(xdut.xcore.xuv.tail)={ns74} v(xdut.xcore.xuv.wk)={ns75}
 +v(xdut.xcore.xuv.tmr)={ns76} v(xdut.xcore.xuv.top)={ns77} v(xdut.xcore.xuv.rt1)={ns78}
-+v(xdut.xcore.xuv.rt2)={ns79} v(xdut.xcore.xuv.rt3)={ns80} v(xdut.xcore.xuv.tap)={ns81}
-+v(xdut.xcore.xuv.rb1)={ns82} v(xdut.xcore.xuv.rb2)={ns83} v(xdut.xcore.xuv.hys)={ns84}
-+v(xdut.xcore.xuv.qt1)={ns85} v(xdut.xcore.xuv.qt2)={ns86} v(xdut.xcore.xuv.qt3)={ns87}
-+v(xdut.xcore.xuv.vri)={ns88} v(xdut.xcore.xuv.qb1)={ns89} v(xdut.xcore.xuv.qb2)={ns90}
-+v(xdut.xcore.xuv.left)={ns91} v(xdut.xcore.xuv.right)={ns92} v(xdut.xcore.xuv.pd)={ns93}
-+v(xdut.xcore.xuv.rel)={ns94} v(xdut.xcore.xuv.hs)={ns95} v(xdut.xcore.xuv.h1)={ns96}
-+v(xdut.xcore.xuv.h2)={ns97} v(xdut.xcore.xuv.h3)={ns98} v(xdut.xcore.xuv.hg)={ns99}
-+v(xdut.xcore.xuv.nx)={ns100} v(xdut.xcore.xuv.nand)={ns101} v(xdut.xcore.xuv.rg)={ns102}
-+v(xdut.xcore.xff.bm)={ns103} v(xdut.xcore.xff.bf)={ns104} v(xdut.xcore.xff.fs)={ns105}
-+v(nref)={ns106} v(sink)={ns107}
++v(xdut.xcore.xuv.rt2)={ns79} v(xdut.xcore.xuv.rt3)={ns80} v(xdut.xcore.xuv.rt4)={ns81}
++v(xdut.xcore.xuv.rt5)={ns82} v(xdut.xcore.xuv.rt6)={ns83} v(xdut.xcore.xuv.rt7)={ns84}
++v(xdut.xcore.xuv.rt8)={ns85} v(xdut.xcore.xuv.rt9)={ns86} v(xdut.xcore.xuv.rt10)={ns87}
++v(xdut.xcore.xuv.rt11)={ns88} v(xdut.xcore.xuv.rt12)={ns89} v(xdut.xcore.xuv.rt13)={ns90}
++v(xdut.xcore.xuv.rt14)={ns91} v(xdut.xcore.xuv.rt15)={ns92} v(xdut.xcore.xuv.rt16)={ns93}
++v(xdut.xcore.xuv.rt17)={ns94} v(xdut.xcore.xuv.rt18)={ns95} v(xdut.xcore.xuv.rt19)={ns96}
++v(xdut.xcore.xuv.rt20)={ns97} v(xdut.xcore.xuv.rt21)={ns98} v(xdut.xcore.xuv.rt22)={ns99}
++v(xdut.xcore.xuv.rt23)={ns100} v(xdut.xcore.xuv.tap)={ns101} v(xdut.xcore.xuv.rb1)={ns102}
++v(xdut.xcore.xuv.rb2)={ns103} v(xdut.xcore.xuv.rb3)={ns104} v(xdut.xcore.xuv.rb4)={ns105}
++v(xdut.xcore.xuv.rb5)={ns106} v(xdut.xcore.xuv.rb6)={ns107} v(xdut.xcore.xuv.rb7)={ns108}
++v(xdut.xcore.xuv.rb8)={ns109} v(xdut.xcore.xuv.rb9)={ns110} v(xdut.xcore.xuv.rb10)={ns111}
++v(xdut.xcore.xuv.rb11)={ns112} v(xdut.xcore.xuv.rb12)={ns113} v(xdut.xcore.xuv.rb13)={ns114}
++v(xdut.xcore.xuv.rb14)={ns115} v(xdut.xcore.xuv.hys)={ns116} v(xdut.xcore.xuv.qt1)={ns117}
++v(xdut.xcore.xuv.qt2)={ns118} v(xdut.xcore.xuv.qt3)={ns119} v(xdut.xcore.xuv.qt4)={ns120}
++v(xdut.xcore.xuv.qt5)={ns121} v(xdut.xcore.xuv.qt6)={ns122} v(xdut.xcore.xuv.qt7)={ns123}
++v(xdut.xcore.xuv.qt8)={ns124} v(xdut.xcore.xuv.qt9)={ns125} v(xdut.xcore.xuv.qt10)={ns126}
++v(xdut.xcore.xuv.qt11)={ns127} v(xdut.xcore.xuv.qt12)={ns128} v(xdut.xcore.xuv.qt13)={ns129}
++v(xdut.xcore.xuv.qt14)={ns130} v(xdut.xcore.xuv.qt15)={ns131} v(xdut.xcore.xuv.qt16)={ns132}
++v(xdut.xcore.xuv.qt17)={ns133} v(xdut.xcore.xuv.qt18)={ns134} v(xdut.xcore.xuv.qt19)={ns135}
++v(xdut.xcore.xuv.qt20)={ns136} v(xdut.xcore.xuv.qt21)={ns137} v(xdut.xcore.xuv.qt22)={ns138}
++v(xdut.xcore.xuv.qt23)={ns139} v(xdut.xcore.xuv.vri)={ns140} v(xdut.xcore.xuv.qb1)={ns141}
++v(xdut.xcore.xuv.qb2)={ns142} v(xdut.xcore.xuv.qb3)={ns143} v(xdut.xcore.xuv.qb4)={ns144}
++v(xdut.xcore.xuv.qb5)={ns145} v(xdut.xcore.xuv.qb6)={ns146} v(xdut.xcore.xuv.qb7)={ns147}
++v(xdut.xcore.xuv.qb8)={ns148} v(xdut.xcore.xuv.qb9)={ns149} v(xdut.xcore.xuv.qb10)={ns150}
++v(xdut.xcore.xuv.qb11)={ns151} v(xdut.xcore.xuv.qb12)={ns152} v(xdut.xcore.xuv.qb13)={ns153}
++v(xdut.xcore.xuv.qb14)={ns154} v(xdut.xcore.xuv.left)={ns155} v(xdut.xcore.xuv.right)={ns156}
++v(xdut.xcore.xuv.pd)={ns157} v(xdut.xcore.xuv.rel)={ns158} v(xdut.xcore.xuv.hs)={ns159}
++v(xdut.xcore.xuv.h1)={ns160} v(xdut.xcore.xuv.h2)={ns161} v(xdut.xcore.xuv.h3)={ns162}
++v(xdut.xcore.xuv.hg)={ns163} v(xdut.xcore.xuv.nx)={ns164} v(xdut.xcore.xuv.nand)={ns165}
++v(xdut.xcore.xuv.rg)={ns166} v(xdut.xcore.xff.bm)={ns167} v(xdut.xcore.xff.bf)={ns168}
++v(xdut.xcore.xff.fs)={ns169} v(nref)={ns170} v(sink)={ns171}
 
 .control
 set num_threads=1
@@ -105,9 +132,25 @@ set nets = ( $nets xdut.xcore.xlim.sense xdut.xcore.xlim.r1 xdut.xcore.xlim.ld x
 set nets = ( $nets xdut.xcore.xlim.n2r xdut.xcore.xdiv.u1 xdut.xcore.xdiv.u2 xdut.xcore.xdiv.u3 )
 set nets = ( $nets xdut.xcore.xdiv.l1 xdut.xcore.xdiv.l2 xdut.xcore.xdiv.l3 xdut.xcore.xuv.tail )
 set nets = ( $nets xdut.xcore.xuv.wk xdut.xcore.xuv.tmr xdut.xcore.xuv.top xdut.xcore.xuv.rt1 )
-set nets = ( $nets xdut.xcore.xuv.rt2 xdut.xcore.xuv.rt3 xdut.xcore.xuv.tap xdut.xcore.xuv.rb1 )
-set nets = ( $nets xdut.xcore.xuv.rb2 xdut.xcore.xuv.hys xdut.xcore.xuv.qt1 xdut.xcore.xuv.qt2 )
-set nets = ( $nets xdut.xcore.xuv.qt3 xdut.xcore.xuv.vri xdut.xcore.xuv.qb1 xdut.xcore.xuv.qb2 )
+set nets = ( $nets xdut.xcore.xuv.rt2 xdut.xcore.xuv.rt3 xdut.xcore.xuv.rt4 xdut.xcore.xuv.rt5 )
+set nets = ( $nets xdut.xcore.xuv.rt6 xdut.xcore.xuv.rt7 xdut.xcore.xuv.rt8 xdut.xcore.xuv.rt9 )
+set nets = ( $nets xdut.xcore.xuv.rt10 xdut.xcore.xuv.rt11 xdut.xcore.xuv.rt12 xdut.xcore.xuv.rt13 )
+set nets = ( $nets xdut.xcore.xuv.rt14 xdut.xcore.xuv.rt15 xdut.xcore.xuv.rt16 xdut.xcore.xuv.rt17 )
+set nets = ( $nets xdut.xcore.xuv.rt18 xdut.xcore.xuv.rt19 xdut.xcore.xuv.rt20 xdut.xcore.xuv.rt21 )
+set nets = ( $nets xdut.xcore.xuv.rt22 xdut.xcore.xuv.rt23 xdut.xcore.xuv.tap xdut.xcore.xuv.rb1 )
+set nets = ( $nets xdut.xcore.xuv.rb2 xdut.xcore.xuv.rb3 xdut.xcore.xuv.rb4 xdut.xcore.xuv.rb5 )
+set nets = ( $nets xdut.xcore.xuv.rb6 xdut.xcore.xuv.rb7 xdut.xcore.xuv.rb8 xdut.xcore.xuv.rb9 )
+set nets = ( $nets xdut.xcore.xuv.rb10 xdut.xcore.xuv.rb11 xdut.xcore.xuv.rb12 xdut.xcore.xuv.rb13 )
+set nets = ( $nets xdut.xcore.xuv.rb14 xdut.xcore.xuv.hys xdut.xcore.xuv.qt1 xdut.xcore.xuv.qt2 )
+set nets = ( $nets xdut.xcore.xuv.qt3 xdut.xcore.xuv.qt4 xdut.xcore.xuv.qt5 xdut.xcore.xuv.qt6 )
+set nets = ( $nets xdut.xcore.xuv.qt7 xdut.xcore.xuv.qt8 xdut.xcore.xuv.qt9 xdut.xcore.xuv.qt10 )
+set nets = ( $nets xdut.xcore.xuv.qt11 xdut.xcore.xuv.qt12 xdut.xcore.xuv.qt13 xdut.xcore.xuv.qt14 )
+set nets = ( $nets xdut.xcore.xuv.qt15 xdut.xcore.xuv.qt16 xdut.xcore.xuv.qt17 xdut.xcore.xuv.qt18 )
+set nets = ( $nets xdut.xcore.xuv.qt19 xdut.xcore.xuv.qt20 xdut.xcore.xuv.qt21 xdut.xcore.xuv.qt22 )
+set nets = ( $nets xdut.xcore.xuv.qt23 xdut.xcore.xuv.vri xdut.xcore.xuv.qb1 xdut.xcore.xuv.qb2 )
+set nets = ( $nets xdut.xcore.xuv.qb3 xdut.xcore.xuv.qb4 xdut.xcore.xuv.qb5 xdut.xcore.xuv.qb6 )
+set nets = ( $nets xdut.xcore.xuv.qb7 xdut.xcore.xuv.qb8 xdut.xcore.xuv.qb9 xdut.xcore.xuv.qb10 )
+set nets = ( $nets xdut.xcore.xuv.qb11 xdut.xcore.xuv.qb12 xdut.xcore.xuv.qb13 xdut.xcore.xuv.qb14 )
 set nets = ( $nets xdut.xcore.xuv.left xdut.xcore.xuv.right xdut.xcore.xuv.pd xdut.xcore.xuv.rel )
 set nets = ( $nets xdut.xcore.xuv.hs xdut.xcore.xuv.h1 xdut.xcore.xuv.h2 xdut.xcore.xuv.h3 )
 set nets = ( $nets xdut.xcore.xuv.hg xdut.xcore.xuv.nx xdut.xcore.xuv.nand xdut.xcore.xuv.rg )

@@ -413,3 +413,88 @@ The review of the specification as built, and the third round on the revised pla
      - minor
      - A nodeset on VOUT in the AC benches and a 1e13 Ohm shunt on every node (the note Loop bench operating point at tt).
      - loop and psrr benches, CI run
+
+Brown-out, shorts and release
+-----------------------------
+
+The review of the drive chain's second version as built, and of the revised brown-out plan, found these cases. The fixes are described in the note Brown-out, shorts and release. "CI run" holds the extracted error amplifier with the other blocks on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - H3
+     - The overshoot boost adds about twelve times gm1 of loop gain while it conducts, which rang near 5 MHz after a 1 us release.
+     - major
+     - The boost's output mirror is 1:2 instead of 20:1, at most about 0.9 uA. The plain loop already holds the release near 1.26 V. With the boost held on by a DC sink on N1, the gain margin is at least 12.8 dB (the notes Overshoot boost with a 20:1 output mirror and Release path with a 1:1 output mirror).
+     - release_ripple, release_peak (30 samples) and gain_margin_release_path (loop_release bench), CI run
+   * - H4
+     - A falling threshold allowed down to 1.40 V leaves a band of dropout with starved bias, and hysteresis from the bias lifts the rising threshold past 1.60 V.
+     - major
+     - The thresholds come from an rppd ratio of VIN against VREF, and the hysteresis from a switched unit of that ratio. They are read by a DC sweep of the lockout with the bias block.
+     - lockout_falling, lockout_rising (30 samples at every corner), lockout_hysteresis, CI run
+   * - H5
+     - A biased lockout is blind at 1.1 V, where the bias sits near 0.2 V.
+     - major
+     - The release node is pulled up only by a mirror of the comparator's current and held down by a bias-free sink, and RUN's pull-up conducts only once VIN is a threshold above VREF, so no bias means locked.
+     - lockout_hold (1.1 V and a 10 us supply ramp), dip_peak, CI run
+   * - K4
+     - A dip of VIN to 1.1 V for 4 us with EN high peaked at 1.37 to 1.42 V.
+     - major
+     - Closed at its cause: the lockout locks near 1.50 V, empties the soft start and holds the pass gate and N1 at VIN, and the return is a wake. The peak is now the settled output.
+     - dip_peak, CI run
+   * - K5
+     - 23 to 35 mV of ripple near 5 MHz on a 1 us release.
+     - minor
+     - As H3. The ripple is measured from the first trough after the first peak, because the fall from the first peak is the release itself (the note Release ripple measured from the first peak).
+     - release_ripple, CI run
+   * - S1
+     - Removing a 1 Ohm short over 1 us peaked at 1.32 to 1.38 V, because N1 wound to 0.10 V where the drive chain saturates before the limit.
+     - major
+     - The current limit also clamps N1 where xmno leaves saturation, sensed in a small copy of the second stage (the note Saturation clamp replica ratio).
+     - short_recovery, short_recovery_at_once (stretch), CI run
+   * - S2
+     - On a supply ramp with EN high, VOUT rose unregulated to 1.2 V and then fell to 0.88 V when the bias started.
+     - major
+     - While locked, the soft start is empty, the pass gate and N1 are at VIN and the wake boost is off, and the release comes once VIN is past the rising threshold and the bias runs.
+     - wake_supply_droop, wake_peak, CI run
+   * - S3
+     - The loop bench's operating point needed the transient fallback at four of seven loads and failed at two.
+     - minor
+     - Every named net gets a nodeset from a settled wake, and each load starts from the one before. The lists are written by ``scripts/nodesets.py``. A hold on the current limit's output mirror (xlk) removes the last failure at -40 C (the notes Loop bench operating point and Hold on the current limit's output mirror).
+     - loop bench at 12 loads, psrr and loop_release benches; their post refuses a transient operating point; tests/test_nodesets.py
+   * - S5
+     - CI took 22 minutes on 8 cores, 64 % of it in vout_accuracy.
+     - minor
+     - The dc bench prints every 50 ns instead of 2 ns, with VOUT unchanged within 0.0001 mV at 24 points and 6 samples, and every deck runs ngspice on one thread (the note ngspice threads in the system testbenches).
+     - the CI run's time in README
+   * - W1
+     - A RAMP tracker acts through every wake.
+     - blocker
+     - No tracker is built. The lockout empties the soft start, and the clamp of S1 stops the windup at N1 itself.
+     - wake_time, wake_time_full_load, CI run
+   * - W2
+     - Moving RAMP does not unwind N1.
+     - blocker
+     - As S1.
+     - short_recovery, CI run
+   * - W3
+     - Cutting the overshoot boost leaves the 1 us release with nothing.
+     - major
+     - The boost is kept at a stable gain (H3). The plain loop gives 1.26 V and the boost adds no ripple.
+     - release_peak (30 samples), release_ripple, gain_margin_release_path, CI run
+   * - W4
+     - The lockout's release decision can spend the ss_cold wake margin.
+     - major
+     - The comparator has its own 0.25 uA bias output, four more tail units for 0.5 us after EN and cross-coupled loads, and VREF reaches it through a copy of the tap's divider (the note Lockout: attempts after the first cut).
+     - lockout_release (30 samples at ss_cold), wake_time, CI run
+   * - W5
+     - The shallow dip can trip the lockout.
+     - minor
+     - The falling threshold is centred near 1.50 V. The dip to 1.52 V at 5 mA first sagged 49 mV at ff_hot on its falling edge, which the supply feedforward removes (the note Output sag on a fast supply fall).
+     - dip_shallow, lockout_falling, CI run

@@ -2,18 +2,22 @@
 
 Bostrel is a capacitor-less low-dropout regulator hard macro for IHP SG13G2. It takes 1.62 to 1.98 V, delivers 1.20 V for 50 uA to 5 mA with only 50 pF on chip, wakes from enable in under 2 us and draws a few nA in shutdown. It is meant for the 1.2 V analog domain of a duty-cycled sensor chip that sleeps between readouts.
 
-The error amplifier is a PMOS-input folded cascode followed by a common-source PMOS whose current an NMOS mirror delivers to the gate of an sg13_hv pass device. A small cap_cmim capacitor Cc is fed from VOUT through a flipped-voltage-follower (FVF) buffer into the first-stage output N1, with no nulling resistor. The buffer removes the right-half-plane zero, and because Cc touches neither the pass gate nor the output, the pass-gate pole stays high. The pass device mirrors two gate diodes, the second capped near 90 uA, so the mirror ratio rises from 3.2 at light load to near 14 at full load and the drive chain spends about 0.65 mA at 5 mA. Standing currents into the pass gate and out of the mirror input keep the drive chain fast at light load, and an overshoot boost pulls N1 towards VIN when FB rises more than about 20 mV above VREF, which unwinds the amplifier after dropout and on a load release. A current limit senses the pass current in a small replica of the pass device and pulls N1 towards VIN above about 10 mA, so a 1 Ohm short carries about 12 mA. A self-biased beta-multiplier feeds every block, and a soft-start ramp charged by the bias current enters the amplifier beside the reference.
+The error amplifier is a PMOS-input folded cascode followed by a common-source PMOS whose current an NMOS mirror delivers to the gate of an sg13_hv pass device. A small cap_cmim capacitor Cc is fed from VOUT through a flipped-voltage-follower (FVF) buffer into the first-stage output N1, with no nulling resistor. The buffer removes the right-half-plane zero, and because Cc touches neither the pass gate nor the output, the pass-gate pole stays high. The pass device mirrors two gate diodes, the second capped near 90 uA, so the mirror ratio rises from 3.2 at light load to near 14 at full load and the drive chain spends about 0.65 mA at 5 mA. Standing currents into the pass gate and out of the mirror input keep the drive chain fast at light load. A current limit senses the pass current in a small replica of the pass device and pulls N1 towards VIN above about 10 mA, so a 1 Ohm short carries about 12 mA, and it also stops N1 where the drive chain saturates, so the amplifier never winds up behind it. A supply feedforward copies Cc's charging current from VIN into N1, so supply edges and ripple no longer need an input error. A self-biased beta-multiplier feeds every block, and a soft-start ramp charged by the bias current enters the amplifier beside the reference. An under-voltage lockout holds the soft start empty and the pass gate at VIN below about 1.50 V, or while its bias is not running, and releases above about 1.55 V, so the return from a brown-out or a supply ramp is an ordinary wake. A small overshoot boost helps N1 up when FB rises about 20 mV above VREF. The note Brown-out, shorts and release describes the lockout, the clamp, the feedforward and the boost.
 
 ```
-             VIN ──────────────┬──────────────────────────────┐
-                               │                              │
-  EN ──▶ enable ── ENI/ENB ──▶ bias ── IBAMP/IBSS ─┬────┐  pass_device
-                                                   ▼    ▼     │ GATE
-                                            soft_start  error_amp ──┘
-  VREF ─────────────────────────── RAMP ───────▶│  ▲  ▲       │
-                                  ─────────────▶┘  │  │       ├──▶ VOUT ── 50 pF
-                                              FB ──┘  └─ FBC ─┤
-                                               └──── divider ◀┘
+ EN ─▶ enable ─ENI/ENB─▶ bias ─IBUV──▶ lockout ◀─ VIN, VREF
+                          │                │ RUN/RUNB
+                          ├─IBSS──▶ soft_start ◀─ RUNB (emptied while locked)
+                          │                │ RAMP
+                          ├─IBAMP─▶ error_amp ◀─ VREF, FB, FBC = VOUT, RUN (N1 hold, wake boost)
+                          │                │ GATE          ▲ N1
+                          │                ▼               │
+                          │          pass_device ◀─ RUN (gate at VIN while locked)
+                          │                │
+                          │                ├──▶ VOUT ── 50 pF, divider ──▶ FB
+                          │                │
+                          ├─IBLIM─▶ current_limit ─▶ N1 (limit and saturation clamp, replica on GATE and VOUT)
+                          └─IBFF──▶ supply_feedforward ─▶ N1 (copy of Cc's current from VIN)
 ```
 
 ## Ports
@@ -71,16 +75,17 @@ The drive chain's second version was designed to targets beyond the rows. Three 
 
 The Bostrel LDO datasheet in `doc/` gives these figures with their sources, and adds the curves, the dropout, short-circuit and noise figures and the conditions of use.
 
-The drawn error amplifier has 16,201 um2 of bounding box (`error_amp.area_um2` in `signoff run signoff/error_amp.toml`, which passes its DRC, LVS and own row). Its layout is in `doc/error_amp_layout.png`, made by `scripts/layout_png.py`. The block benches were also run once at eight crossings of process, passives, temperature and supply outside CI (`make crossings`), and the note Crossings gives every figure. The drive chain's second version, its figures against the first and the margins it spent are in the note Drive chain, second version.
+The drawn error amplifier has 16,201 um2 of bounding box (`error_amp.area_um2` in `signoff run signoff/error_amp.toml`, which passes its DRC, LVS and own row). Its layout is in `doc/error_amp_layout.png`, made by `scripts/layout_png.py`. The block benches were also run once at eight crossings of process, passives, temperature and supply outside CI (`make crossings`), before the lockout, the saturation clamp and the supply feedforward were added, and the note Crossings gives every figure. The drive chain's second version, its figures against the first and the margins it spent are in the note Drive chain, second version.
 
 Conditions of use and known limits:
 - VREF must be driven. A high-impedance VREF is pulled up by the input pair after EN and VOUT runs towards VIN.
 - An EN-low pulse of any length restarts the soft start, so VOUT falls and ramps again.
-- A supply dip into dropout with EN high ends in an overshoot when VIN returns (dip_peak above), which now meets its 1.32 V by only 3 mV at ff_hot.
+- Below about 1.50 V of VIN the lockout turns the regulator off, and above about 1.55 V it wakes it again through the soft start (lockout rows above). A dip that stays above the falling threshold is ridden through in regulation (dip_shallow).
+- After a fast rise of VIN the supply feedforward lets VOUT sit up to about 16 mV low for 1 to 3 us while its capacitor node returns, for example after a supply-ramp wake at ss_cold.
 - Load edges must be 1 us or slower. With 100 ns edges at tt the 5 mA step pulls VOUT down by 0.94 V and the release peaks at 1.41 V, and at ss with 85 C and 1.62 V by 1.04 V and at 1.54 V (`signoff sim benches/datasheet.toml loadstep_fast --corner tt` and `--corner ss_cold --at temp=85`, extracted amplifier, outside CI). The 50 pF cannot carry the step until the loop responds.
 - A wake-up into a 5 mA load takes up to 1.86 us, at ss_cold (wake_time_full_load above), against 1.66 us at 1 mA.
-- A 1 Ohm short on VOUT draws 12.7 to 14.0 mA from VIN at the three corners (short_current above holds the current in the short). The pass current peaks at 30 to 61 mA for a few tenths of a microsecond before the limit acts (the note Crossings). Self-heating of the pass device is not modelled.
-- The ground current at 50 uA is 84 to 86 uA at fast or bcs crossings at 85 C (the note Crossings). The specification holds it at typical only.
+- A 1 Ohm short on VOUT draws about a tenth more from VIN than short_current above (the short bench prints it as ishort_ma). The pass current peaks at 30 to 61 mA for a few tenths of a microsecond before the limit acts (the note Crossings, run before the saturation clamp). Self-heating of the pass device is not modelled.
+- The ground current at 50 uA was 84 to 86 uA at fast or bcs crossings at 85 C (the note Crossings), before the lockout and the supply feedforward added about 4 uA. The specification holds it at typical only.
 
 Planted faults are patches in `tests/faults/` that `signoff run` applies to a copy of the project. Each must turn a passing check into a failing one:
 
@@ -90,8 +95,9 @@ Planted faults are patches in `tests/faults/` that `signoff run` applies to a co
 | `pass_device_half_width.patch` | the pass device entered at half its size, so its mirror ratio halves | ground_current at tt | 84.9 uA against 80 uA |
 | the same patch | the model bench follows the slip | `make model-check`, the fitted mirror ratio at 5 mA against the design's 11 | 5.92 against 10.98 |
 | `ramp_capacitor_size.patch` | the soft-start capacitor typed with twice its side | wake_time at ss_cold | 2.91 us against 2 us |
+| `lockout_hysteresis_switch.patch` | the lockout's hysteresis switch xhs left out | lockout_hysteresis | 0 mV against 30 mV at every corner |
 
-The figures on patched copies come from `signoff sim signoff/ldo.toml iq --corner tt`, `make model-check` and `signoff sim signoff/ldo.toml wake --corner ss_cold` in a copy with the patch applied, outside CI.
+The figures on patched copies come from `signoff sim signoff/ldo.toml iq --corner tt`, `make model-check`, `signoff sim signoff/ldo.toml wake --corner ss_cold` and `signoff sim signoff/ldo.toml lockout --corner tt,ss_cold,ff_hot` in a copy with the patch applied, outside CI.
 
 Open items, each with its reason, are in `signoff/pending`, which CI prints. Design notes and failures met along the way are in `doc/`, and the design review with its cases and the runs that cover them is in the Design review.
 
@@ -128,7 +134,7 @@ The model bench (`model` in `signoff/ldo.toml`) fits every parameter of `model/l
 | benches/budget/ | the error budget bench and its configuration, outside CI |
 | layout/ | `error_amp.tcl`, the Magic script that draws the error amplifier from the kit's generators |
 | model/ | `ldo.va`, the Verilog-A model of the regulator |
-| scripts/ | `measure.py` (every figure but one, from the waveforms the decks write), `lv_stress.py`, `crossings.py`, `kit_rules.py`, `budget.py`, `model_bench.py`, `records.py`, `layout_png.py` and `datasheet_plots.py` |
+| scripts/ | `measure.py` (every figure but one, from the waveforms the decks write), `lv_stress.py`, `crossings.py`, `kit_rules.py`, `budget.py`, `model_bench.py`, `records.py`, `layout_png.py`, `datasheet_plots.py` and `nodesets.py` (the nodeset lists of the AC benches) |
 | tests/ | unit tests of the scripts and the model, with their inputs in `tests/cases/`, and the planted layout and circuit faults in `tests/faults/` |
 | signoff/ | the configurations of the regulator and of the drawn error amplifier, the locked limits (also those of the drawn leaf blocks and of the whole macro, which have no configuration yet) and the pending list |
 | doc/ | the datasheet with its plots in `doc/datasheet/`, design notes, failure notes and the design review |

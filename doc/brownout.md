@@ -8,10 +8,10 @@ The regulator leaves regulation in three ways: the supply falls below what the p
 
 | Quantity | Design | Limit |
 |---|---|---|
-| falling threshold | 1.499 V at tt, 1.484 to 1.518 V over corners and samples | 1.48 to 1.52 V |
+| falling threshold | 1.499 V at tt, 1.483 to 1.518 V over corners and samples | 1.48 to 1.52 V |
 | rising threshold | 1.546 V at tt, at most 1.565 V | at most 1.60 V |
 | hysteresis | 47 mV | at least 30 mV |
-| current with EN high | 1.5 to 2.6 uA | at most 3 uA |
+| current with EN high | 1.3 to 2.6 uA | at most 3 uA |
 | release after the bias at ss_cold | at most 0.057 us over 30 samples | at most 0.1 us |
 
 Its parts:

@@ -2,20 +2,24 @@
 
 Bostrel is a capacitor-less low-dropout regulator hard macro for IHP SG13G2. It takes 1.62 to 1.98 V and delivers 1.20 V for loads of 50 uA to 5 mA, with only 50 pF of cap_cmim on chip at the output. It wakes from EN in under 2 us and draws a few nA with EN low, so it suits the 1.2 V analog domain of a duty-cycled sensor chip that sleeps between readouts.
 
-The error amplifier is a PMOS-input folded cascode followed by a common-source PMOS stage, whose current an NMOS mirror delivers to the gate of an sg13_hv pass device. The compensation capacitor Cc is fed from VOUT through a flipped-voltage-follower (FVF) buffer into the first-stage output, so there is no right-half-plane zero and the pass-gate pole stays high. The pass device mirrors two gate diodes, the second capped near 90 uA, so the drive chain spends little of a heavy load, and standing currents keep it fast at light load. A current limit in a replica of the pass device holds a shorted output near 12 mA, and an overshoot boost pulls the amplifier back when FB rises about 20 mV above VREF, after dropout and on a load release. A self-biased beta multiplier feeds every block, and a soft-start ramp enters the amplifier beside the reference.
+The error amplifier is a PMOS-input folded cascode followed by a common-source PMOS stage, whose current an NMOS mirror delivers to the gate of an sg13_hv pass device. The compensation capacitor Cc is fed from VOUT through a flipped-voltage-follower (FVF) buffer into the first-stage output, so there is no right-half-plane zero and the pass-gate pole stays high. The pass device mirrors two gate diodes, the second capped near 90 uA, so the drive chain spends little of a heavy load, and standing currents keep it fast at light load. A current limit in a replica of the pass device holds a shorted output near 12 mA and stops the amplifier from winding up behind it. A supply feedforward carries the compensation capacitor's charge on supply edges, and a small overshoot boost helps the amplifier on a load release. A self-biased beta multiplier feeds every block, and a soft-start ramp enters the amplifier beside the reference. An under-voltage lockout holds the regulator off below about 1.50 V of VIN and releases it through a normal soft start above about 1.55 V.
 
 ## Block diagram
 
 ```
-             VIN ──────────────┬──────────────────────────────┐
-                               │                              │
-  EN ──▶ enable ── ENI/ENB ──▶ bias ── IBAMP/IBSS ─┬────┐  pass_device
-                                                   ▼    ▼     │ GATE
-                                            soft_start  error_amp ──┘
-  VREF ─────────────────────────── RAMP ───────▶│  ▲  ▲       │
-                                  ─────────────▶┘  │  │       ├──▶ VOUT ── 50 pF
-                                              FB ──┘  └─ FBC ─┤
-                                               └──── divider ◀┘
+ EN ─▶ enable ─ENI/ENB─▶ bias ─IBUV──▶ lockout ◀─ VIN, VREF
+                          │                │ RUN/RUNB
+                          ├─IBSS──▶ soft_start ◀─ RUNB (emptied while locked)
+                          │                │ RAMP
+                          ├─IBAMP─▶ error_amp ◀─ VREF, FB, FBC = VOUT, RUN (N1 hold, wake boost)
+                          │                │ GATE          ▲ N1
+                          │                ▼               │
+                          │          pass_device ◀─ RUN (gate at VIN while locked)
+                          │                │
+                          │                ├──▶ VOUT ── 50 pF, divider ──▶ FB
+                          │                │
+                          ├─IBLIM─▶ current_limit ─▶ N1 (limit and saturation clamp, replica on GATE and VOUT)
+                          └─IBFF──▶ supply_feedforward ─▶ N1 (copy of Cc's current from VIN)
 ```
 
 ## Pins
@@ -83,7 +87,7 @@ No row is pending. The wake rows were taken at the corner's own supply, so ss_co
 
 ## Further figures
 
-These figures come from the datasheet runs of `make datasheet-runs`, outside CI, with the same netlists as the CI run (the extracted error amplifier and the other blocks on the schematic) and with no mismatch (`--samples 0`). No row judges them.
+These figures and the curves below come from the datasheet runs of `make datasheet-runs`, outside CI, made before the under-voltage lockout, the saturation clamp, the supply feedforward and the smaller overshoot boost were added, and not rerun since. They were made with the netlists of that CI run (the extracted error amplifier and the other blocks on the schematic) and with no mismatch (`--samples 0`). No row judges them.
 
 | Figure | Conditions | tt | ss_cold | ff_hot | Unit |
 |---|---|---|---|---|---|
@@ -215,18 +219,19 @@ The record was made by `make model-records`, which fits the model at tt (`signof
 | Input current asleep | nA | 0.14 | 0.92 |
 <!-- duty-cycle record end -->
 
-The charge per cycle on the model is within 0.3 % of the transistors'. The asleep figure of the model is the leakage of the block run's DC shutdown point. The transistors read more from 28 to 68 us after EN falls, and the cause of the difference was not examined. Both are below 1 nA, so they take less than 0.001 % of the charge per cycle.
+The record and its transistor comparison were made before the under-voltage lockout, the saturation clamp and the supply feedforward were added, and were not rerun. The charge per cycle on the model is within 0.3 % of the transistors'. The asleep figure of the model is the leakage of the block run's DC shutdown point. The transistors read more from 28 to 68 us after EN falls, and the cause of the difference was not examined. Both are below 1 nA, so they take less than 0.001 % of the charge per cycle.
 
 ## Conditions of use and known limits
 
 - VREF must be driven. A high-impedance VREF is pulled up by the input pair after EN, and VOUT runs towards VIN.
 - An EN-low pulse of any length restarts the soft start, so VOUT falls and ramps again.
-- A supply dip into dropout with EN high ends in an overshoot when VIN returns, to 1.296 to 1.317 V (dip_peak above), within 3 mV of its limit at ff_hot.
+- Below about 1.50 V of VIN (1.48 to 1.52 V over corners and mismatch) the lockout turns the regulator off, and above about 1.55 V (at most 1.57 V) it wakes it again through the soft start, as from EN. A dip that stays above the falling threshold is ridden through in regulation.
+- After a fast rise of VIN the supply feedforward lets VOUT sit up to about 16 mV low for 1 to 3 us while its capacitor node returns, for example after a supply-ramp wake at ss_cold.
 - Load edges must be 1 us or slower. With 100 ns edges at tt the 5 mA step pulls VOUT down by 0.94 V and the release peaks at 1.41 V, and at ss with 85 C and 1.62 V by 1.04 V and at 1.54 V (`signoff sim benches/datasheet.toml loadstep_fast --corner tt` and `--corner ss_cold --at temp=85`, extracted amplifier, outside CI). The 50 pF cannot carry the step until the loop responds.
 - A wake-up into a 5 mA load takes 1.86 us at ss_cold, 1.08 us at tt and 0.74 us at ff_hot (wake_time_full_load above, a stretch row of the CI run), so it leaves less of the 2 us than the 1 mA wake.
 - The ground current at 50 uA is 84 to 86 uA at fast or bcs crossings at 85 C, as the Crossings note gives it. The specification holds it at typical only.
-- The 23 to 35 mV ripple that the first drive chain showed during a 1 us release edge, while the overshoot boost switched, is gone. The damped FVF buffer now carries N1 up through the edge, and the ripple is under 3 mV (the load-step curve above). The boost still acts after the edge.
-- A 1 Ohm short carries 11.5 to 12.7 mA and draws 12.7 to 14.0 mA from VIN. The pass current peaks at 30 to 61 mA for a few tenths of a microsecond before the limit acts (the note Crossings). The limit was not run with mismatch, and self-heating of the pass device is not modelled.
+- The overshoot boost mirrors at most about 0.9 uA into N1, so it adds no ripple after a 1 us release (release_ripple above).
+- A 1 Ohm short carries the current of short_current above, and the input current is about a tenth more. The pass current peaks at 30 to 61 mA for a few tenths of a microsecond before the limit acts (the note Crossings, run before the saturation clamp was added). The limit was not run with mismatch, and self-heating of the pass device is not modelled.
 
 ## Layout and area
 

@@ -42,6 +42,10 @@ With everything above, the ss_cold release comes 63 ns after the bias with the n
 
 The first bench found the thresholds on a VIN ramp of 1/60 V/us over 66 us. The comparator's delay read the falling threshold about 9 mV low and the rising one 9 mV high, and one run took about a minute of CPU time, so the 90 samples took an hour and a half. The lockout bench now sweeps VIN in DC from 1.65 to 1.45 V and back, each point starting from the one before, so the thresholds carry no delay and a run takes a few seconds. The release and the hold run in their own short benches. On the DC sweep the falling threshold sat at 1.505 to 1.513 V with the nominal models, too close to 1.52 V for the samples, so xrt24 and its replica xqt24 were cut from 36 to 16 um, which lowers both thresholds by 10 mV.
 
+## Fewer divider units
+
+To save simulation time the 40 divider units and the 39 of the VREF copy were merged into seven long units each. The thresholds with the nominal models did not move, but over the 30 samples the falling threshold spread to 1.4785 to 1.5225 V, past both ends of its window, against 1.4835 to 1.5175 V with the short units. The kit gives every rppd instance its own mismatch, so a ratio of few long units spreads more than one of many short ones. The short units were kept. The CPU time of a regulator run had not changed measurably with the merge.
+
 ## Runs
 
 These came from scratch decks of the wake, the supply ramp and a DC sweep of the trip point, built around the first benches/lockout.sp and not kept, at tt, ss_cold and ff_hot, and from `signoff sim signoff/ldo.toml lockout` and `lockout_wake` with 30 samples on the cells as they stood.
