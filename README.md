@@ -36,42 +36,54 @@ Every figure below comes from `signoff run signoff/ldo.toml` as `.ci/run` calls 
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| function_typical, VOUT at each settled checkpoint | 1.164 to 1.236 V | 1.1998 to 1.2001 | | | met |
-| function | 1.164 to 1.236 V | 1.1998 to 1.2001 | 1.1998 to 1.2000 | 1.1997 to 1.2001 | met |
-| vout_accuracy, mean and 3 sigma over line, load and temperature | 1.164 to 1.236 V | 1.1862 to 1.2134 | 1.1862 to 1.2134 | 1.1862 to 1.2135 | met |
-| wake_time, 1 mA | at most 2 us | 0.95 | 1.66 | 0.64 | met |
-| wake_peak, after EN and after a VIN ramp | at most 1.32 V | 1.222 | 1.222 | 1.268 | met |
-| load_undershoot, 50 uA to 5 mA in 1 us | at most 250 mV | 68 | 63 | 69 | met |
-| phase_margin, worst of 7 loads and 2 breaks | at least 45 deg | 54.4 | 58.0 | 49.3 | met |
-| ground_current, 50 uA load | at most 80 uA | 70.6 | | | met |
-| shutdown_current, 85 C and 1.98 V | at most 200 nA | 5.0 | 2.4 | 13.3 | met |
-| psrr_10k, 5 mA | at least 40 dB | 43.9 | 41.6 | 45.9 | met |
-| psrr_1m, 5 mA (stretch) | at least 20 dB | 4.4 | 2.9 | 6.0 | missed, gates nothing |
-| lv_stress, 1.98 V | at most 1.32 V | 1.057 | 1.185 | 0.979 | met |
-| bias_startup, after EN and after a VIN ramp | at most 1 us | 0.013 | 0.158 | 0.010 | met |
-| model_undershoot, load-step undershoot of the model against the transistors | at most 20 % | 14.5 | 12.6 | 15.4 | met |
-| ground_current_full_load (project row, 5 mA load) | at most 800 uA | 654 | 627 | 696 | met |
-| gain_margin (project row, worst of 7 loads and 2 breaks) | at least 10 dB | 13.0 | 13.0 | 12.8 | met |
-| current_limit (project row, load at which VOUT falls 5 %) | at least 7.5 mA | 10.35 | 10.41 | 10.65 | met |
-| short_current (project row, current into a 1 Ohm short) | at most 15 mA | 11.87 | 11.47 | 12.67 | met |
-| release_peak (project row, highest VOUT after the 5 mA to 50 uA release in 1 us, worst of 30 samples) | at most 1.32 V | 1.267 | 1.265 | 1.272 | met |
-| wake_time_slow_cold_high_supply (project row, ss and -40 C at 1.98 V) | at most 2 us | | 1.33 | | met |
-| wake_time_full_load (project row, stretch, 5 mA load) | at most 2 us | 1.08 | 1.86 | 0.74 | met, gates nothing |
-| dip_peak (project row, VIN dips to 1.1 V for 4 us with EN high, 1 mA) | at most 1.32 V | 1.309 | 1.296 | 1.317 | met |
-| psrr_10k_slow_hot (project row, ss and 85 C at 1.62 V, 5 mA) | at least 40 dB | | 40.9 | | met |
-| model_short_current (project row, current into a 1 Ohm short of the model against the transistors) | at most 10 % | 0.46 | 0.02 | 0.79 | met |
+| function_typical, VOUT at each settled checkpoint | 1.164 to 1.236 V | 1.1987 to 1.1991 | | | met |
+| function | 1.164 to 1.236 V | 1.1987 to 1.1991 | 1.1987 to 1.1990 | 1.1988 to 1.1993 | met |
+| vout_accuracy, mean and 3 sigma over line, load and temperature | 1.164 to 1.236 V | 1.1860 to 1.2122 | 1.1859 to 1.2120 | 1.1861 to 1.2123 | met |
+| wake_time, 1 mA | at most 2 us | 0.94 | 1.70 | 0.64 | met |
+| wake_peak, after EN and after a VIN ramp | at most 1.32 V | 1.199 | 1.199 | 1.201 | met |
+| load_undershoot, 50 uA to 5 mA in 1 us | at most 250 mV | 69 | 64 | 70 | met |
+| phase_margin, worst of 12 loads and 2 breaks | at least 45 deg | 54.5 | 58.1 | 49.4 | met |
+| ground_current, 50 uA load | at most 80 uA | 74.6 | | | met |
+| shutdown_current, 85 C and 1.98 V | at most 200 nA | 6.4 | 2.5 | 13.5 | met |
+| psrr_10k, 5 mA | at least 40 dB | 59.5 | 55.4 | 62.2 | met |
+| psrr_1m, 5 mA (stretch) | at least 20 dB | 7.3 | 4.9 | 10.1 | missed, gates nothing |
+| lv_stress, 1.98 V | at most 1.32 V | 1.038 | 1.150 | 0.979 | met |
+| bias_startup, after EN and after a VIN ramp | at most 1 us | 0.014 | 0.175 | 0.011 | met |
+| model_undershoot, load-step undershoot of the model against the transistors | at most 20 % | 14.6 | 7.4 | 15.6 | met |
+| lockout_falling (project row, 30 samples) | 1.48 to 1.52 V | 1.4875 to 1.5135 | 1.4835 to 1.5095 | 1.4915 to 1.5175 | met |
+| lockout_rising (project row, 30 samples) | at most 1.60 V | 1.562 | 1.559 | 1.565 | met |
+| lockout_hysteresis (project row) | at least 30 mV | 47 | 47 | 47 | met |
+| lockout_release (project row, after the bias at 1.62 V, 30 samples) | at most 0.1 us | | 0.057 | | met |
+| lockout_hold (project row, RUN below 1.4 V of VIN) | at most 0.1 V | 0.034 | 0.046 | 0.020 | met |
+| lockout_current (project row, 30 samples) | at most 3 uA | 2.07 | 1.62 | 2.60 | met |
+| ground_current_full_load (project row, 5 mA load) | at most 800 uA | 664 | 636 | 707 | met |
+| gain_margin (project row, worst of 12 loads and 2 breaks) | at least 10 dB | 12.7 | 12.9 | 12.3 | met |
+| gain_margin_release_path (project row, 50 uA, overshoot boost held on) | at least 10 dB | 15.0 | 17.9 | 12.8 | met |
+| current_limit (project row, load at which VOUT falls 5 %) | at least 7.5 mA | 10.60 | 9.79 | 10.93 | met |
+| short_current (project row, current into a 1 Ohm short) | at most 15 mA | 12.04 | 10.77 | 12.84 | met |
+| release_peak (project row, highest VOUT after the 5 mA to 50 uA release in 1 us, worst of 30 samples) | at most 1.32 V | 1.274 | 1.279 | 1.263 | met |
+| release_ripple (project row, from the first trough after the first release peak) | at most 10 mV | 0.0001 | 0.0000 | 0.0000 | met |
+| wake_time_slow_cold_high_supply (project row, ss and -40 C at 1.98 V) | at most 2 us | | 1.30 | | met |
+| wake_time_full_load (project row, stretch, 5 mA load) | at most 2 us | 1.07 | 1.90 | 0.74 | met, gates nothing |
+| wake_supply_droop (project row, lowest VOUT after 98 % in a supply-ramp wake) | at least 1.164 V | 1.176 | 1.176 | 1.176 | met |
+| dip_peak (project row, VIN dips to 1.1 V for 4 us with EN high, 1 mA) | at most 1.32 V | 1.199 | 1.199 | 1.199 | met |
+| dip_shallow (project row, VIN dips to 1.52 V for 4 us, 5 mA) | 1.164 to 1.32 V | 1.183 to 1.220 | 1.191 to 1.208 | 1.176 to 1.228 | met |
+| short_recovery (project row, 10 us short at 1 mA removed over 1 us) | at most 1.32 V | 1.303 | 1.304 | 1.303 | met |
+| short_recovery_at_once (project row, stretch, the same short removed at once) | at most 1.32 V | 1.297 | 1.318 | 1.288 | met, gates nothing |
+| psrr_10k_slow_hot (project row, ss and 85 C at 1.62 V, 5 mA) | at least 40 dB | | 51.4 | | met |
+| model_short_current (project row, current into a 1 Ohm short of the model against the transistors) | at most 10 % | 0.53 | 4.04 | 0.89 | met |
 
-Both configurations end in SIGNOFF PASS. The rows on the ground current at full load, the gain margin, the current limit, the short, the wake into full load and the model's short are new with the drive chain's second version and the current limit.
+In the CI run of the lockout's change all 33 rows of `signoff/ldo.toml` were met and `signoff/error_amp.toml` ended SIGNOFF PASS. The rows on the lockout, the shallow dip, the short recovery, the supply-ramp droop, the release ripple and the loop with the overshoot boost held on are new with the lockout, the saturation clamp, the supply feedforward and the smaller boost. The loop rows now cover 12 loads, so the worst gain margin at ff_hot (12.3 dB, at 800 uA) lies at a load that the 7 loads of the earlier runs skipped. The ground current at 50 uA grew by 4 uA, for the lockout (1.9 uA) and the supply feedforward (1.75 uA), and the knee of the current limit at ss_cold fell from 10.41 to 9.79 mA, because the saturation clamp acts a little before the limit there (the note Saturation clamp replica ratio). Supply rejection at 10 kHz rose by 12 to 16 dB with the supply feedforward.
 
-The drive chain's second version was designed to targets beyond the rows. Three are missed by under 1 uA, dB or deg, and they stand in `signoff/pending` with the 500 uA goal at 5 mA and the model's goal of 10 % undershoot error:
+The drive chain's second version was designed to targets beyond the rows. Two are missed, and they stand in `signoff/pending` with the 500 uA goal at 5 mA and the model's goal of 10 % undershoot error:
 
 | Design target | Target | tt | ss_cold | ff_hot | Margin at the worst corner |
 |---|---|---|---|---|---|
-| ground current at 50 uA (ground_current, limit 80 uA) | at most 70 uA | 70.6 | | | -0.6 uA, missed |
-| supply rejection at 10 kHz (psrr_10k, limit 40 dB) | at least 42 dB | 43.9 | 41.6 | 45.9 | -0.4 dB at ss_cold, missed |
-| phase margin (phase_margin, limit 45 deg) | at least 50 deg | 54.4 | 58.0 | 49.3 | -0.7 deg at ff_hot, missed |
-| ground current at 5 mA (ground_current_full_load, limit 800 uA) | at most 800 uA, goal 500 uA | 654 | 627 | 696 | 104 uA, met, goal missed |
-| gain margin (gain_margin) | at least 10 dB | 13.0 | 13.0 | 12.8 | 2.8 dB at ff_hot, met |
+| ground current at 50 uA (ground_current, limit 80 uA) | at most 70 uA | 74.6 | | | -4.6 uA, missed |
+| supply rejection at 10 kHz (psrr_10k, limit 40 dB) | at least 42 dB | 59.5 | 55.4 | 62.2 | 13.4 dB at ss_cold, met |
+| phase margin (phase_margin, limit 45 deg) | at least 50 deg | 54.5 | 58.1 | 49.4 | -0.6 deg at ff_hot, missed |
+| ground current at 5 mA (ground_current_full_load, limit 800 uA) | at most 800 uA, goal 500 uA | 664 | 636 | 707 | 93 uA, met, goal missed |
+| gain margin (gain_margin) | at least 10 dB | 12.7 | 12.9 | 12.3 | 2.3 dB at ff_hot, met |
 
 The Bostrel LDO datasheet in `doc/` gives these figures with their sources, and adds the curves, the dropout, short-circuit and noise figures and the conditions of use.
 
@@ -121,7 +133,7 @@ The model bench (`model` in `signoff/ldo.toml`) fits every parameter of `model/l
 
 `make kit-rules` measures LU.b and the wide-line spacing rules (M1.e, M1.f, M2.e to M5.f and TM2.bR) on the flattened error amplifier with the project's own script rather than the kit's deck. It prints the violation count of each rule with the location of every violation, and it fails on any violation and on a file it cannot measure. With the GDS that `make layout` builds now, `make kit-rules` counts 0 for every rule and puts the farthest N+ Activ 10.8 um from a substrate tie. The amplifier has no TopMetal2, so TM2.bR finds nothing to measure.
 
-`make sim BENCH=wake CORNER=ss_cold` runs one bench at one corner, and `make blocks` runs the block testbenches in `benches/blocks` at tt with plain ngspice. `make crossings` runs the block and short system testbenches at the crossings in `benches/crossings.toml`. `make datasheet-runs` makes every run behind the datasheet curves in `build/datasheet`, two simulations at a time, and `make datasheet-plots` draws them into `doc/datasheet`. `make budget` runs the output error budget outside CI (`benches/budget/budget.toml`, two simulations at a time, about 9 minutes), and `scripts/budget.py` prints its table, which the note Output voltage error budget gives with the run behind every figure. A whole `.ci/run` on a fresh clone took 24.4 minutes of wall time on 8 cores and 160.5 minutes of CPU time (user plus sys), of which the 22 rows of `signoff/ldo.toml` took 1,164 s of wall time.
+`make sim BENCH=wake CORNER=ss_cold` runs one bench at one corner, and `make blocks` runs the block testbenches in `benches/blocks` at tt with plain ngspice. `make crossings` runs the block and short system testbenches at the crossings in `benches/crossings.toml`. `make datasheet-runs` makes every run behind the datasheet curves in `build/datasheet`, two simulations at a time, and `make datasheet-plots` draws them into `doc/datasheet`. `make budget` runs the output error budget outside CI (`benches/budget/budget.toml`, two simulations at a time, about 9 minutes), and `scripts/budget.py` prints its table, which the note Output voltage error budget gives with the run behind every figure. A whole `.ci/run` on a fresh clone now takes about an hour of wall time on 8 cores (7 minutes of unit tests, 48 minutes for the 33 rows of `signoff/ldo.toml`, then its planted faults), over the 30 minutes that CI should keep to, and the item stands in `signoff/pending`. Its CPU time was not read before this was written. The run before the lockout took 24.4 minutes of wall time and 160.5 minutes of CPU time (user plus sys).
 
 ## Layout of the repository
 

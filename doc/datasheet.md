@@ -55,7 +55,7 @@ The three corners are those of the specification:
 | ss_cold | ss | wcs | 1.62 V | -40 C |
 | ff_hot | ff | bcs | 1.98 V | 85 C |
 
-Every figure in the table below is from the last CI run, `signoff run signoff/ldo.toml` as `.ci/run` calls it. In that run the error amplifier, with Cc and the FVF buffer, is the extracted layout (C only), and the other blocks are on the schematic with junction areas and estimated wire loads. The Source column names that mix "amplifier extracted". signoff itself labels the same rows "on the schematic", because not every block is drawn yet. vout_accuracy and release_peak use 30 fixed-seed mismatch samples at each corner.
+Every figure in the table below is from the CI run before the under-voltage lockout, the saturation clamp and the supply feedforward were added, `signoff run signoff/ldo.toml` as `.ci/run` calls it. README gives the figures of the present CI run, with the rows that those blocks added, and the table here has not been redrawn from it. In that run the error amplifier, with Cc and the FVF buffer, is the extracted layout (C only), and the other blocks are on the schematic with junction areas and estimated wire loads. The Source column names that mix "amplifier extracted". signoff itself labels the same rows "on the schematic", because not every block is drawn yet. vout_accuracy and release_peak use 30 fixed-seed mismatch samples at each corner.
 
 | Parameter | Conditions | Limit | tt | ss_cold | ff_hot | Unit | Source | Status |
 |---|---|---|---|---|---|---|---|---|
