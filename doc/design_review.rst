@@ -498,3 +498,8 @@ The review of the drive chain's second version as built, and of the revised brow
      - minor
      - The falling threshold is centred near 1.50 V. The dip to 1.52 V at 5 mA first sagged 49 mV at ff_hot on its falling edge, which the supply feedforward removes (the note Output sag on a fast supply fall).
      - dip_shallow, lockout_falling, CI run
+   * - W6
+     - The documents gave loop, wake and dip figures without their load sink, shutdown state and VIN edges.
+     - minor
+     - The rows and the conditions of use name them.
+     - README, datasheet

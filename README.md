@@ -39,10 +39,10 @@ Every figure below comes from `signoff run signoff/ldo.toml` as `.ci/run` calls 
 | function_typical, VOUT at each settled checkpoint | 1.164 to 1.236 V | 1.1987 to 1.1991 | | | met |
 | function | 1.164 to 1.236 V | 1.1987 to 1.1991 | 1.1987 to 1.1990 | 1.1988 to 1.1993 | met |
 | vout_accuracy, mean and 3 sigma over line, load and temperature | 1.164 to 1.236 V | 1.1860 to 1.2122 | 1.1859 to 1.2120 | 1.1861 to 1.2123 | met |
-| wake_time, 1 mA | at most 2 us | 0.94 | 1.70 | 0.64 | met |
-| wake_peak, after EN and after a VIN ramp | at most 1.32 V | 1.199 | 1.199 | 1.201 | met |
+| wake_time, 1 mA, from a settled shutdown | at most 2 us | 0.94 | 1.70 | 0.64 | met |
+| wake_peak, after EN from a settled shutdown and after a VIN ramp | at most 1.32 V | 1.199 | 1.199 | 1.201 | met |
 | load_undershoot, 50 uA to 5 mA in 1 us | at most 250 mV | 69 | 64 | 70 | met |
-| phase_margin, worst of 12 loads and 2 breaks | at least 45 deg | 54.5 | 58.1 | 49.4 | met |
+| phase_margin, worst of 12 loads and 2 breaks, with the loop bench's sink (1:10, 100/1 um) | at least 45 deg | 54.5 | 58.1 | 49.4 | met |
 | ground_current, 50 uA load | at most 80 uA | 74.6 | | | met |
 | shutdown_current, 85 C and 1.98 V | at most 200 nA | 6.4 | 2.5 | 13.5 | met |
 | psrr_10k, 5 mA | at least 40 dB | 59.5 | 55.4 | 62.2 | met |
@@ -63,11 +63,11 @@ Every figure below comes from `signoff run signoff/ldo.toml` as `.ci/run` calls 
 | short_current (project row, current into a 1 Ohm short) | at most 15 mA | 12.04 | 10.77 | 12.84 | met |
 | release_peak (project row, highest VOUT after the 5 mA to 50 uA release in 1 us, worst of 30 samples) | at most 1.32 V | 1.274 | 1.279 | 1.263 | met |
 | release_ripple (project row, from the first trough after the first release peak) | at most 10 mV | 0.0001 | 0.0000 | 0.0000 | met |
-| wake_time_slow_cold_high_supply (project row, ss and -40 C at 1.98 V) | at most 2 us | | 1.30 | | met |
-| wake_time_full_load (project row, stretch, 5 mA load) | at most 2 us | 1.07 | 1.90 | 0.74 | met, gates nothing |
+| wake_time_slow_cold_high_supply (project row, ss and -40 C at 1.98 V, from a settled shutdown) | at most 2 us | | 1.30 | | met |
+| wake_time_full_load (project row, stretch, 5 mA load, from a settled shutdown) | at most 2 us | 1.07 | 1.90 | 0.74 | met from a settled shutdown, gates nothing |
 | wake_supply_droop (project row, lowest VOUT after 98 % in a supply-ramp wake) | at least 1.164 V | 1.176 | 1.176 | 1.176 | met |
 | dip_peak (project row, VIN dips to 1.1 V for 4 us with EN high, 1 mA) | at most 1.32 V | 1.199 | 1.199 | 1.199 | met |
-| dip_shallow (project row, VIN dips to 1.52 V for 4 us, 5 mA) | 1.164 to 1.32 V | 1.183 to 1.220 | 1.191 to 1.208 | 1.176 to 1.228 | met |
+| dip_shallow (project row, VIN dips to 1.52 V for 4 us with 1 us edges, 5 mA) | 1.164 to 1.32 V | 1.183 to 1.220 | 1.191 to 1.208 | 1.176 to 1.228 | met |
 | short_recovery (project row, 10 us short at 1 mA removed over 1 us) | at most 1.32 V | 1.303 | 1.304 | 1.303 | met |
 | short_recovery_at_once (project row, stretch, the same short removed at once) | at most 1.32 V | 1.297 | 1.318 | 1.288 | met, gates nothing |
 | psrr_10k_slow_hot (project row, ss and 85 C at 1.62 V, 5 mA) | at least 40 dB | | 51.4 | | met |
@@ -92,10 +92,10 @@ The drawn error amplifier has 16,201 um2 of bounding box (`error_amp.area_um2` i
 Conditions of use and known limits:
 - VREF must be driven. A high-impedance VREF is pulled up by the input pair after EN and VOUT runs towards VIN.
 - An EN-low pulse of any length restarts the soft start, so VOUT falls and ramps again.
-- Below about 1.50 V of VIN the lockout turns the regulator off, and above about 1.55 V it wakes it again through the soft start (lockout rows above). A dip that stays above the falling threshold is ridden through in regulation (dip_shallow).
-- After a fast rise of VIN the supply feedforward lets VOUT sit up to about 16 mV low for 1 to 3 us while its capacitor node returns, for example after a supply-ramp wake at ss_cold.
+- Below about 1.50 V of VIN the lockout turns the regulator off, and above about 1.55 V it wakes it again through the soft start (lockout rows above). A dip that stays above the falling threshold, with VIN edges of 1 us or slower, is ridden through in regulation (dip_shallow). VIN edges of 0.1 us are not ridden through: VOUT leaves 1.164 to 1.32 V, also for a step from 1.98 to 1.62 V inside the supply range (runs outside CI, not kept).
+- The wake figures start from a settled shutdown. Within milliseconds of the supply's rise, and longer at -40 C, the supply feedforward's node FS and other nodes that only leakage discharges still hold the charge of the rise, so the wake is slower (into 5 mA it takes more than 2 us at ss_cold) and VOUT sits up to about 16 mV low for 1 to 3 us after it (runs outside CI, not kept).
+- The loop figures hold with the loop bench's sink, an sg13_hv NMOS mirror of 1:10 with 100/1 um, whose gate-drain coupling damps the loop. With an ideal current sink the phase margin falls below 45 deg at ff with bcs passives, -40 C and 1.98 V near 2 mA (runs outside CI, not kept). A cascoded current-source load comes close to an ideal sink.
 - Load edges must be 1 us or slower. With 100 ns edges at tt the 5 mA step pulls VOUT down by 0.94 V and the release peaks at 1.41 V, and at ss with 85 C and 1.62 V by 1.04 V and at 1.54 V (`signoff sim benches/datasheet.toml loadstep_fast --corner tt` and `--corner ss_cold --at temp=85`, extracted amplifier, outside CI). The 50 pF cannot carry the step until the loop responds.
-- A wake-up into a 5 mA load takes up to 1.86 us, at ss_cold (wake_time_full_load above), against 1.66 us at 1 mA.
 - A 1 Ohm short on VOUT draws about a tenth more from VIN than short_current above (the short bench prints it as ishort_ma). The pass current peaks at 30 to 61 mA for a few tenths of a microsecond before the limit acts (the note Crossings, run before the saturation clamp). Self-heating of the pass device is not modelled.
 - The ground current at 50 uA was 84 to 86 uA at fast or bcs crossings at 85 C (the note Crossings), before the lockout and the supply feedforward added about 4 uA. The specification holds it at typical only.
 
