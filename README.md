@@ -133,7 +133,7 @@ The model bench (`model` in `signoff/ldo.toml`) fits every parameter of `model/l
 
 `make kit-rules` measures LU.b and the wide-line spacing rules (M1.e, M1.f, M2.e to M5.f and TM2.bR) on the flattened error amplifier with the project's own script rather than the kit's deck. It prints the violation count of each rule with the location of every violation, and it fails on any violation and on a file it cannot measure. With the GDS that `make layout` builds now, `make kit-rules` counts 0 for every rule and puts the farthest N+ Activ 10.8 um from a substrate tie. The amplifier has no TopMetal2, so TM2.bR finds nothing to measure.
 
-`make sim BENCH=wake CORNER=ss_cold` runs one bench at one corner, and `make blocks` runs the block testbenches in `benches/blocks` at tt with plain ngspice. `make crossings` runs the block and short system testbenches at the crossings in `benches/crossings.toml`. `make datasheet-runs` makes every run behind the datasheet curves in `build/datasheet`, two simulations at a time, and `make datasheet-plots` draws them into `doc/datasheet`. `make budget` runs the output error budget outside CI (`benches/budget/budget.toml`, two simulations at a time, about 9 minutes), and `scripts/budget.py` prints its table, which the note Output voltage error budget gives with the run behind every figure. A whole `.ci/run` on a fresh clone of the lockout's change took 62.1 minutes of wall time on 8 cores and 393.2 minutes of CPU time (389.4 user plus 3.8 sys), ending in SIGNOFF PASS for both configurations: 7 minutes of unit tests, 48 minutes for the 33 rows of `signoff/ldo.toml` and 8 minutes for its four planted faults. Both figures are over the 30 minutes and 200 CPU minutes that CI should keep to, and the item stands in `signoff/pending`. The run before the lockout took 24.4 minutes and 160.5 CPU minutes.
+`make sim BENCH=wake CORNER=ss_cold` runs one bench at one corner, and `make blocks` runs the block testbenches in `benches/blocks` at tt with plain ngspice. `make crossings` runs the block and short system testbenches at the crossings in `benches/crossings.toml`. `make datasheet-runs` makes every run behind the datasheet curves in `build/datasheet`, two simulations at a time, and `make datasheet-plots` draws them into `doc/datasheet`. `make budget` runs the output error budget outside CI (`benches/budget/budget.toml`, two simulations at a time, about 9 minutes), and `scripts/budget.py` prints its table, which the note Output voltage error budget gives with the run behind every figure. Two whole `.ci/run`s on fresh clones, with an empty HOME, of the change that names the load sink, the shutdown state and the supply edges behind the figures took 23.1 and 26.8 minutes of wall time on 8 cores and 148.9 and 174.4 minutes of CPU time (147.0 user plus 1.9 sys, and 172.3 plus 2.1), both ending in SIGNOFF PASS for both configurations: 1.8 to 1.9 minutes of unit tests, 18.5 to 22.0 minutes for the 33 rows of `signoff/ldo.toml` and 2.5 to 2.7 minutes for its four planted faults. Spread over 2 cores that CPU time would take at least 75 to 87 minutes; no run on 2 cores was made. An earlier clean-clone run of the same netlists, for the lockout's change, took 62.1 minutes and 393.2 CPU minutes; the cause of that difference was not examined.
 
 ## Layout of the repository
 
